@@ -1,16 +1,10 @@
-SLVS receiver common-mode range and loopback on-resistance
+* rx_cm: receiver common-mode range and loopback on-resistance
 
-* supply through the package, with the SoC's decoupling
-vsup vdd_src 0 {vdd}
-rsup vdd_src vdd_pkg 0.5
-lsup vdd_pkg vdd 1n
-cdec vdd 0 100p
+.include $ROOT/benches/supply.inc
+vsupply vdd_source 0 {vdd}
 
-* bias, one unit diode fed from a bench current source
-xbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-ibias pbias 0 50u
-rbias pbias 0 1meg
-cbias pbias 0 1.5p
+* bias block
+xbias vdd 0 ibias pbias pcas vref slvs_bias
 
 * differential source of 2 x 50 ohm, 20 mV at the pins
 vcm cm 0 0.2
@@ -55,7 +49,7 @@ foreach level 0.15 0.2 0.25 0.3 0.35
   alter vcm dc = $level
   alter vd dc = 0.04
   op
-  if v(rxd) lt 0.9 * v(vdd_src)
+  if v(rxd) lt 0.9 * v(vdd_source)
     let errors = errors + 1
   end
   let margin = @n.xdut.xcomp.xt1.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt1.nsg13_lv_pmos[vdss]
@@ -76,7 +70,7 @@ foreach level 0.15 0.2 0.25 0.3 0.35
   end
   alter vd dc = -0.04
   op
-  if v(rxd) gt 0.1 * v(vdd_src)
+  if v(rxd) gt 0.1 * v(vdd_source)
     let errors = errors + 1
   end
   let margin = @n.xdut.xcomp.xt1.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt1.nsg13_lv_pmos[vdss]

@@ -1,16 +1,10 @@
-SLVS receiver input offset
+* rx_offset: receiver input offset
 
-* supply through the package, with the SoC's decoupling
-vsup vdd_src 0 {vdd}
-rsup vdd_src vdd_pkg 0.5
-lsup vdd_pkg vdd 1n
-cdec vdd 0 100p
+.include $ROOT/benches/supply.inc
+vsupply vdd_source 0 {vdd}
 
-* bias, one unit diode fed from a bench current source
-xbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-ibias pbias 0 50u
-rbias pbias 0 1meg
-cbias pbias 0 1.5p
+* bias block
+xbias vdd 0 ibias pbias pcas vref slvs_bias
 
 * differential source of 2 x 50 ohm around a 0.2 V common mode
 vcm cm 0 0.2
@@ -37,12 +31,12 @@ set num_threads=1
 dc vd -0.12 0.12 0.2m
 
 * report the offset only when RXD swings the right way across the sweep
-let half = 0.5 * v(vdd_src)[0]
+let half = 0.5 * v(vdd_source)[0]
 let first = v(rxd)[0]
 let last = v(rxd)[length(v(rxd)) - 1]
 let swings = 0
-if first lt 0.1 * v(vdd_src)[0]
-  if last gt 0.9 * v(vdd_src)[0]
+if first lt 0.1 * v(vdd_source)[0]
+  if last gt 0.9 * v(vdd_source)[0]
     let swings = 1
   end
 end

@@ -1,16 +1,10 @@
-SLVS receiver through the channel at 320 Mb/s
+* rx_tran: receiver delays through the channel at 320 Mb/s
 
-* supply through the package, with the SoC's decoupling
-vsup vdd_src 0 {vdd}
-rsup vdd_src vdd_pkg 0.5
-lsup vdd_pkg vdd 1n
-cdec vdd 0 100p
+.include $ROOT/benches/supply.inc
+vsupply vdd_source 0 {vdd}
 
-* bias, one unit diode fed from a bench current source
-xbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-ibias pbias 0 50u
-rbias pbias 0 1meg
-cbias pbias 0 1.5p
+* bias block
+xbias vdd 0 ibias pbias pcas vref slvs_bias
 
 * transmitter, 2 mA steered with 150 ps edges (20 to 80 percent), 0.2 V common mode
 itx near_n near_p pwl(
@@ -54,7 +48,7 @@ xff q clk rxd vdd vdd 0 sg13g2_dfrbpq_1
 vclk clk 0 0
 cload rxd 0 20f
 
-.save v(rxp) v(rxn) v(rxd) v(stim) v(vdd_src)
+.save v(rxp) v(rxn) v(rxd) v(stim) v(vdd_source)
 
 .control
 set num_threads=1
@@ -62,7 +56,7 @@ tran 5p 162n
 
 * measure each edge from the pins and from the bench stimulus
 let vin = v(rxp) - v(rxn)
-let half = 0.5 * v(vdd_src)[0]
+let half = 0.5 * v(vdd_source)[0]
 let ui = 3.125e-9
 let sum_rise = 0
 let sum_fall = 0

@@ -1,0 +1,90 @@
+# monlvs
+
+Monlvs is an SLVS transmitter and receiver pair for chip-to-chip links, in IHP SG13G2 on 1.2 V sg13_lv devices. The transmitter steers 2 mA through a 100 ohm line load, which gives plus or minus 200 mV around a 0.2 V common mode at 320 Mb/s. The receiver terminates the line on die and restores a CMOS bit. In loopback the transmitter drives the receiver's own termination through transmission gates, and an on-die PRBS7 generator and checker judge the stream at speed, so a digital tester reads only a pass pin and an error count.
+
+```
+ IBIAS --> slvs_bias --PBIAS, PCAS, VREF-------------------------+
+                                                                  |
+ TXD --> slvs_tx_predriver --DP/DN--> slvs_tx_driver ----------> TXP, TXN
+                                       | VCMS    ^ NGATE          |
+                                       v         |          slvs_loopback (LPBK)
+                                      slvs_cmfb_ota <-- VREF      |
+                                                                  |
+ RXP, RXN --> slvs_rx_term --> slvs_rx_comp --> slvs_rx_buffer --> RXD
+
+ CLK, CLK_RX, RST_N --> slvs_bist: PRBS7 generator --> TXD, RXD --> checker --> ERR_COUNT[7:0], PASS
+```
+
+The bridge's PMOS source is cascoded, and its gate line is held to VDD by 6.2 pF of MIM behind 100 kohm of rppd, so supply ripple reaches neither the source's gate-source voltage nor its drain. A 1/10 replica of the bridge with a 2 x 500 ohm rsil load sets the common mode through a PMOS-input OTA against VREF, one cascoded unit of 50 uA into 4 kohm.
+
+## Results
+
+The figures below come from the schematic (transistors with estimated wire loads), at the worst of the four corners tt, ss_cold, ss_hot and ff_hot, from the `signoff run signoff/monlvs.toml` of the commit that carries this table. Nothing is drawn or extracted yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| transmitter differential amplitude into 100 ohm, both polarities, transistors | at least 150, at most 250 | 216.1 | mV | ff_hot | 200.57 | 216.1 | met on the schematic |
+| transmitter output common mode into 100 ohm, both polarities, transistors | at least 0.15, at most 0.25 | 0.21993 | V | ss_cold | 0.19024 | 0.21993 | met on the schematic |
+| phase margin of the replica common-mode loop, AC check, transistors | at least 55 | 67.814 | degree | ss_cold | 67.814 | 91.169 | met on the schematic |
+| rejection of supply ripple at 10 MHz in the differential amplitude, transistors | at least 20 | 22.801 | dB | ss_cold | 22.801 | 29.861 | met on the schematic |
+| output common mode after a supply ramp from zero, start-up of the replica loop, transistors | at least 0.15, at most 0.25 | 0.17667 | V | ss_hot | 0.17667 | 0.20694 | met on the schematic |
+| receiver input offset with no trim, mean plus and minus three sigma over fixed-seed mismatch, transistors | at least -30, at most 30 | 9.2561 | mV | tt, 3sigma of 50 samples | -2.1729 | 9.2561 | met on the schematic |
+| PRBS7 errors through the channel model at 320 Mb/s, typical corner, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PRBS7 errors through the channel model at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared through the channel model, transistors | at least 150 | 173 |  | tt | 173 | 173 | met on the schematic |
+| PRBS7 errors in loopback at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared in loopback, transistors | at least 150 | 173 |  | tt | 173 | 173 | met on the schematic |
+| receiver eye width through the channel model at 320 Mb/s, transistors | at least 0.6 | 0.93281 | UI | ss_hot | 0.93281 | 0.99249 | met on the schematic |
+| power of the pair at 320 Mb/s, transistors | at most 8 | 3.4273 | mW | tt | 3.4273 | 3.4273 | met on the schematic |
+| PRBS7 errors through the channel model at 640 Mb/s, transistors | at most 0 |  |  |  |  |  | not measured (stretch) |
+| difference between the model's and the transistors' eye width through the channel, model | at most 0.1 |  | UI |  |  |  | not measured |
+| failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| routing and DRC violations of the logic after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| setup slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| low-frequency gain of the replica common-mode loop, which holds the static common-mode error under 10 mV, transistors | at least 20 | 21.375 | dB | ss_hot | 21.375 | 37.992 | met on the schematic |
+| comparator tail beyond saturation over input common modes of 0.15 to 0.35 V, transistors | at least 50 | 58.82 | mV | ss_cold | 58.82 | 429.61 | met on the schematic |
+
+Rows still open are listed in signoff/pending, which CI prints.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | the only supply |
+| IBIAS | input | 50 uA drawn out of the pin, pin near VDD - 0.6 V | reference current |
+| TXD | input | CMOS | bit to send |
+| LPBK | input | CMOS | 1 connects TXP to RXP and TXN to RXN |
+| TXP, TXN | output | SLVS | transmitter pins |
+| RXP, RXN | input | SLVS | receiver pins, 100 ohm on die |
+| RXD | output | CMOS | received bit, high when RXP is above RXN |
+
+During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current. RST_N of the self-test logic must be pulsed after LPBK changes.
+
+## Use
+
+On a machine with the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Icarus Verilog and signoff:
+
+```
+make link    # the typical link through the channel: errors, bits, eye width and power
+make test    # pytest on the measurement, then signoff run on each configuration in signoff/
+```
+
+`make link` takes about five minutes and `make test` about half an hour on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. It runs every bench at every corner and mismatch sample and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| ip/ | one SPICE subcircuit a block, the parents slvs_tx, slvs_rx and monlvs only connect leaves |
+| rtl/ | slvs_bist in SystemVerilog |
+| benches/ | ngspice decks, the channel model and the co-simulation harness |
+| monlvs/ | the link measurement in Python |
+| tests/ | pytest tests, their cases in tests/cases, planted faults in tests/faults |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design notes |
