@@ -67,3 +67,30 @@ The plan was reviewed before design work by reading and hand calculation against
      - major
      - PCAS is pulled by a weak-inversion NMOS mirror copy of a unit, and the upper bridge switches were widened to give that sink headroom.
      - tx_psrr at every corner.
+
+Bench times
+-----------
+
+Times of single runs at tt with ``signoff sim``, one ngspice thread each, while up to three other simulations shared the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time of one run
+   * - tx_dc, tx_loop, tx_psrr
+     - under 5 s
+   * - tx_startup
+     - 7 s
+   * - rx_offset, rx_cm
+     - under 5 s a sample
+   * - rx_tran
+     - 38 s
+   * - link_channel
+     - 7 min 42 s with a 10 ps print step, before the step was raised to 20 ps
+   * - link_loopback
+     - 4 min 55 s
+   * - link_640
+     - 5 min 24 s
+
+A whole ``signoff run signoff/monlvs.toml`` of the tree before rx_tran was added took 10 min 17 s on 8 cores, with the replica_load_scale fault.
