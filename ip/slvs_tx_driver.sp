@@ -23,8 +23,8 @@ xwngate NGATE VSS cparasitic c=40f  $ NGATE runs to both sinks
 * 1/10 replica of source, closed switches, 2 x 500 ohm load and sink
 xrep_src rep_mid PBIAS VDD VDD sg13_lv_pmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u  $ 4 units, 200 uA
 xrep_cas rep_top PCAS rep_mid VDD sg13_lv_pmos w=48u l=0.3u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
-xrep_hp rep_top VDD rep_p VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u  $ bridge switch / 10, always on
-xrep_ln rep_n VDD rep_sink VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bridge switch / 10, always on
+xrep_hp rep_top VDD rep_p VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u  $ upper bridge switch / 10, always on
+xrep_ln rep_n VDD rep_sink VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ lower bridge switch / 10, always on
 xrep_rp rep_p VCMS VSS rsil w=1u l=71.5u b=0  $ 500 ohm, ten times half the line load
 xrep_rn VCMS rep_n VSS rsil w=1u l=71.5u b=0
 xrep_sink rep_sink NGATE VSS VSS sg13_lv_nmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u  $ sink / 10

@@ -17,3 +17,7 @@ PCAS is now pulled by an NMOS mirror copy of a PBIAS unit, in weak inversion so 
 ## Start-up bench drove IBIAS to -50 V
 
 tx_startup read a common mode of 0.70 V at 4 us. The bench's ideal 50 uA source kept drawing its current while VDD was still near zero, so the IBIAS pin fell to -5.5 V and the PBIAS line, through its 100 kohm filter, to -6.9 V. The filter then needed several microseconds to recover. A real reference on the SoC is an NMOS mirror and cannot pull the pin below VSS, so the bench's bias source is now a kit NMOS mirror copying an ideal reference, with the 1 Mohm and 1.5 pF beside it. The loop then settles to 0.205 V by 4 us at tt.
+
+## Replica upper switch left at the old size
+
+When the bridge's upper switches were widened from 60 to 120 um, the replica's upper switch stayed at 6 um, so the replica was no longer a tenth of the bridge above VCMS. It was found by reading the netlist. The replica switch is now 12 um. With it, tx_loop reads 22.6 dB of loop gain at ss_hot (21.4 dB before) and a phase margin of 62.4 degrees at ss_cold (67.8 degrees before), and tx_dc still holds the amplitude and common mode at tt, ss_hot and ff_hot.
