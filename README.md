@@ -19,22 +19,22 @@ The bridge's PMOS source is cascoded, and its gate line is held to VDD by 6.2 pF
 
 ## Results
 
-The figures below come from the schematic (transistors with estimated wire loads), at the worst of the four corners tt, ss_cold, ss_hot and ff_hot, from the `signoff run signoff/monlvs.toml` that `.ci/run` made on a clean clone of the commit before this table was written (SIGNOFF OPEN, 580 s for the spec check on 8 cores). Nothing is drawn or extracted yet.
+The figures below come from the schematic (transistors with estimated wire loads), at the worst of the four corners tt, ss_cold, ss_hot and ff_hot, from the `signoff run signoff/monlvs.toml` that `.ci/run` made on a clean clone of the commit before this table was written (SIGNOFF OPEN, 575 s for the spec check on 8 cores). Nothing is drawn or extracted yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transmitter differential amplitude into 100 ohm, both polarities, transistors | at least 150, at most 250 | 216.1 | mV | ff_hot | 200.57 | 216.1 | met on the schematic |
-| transmitter output common mode into 100 ohm, both polarities, transistors | at least 0.15, at most 0.25 | 0.21993 | V | ss_cold | 0.19024 | 0.21993 | met on the schematic |
-| phase margin of the replica common-mode loop, AC check, transistors | at least 55 | 67.814 | degree | ss_cold | 67.814 | 91.169 | met on the schematic |
-| rejection of supply ripple at 10 MHz in the differential amplitude, transistors | at least 20 | 22.801 | dB | ss_cold | 22.801 | 29.861 | met on the schematic |
-| output common mode after a supply ramp from zero, start-up of the replica loop, transistors | at least 0.15, at most 0.25 | 0.17667 | V | ss_hot | 0.17667 | 0.20694 | met on the schematic |
+| transmitter differential amplitude into 100 ohm, both polarities, transistors | at least 150, at most 250 | 216.1 | mV | ff_hot | 200.58 | 216.1 | met on the schematic |
+| transmitter output common mode into 100 ohm, both polarities, transistors | at least 0.15, at most 0.25 | 0.21626 | V | ss_cold | 0.18581 | 0.21626 | met on the schematic |
+| phase margin of the replica common-mode loop, AC check, transistors | at least 55 | 62.398 | degree | ss_cold | 62.398 | 90.23 | met on the schematic |
+| rejection of supply ripple at 10 MHz in the differential amplitude, transistors | at least 20 | 25.877 | dB | ss_hot | 25.877 | 29.864 | met on the schematic |
+| output common mode after a supply ramp from zero, start-up of the replica loop, transistors | at least 0.15, at most 0.25 | 0.17604 | V | ss_hot | 0.17604 | 0.20645 | met on the schematic |
 | receiver input offset with no trim, mean plus and minus three sigma over fixed-seed mismatch, transistors | at least -30, at most 30 | 9.3859 | mV | tt, 3sigma of 50 samples | -1.9023 | 9.3859 | met on the schematic |
 | PRBS7 errors through the channel model at 320 Mb/s, typical corner, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PRBS7 errors through the channel model at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared through the channel model, transistors | at least 150 | 173 |  | tt | 173 | 173 | met on the schematic |
 | PRBS7 errors in loopback at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared in loopback, transistors | at least 150 | 173 |  | tt | 173 | 173 | met on the schematic |
-| receiver eye width through the channel model at 320 Mb/s, transistors | at least 0.6 | 0.93281 | UI | ss_hot | 0.93281 | 0.99249 | met on the schematic |
+| receiver eye width through the channel model at 320 Mb/s, transistors | at least 0.6 | 0.92618 | UI | ss_hot | 0.92618 | 0.99245 | met on the schematic |
 | power of the pair at 320 Mb/s, transistors | at most 8 | 3.4273 | mW | tt | 3.4273 | 3.4273 | met on the schematic |
 | PRBS7 errors through the channel model at 640 Mb/s, transistors | at most 0 |  |  |  |  |  | not measured (stretch) |
 | difference between the model's and the transistors' eye width through the channel, model | at most 0.1 |  | UI |  |  |  | not measured |
@@ -45,7 +45,7 @@ The figures below come from the schematic (transistors with estimated wire loads
 | hold slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| low-frequency gain of the replica common-mode loop, which holds the static common-mode error under 10 mV, transistors | at least 20 | 21.375 | dB | ss_hot | 21.375 | 37.992 | met on the schematic |
+| low-frequency gain of the replica common-mode loop, which holds the static common-mode error under 10 mV, transistors | at least 20 | 22.566 | dB | ss_hot | 22.566 | 41.155 | met on the schematic |
 | comparator tail beyond saturation over input common modes of 0.15 to 0.35 V, transistors | at least 50 | 59.491 | mV | ss_cold | 59.491 | 421.66 | met on the schematic |
 
 Rows still open are listed in signoff/pending, which CI prints.
