@@ -4,7 +4,6 @@
 * bridge source, 40 units with cascode
 xsrc src_mid PBIAS VDD VDD sg13_lv_pmos w=480u l=0.5u ng=80 as=93p ad=91.2p ps=523u pd=510u  $ 40 units, 2 mA
 xsrc_cas top PCAS src_mid VDD sg13_lv_pmos w=480u l=0.3u ng=80 as=93p ad=91.2p ps=523u pd=510u  $ short L: low Vdsat, the top node can rise to 0.46 V
-xwtop top VSS cparasitic c=30f
 
 * NMOS H-bridge
 * DP high steers the current out of TXP and back through TXN.
@@ -12,13 +11,9 @@ xbr_hp top DP TXP VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=25.1p ad=22.8p ps=146
 xbr_hn top DN TXN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=25.1p ad=22.8p ps=146u pd=129u
 xbr_lp TXP DN sink VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u  $ full Vgs, 15 ohm
 xbr_ln TXN DP sink VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-xwtxp TXP VSS cparasitic c=60f  $ route to the pad
-xwtxn TXN VSS cparasitic c=60f
 
 * bridge sink in triode
 xsink sink NGATE VSS VSS sg13_lv_nmos w=800u l=0.3u ng=160 as=154p ad=152p ps=871u pd=861u  $ overdrive near 0.1 V at 70 mV drain
-xwsink sink VSS cparasitic c=30f
-xwngate NGATE VSS cparasitic c=40f  $ NGATE runs to both sinks
 
 * 1/10 replica of source, closed switches, 2 x 500 ohm load and sink
 xrep_src rep_mid PBIAS VDD VDD sg13_lv_pmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u  $ 4 units, 200 uA

@@ -25,8 +25,4 @@ xn3_p n3 n2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xn3_n n3 n2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn4_p DN n3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 xn4_n DN n3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* routes to the bridge gates
-xwdp DP VSS cparasitic c=30f
-xwdn DN VSS cparasitic c=30f
 .ends

@@ -1,0 +1,665 @@
+# Transmitter leaf layouts
+
+import os
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+LABEL_DATATYPE = 25
+
+# replica load: each rsil bar is 1 um wide and this long, 500 ohm
+REPLICA_LOAD_LENGTH = 71.5
+
+# PBIAS filter: rppd bent twice, each segment this long, as long as 197 um straight
+FILTER_SEGMENT = 65.18
+
+# grid, vias and wires
+GRID = 0.005
+VIA = 0.19
+PAD = 0.29
+TRACK = 0.5
+TRACK_PITCH = 1.0
+CHANNEL_MARGIN = 0.9
+TRUNK = 0.6
+SUPPLY_TRUNK = 1.2
+TRUNK_SPACE = 0.6
+
+# rows, relative to the bottom of Activ
+ROW_GAP = 0.6
+TAP_BOTTOM = -1.6
+TAP_TOP = -0.6
+TAP_TRACK = (TAP_BOTTOM + TAP_TOP) / 2
+DROP_Y = 0.2
+
+# gate bar, relative to the top of Activ
+GATE_END = 0.08
+BAR_POLY = (0.22, 0.60)
+BAR_CONT = (0.33, 0.49)
+BAR_METAL = (0.28, 0.54)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def unique_boxes(cell, layer):
+    boxes = {}
+    for shape in cell.shapes(cell.layout().layer(*layer)).each():
+        if shape.is_box() or shape.is_polygon():
+            box = shape.dbbox()
+            boxes[(round(box.left, 3), round(box.right, 3), round(box.bottom, 3), round(box.top, 3))] = box
+    return sorted(boxes.values(), key=lambda box: (box.left, box.bottom))
+
+
+# One leaf: rows of devices stacked from the bottom, a channel of Metal2 tracks under each row,
+# and a Metal3 trunk on the right for each net that spans channels or leaves the cell.
+class Leaf:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.stack = []
+        self.trunk_x = {}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.layout.layer(*layer)).insert(box)
+
+    def square(self, layer, x, y, size):
+        # Snap the centre, not the edges, so a via or contact stays exactly square.
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        spot = db.DTrans(db.DVector(snap(x), snap(y)))
+        self.top.shapes(self.layout.layer(layer[0], LABEL_DATATYPE)).insert(db.DText(text, spot))
+
+    def pcell(self, name, params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"{self.name}: PCell {name} {params} was not created")
+        return cell
+
+    def place(self, cell, x, y, rotation=db.DTrans.R0):
+        trans = db.DTrans(rotation, db.DVector(snap(x), snap(y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, VIA)
+
+    def rows(self):
+        return [item for item in self.stack if isinstance(item, Row)]
+
+    def channels(self):
+        return [item for item in self.stack if isinstance(item, Channel)]
+
+    def trunk_width(self, net):
+        return SUPPLY_TRUNK if net in ("VDD", "VSS") else TRUNK
+
+    def build(self, stack, trunks):
+        self.stack = stack
+        for row in self.rows():
+            row.prepare(self)
+        self.place_rows(trunks)
+        for row in self.rows():
+            row.draw(self)
+        self.connect()
+        self.draw_trunks()
+        self.draw_labels()
+
+    def place_rows(self, trunks):
+        # stack channels and rows from the bottom
+        y = 0.0
+        for index, item in enumerate(self.stack):
+            if isinstance(item, Channel):
+                item.above = self.stack[index + 1] if index + 1 < len(self.stack) else None
+                item.place(y)
+                y = item.top
+            else:
+                item.y = y - item.bottom
+                y = item.y + item.top
+
+        # centre the rows on the widest one
+        middle = max(row.x_end - row.x_start for row in self.rows()) / 2
+        for row in self.rows():
+            row.shift(snap(middle - (row.x_start + row.x_end) / 2))
+
+        # line the trunks up on the right
+        x = max(row.x_end for row in self.rows()) + 2.0
+        for net in trunks:
+            width = self.trunk_width(net)
+            self.trunk_x[net] = x + width / 2
+            x += width + TRUNK_SPACE
+
+    def connect(self):
+        # drop every stripe and terminal to the channel below, and raise every gate bar to the channel above
+        for index, item in enumerate(self.stack):
+            if not isinstance(item, Row):
+                continue
+            below = self.stack[index - 1] if index > 0 else None
+            above = self.stack[index + 1] if index + 1 < len(self.stack) else None
+            for x, y, net, level in item.drops:
+                if not isinstance(below, Channel):
+                    raise RuntimeError(f"{self.name}: no channel below the row for {net}")
+                self.drop(x, item.y + y, below.track_y(net, x), level)
+            for x, y, net in item.risers:
+                if not isinstance(above, Channel):
+                    raise RuntimeError(f"{self.name}: no channel above the row for {net}")
+                self.riser(x, item.y + y, above.track_y(net, x), net == above.tap_net)
+        for channel in self.channels():
+            channel.draw(self)
+
+    def drop(self, x, y, track_y, level):
+        if level == "metal1":
+            self.square(METAL1, x, y, PAD)
+            self.via1(x, y)
+            self.rect(METAL2, x - PAD / 2, y - 0.3, x + PAD / 2, y + 0.3)
+            self.via2(x, y)
+        self.rect(METAL3, x - PAD / 2, track_y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.via2(x, track_y)
+
+    def riser(self, x, y, track_y, on_tap):
+        self.rect(METAL1, x - 0.15, y - 0.1, x + 0.15, track_y + PAD / 2)
+
+        # A riser to the tap net ends on the tap's own Metal1, so its via would crowd the tap's.
+        if not on_tap:
+            self.via1(x, track_y)
+
+    def draw_trunks(self):
+        spans = {}
+        for channel in self.channels():
+            for net, y in channel.track_nets():
+                spans.setdefault(net, []).append(y)
+        for net, ys in spans.items():
+            if len(ys) > 1 and net not in self.trunk_x:
+                raise RuntimeError(f"{self.name}: net {net} spans channels and needs a trunk")
+        for net, x in self.trunk_x.items():
+            if net not in spans:
+                raise RuntimeError(f"{self.name}: trunk {net} meets no track")
+            width = self.trunk_width(net)
+            ys = spans[net]
+            self.rect(METAL3, x - width / 2, min(ys) - TRACK / 2, x + width / 2, max(ys) + TRACK / 2)
+            count = 2 if width > 1.0 else 1
+            for y in ys:
+                for k in range(count):
+                    self.via2(x + (k - (count - 1) / 2) * 0.45, y)
+
+    def draw_labels(self):
+        for port in self.ports:
+            spots = [(channel, y) for channel in self.channels() for net, y in channel.track_nets() if net == port]
+            if not spots:
+                raise RuntimeError(f"{self.name}: port {port} has no metal")
+            if port in self.trunk_x:
+                ys = [y for _, y in spots]
+                self.label(METAL3, port, self.trunk_x[port], (min(ys) + max(ys)) / 2)
+            else:
+                channel, y = spots[0]
+                x1, x2 = channel.extent[port]
+                self.label(METAL2, port, (x1 + x2) / 2, y)
+
+    def write(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, f"{self.name}.gds")
+        self.layout.write(path)
+        box = self.top.dbbox()
+        print(f"{self.name}: {box.width():.2f} x {box.height():.2f} um, wrote {path}")
+
+
+# Metal2 tracks listed from the bottom; "A|B" puts two nets end to end on one track.
+# The tap of the row above brings its own track, on top.
+class Channel:
+    def __init__(self, tracks):
+        self.tracks = [entry.split("|") for entry in tracks]
+        self.above = None
+        self.tap_net = None
+        self.points = {}
+        self.extent = {}
+
+    def place(self, y):
+        self.bottom = y
+        self.y = {}
+        center = y + CHANNEL_MARGIN
+        for nets in self.tracks:
+            for net in nets:
+                self.y[net] = center
+            center += TRACK_PITCH
+        self.top = center - TRACK_PITCH + CHANNEL_MARGIN if self.tracks else y
+        if isinstance(self.above, Row) and self.above.tap:
+            self.tap_net = self.above.tap_net
+
+    def track_y(self, net, x):
+        if net == self.tap_net:
+            y = self.above.y + TAP_TRACK
+        elif net in self.y:
+            y = self.y[net]
+        else:
+            raise RuntimeError(f"channel at y = {self.bottom:.2f}: no track for {net}")
+        self.points.setdefault(net, []).append(x)
+        return y
+
+    def track_nets(self):
+        nets = [(net, self.y[net]) for nets in self.tracks for net in nets]
+        if self.tap_net is not None:
+            nets.append((self.tap_net, self.above.y + TAP_TRACK))
+        return nets
+
+    def draw(self, leaf):
+        # run each track from its first connection to its last, or on to its trunk
+        for net, y in self.track_nets():
+            xs = list(self.points.get(net, []))
+            if net == self.tap_net:
+                xs += [self.above.x_start, self.above.x_end]
+            if net in leaf.trunk_x:
+                half = leaf.trunk_width(net) / 2
+                xs += [leaf.trunk_x[net] - half + 0.3, leaf.trunk_x[net] + half - 0.3]
+            if not xs:
+                raise RuntimeError(f"{leaf.name}: track {net} has no connection")
+            x1, x2 = min(xs) - 0.3, max(xs) + 0.3
+            self.extent[net] = (x1, x2)
+            leaf.rect(METAL2, x1, y - TRACK / 2, x2, y + TRACK / 2)
+
+        # check that nets sharing a track keep apart
+        for nets in self.tracks:
+            spans = sorted(self.extent[net] for net in nets)
+            for (_, end), (start, _) in zip(spans, spans[1:]):
+                if start - end < 0.3:
+                    raise RuntimeError(f"{leaf.name}: nets {'|'.join(nets)} overlap on their shared track")
+
+
+# Elements side by side. An nmos row gets a substrate tap strip below its devices; a pmos row gets
+# an n-well tap strip there, with one NWell and one pSD over the whole row.
+class Row:
+    def __init__(self, well, elements, gap=ROW_GAP, pitch=None):
+        self.well = well
+        self.elements = elements
+        self.gap = gap
+        self.pitch = pitch
+        self.tap = well in ("nmos", "pmos")
+        self.tap_net = {"nmos": "VSS", "pmos": "VDD"}.get(well)
+        self.drops = []
+        self.risers = []
+
+    def prepare(self, leaf):
+        x = 0.0
+        for index, element in enumerate(self.elements):
+            element.prepare(leaf)
+            if self.pitch is not None:
+                element.x = snap(index * self.pitch + (self.pitch - element.width) / 2)
+            else:
+                element.x = x
+                x += element.width + self.gap
+        self.x_start = min(element.x for element in self.elements)
+        self.x_end = max(element.x + element.width for element in self.elements)
+        self.bottom = TAP_BOTTOM if self.tap else min(element.bottom for element in self.elements)
+        self.top = max(element.top for element in self.elements)
+
+    def shift(self, dx):
+        for element in self.elements:
+            element.x += dx
+        self.x_start += dx
+        self.x_end += dx
+
+    def draw(self, leaf):
+        for element in self.elements:
+            element.draw(leaf, element.x, self.y)
+            self.drops += [(element.x + x, y, net, level) for x, y, net, level in element.drops]
+            self.risers += [(element.x + x, y, net) for x, y, net in element.risers]
+        if not self.tap:
+            return
+
+        # tap strip 1 um high under the whole row, so its nBuLay keeps NBL.a
+        length = snap(self.x_end - self.x_start)
+        name = "ptap1" if self.well == "nmos" else "ntap1"
+        tap = leaf.pcell(name, {"w": f"{length:.3f}u", "l": f"{TAP_TOP - TAP_BOTTOM:.3f}u"})
+        leaf.place(tap, self.x_start, self.y + TAP_BOTTOM)
+
+        # The tap's Metal1 stops short of its Activ at the ends, so its vias keep 0.6 um inside.
+        spots = int((length - 1.2) / 2.0) + 1
+        for k in range(spots):
+            leaf.via1(self.x_start + 0.6 + k * (length - 1.2) / max(spots - 1, 1), self.y + TAP_TRACK)
+
+        if self.well == "pmos":
+            height = max(element.height for element in self.elements)
+            leaf.rect(NWELL, self.x_start - 0.31, self.y + TAP_BOTTOM - 0.31, self.x_end + 0.31, self.y + height + 0.31)
+            leaf.rect(PSD, self.x_start - 0.18, self.y - 0.3, self.x_end + 0.18, self.y + height + 0.3)
+
+
+# One transistor PCell. Stripes (source and drain contacts) and gates carry nets from the left,
+# and None leaves a stripe without its drop. A dummy's gate bar is tied to the stripes listed in ties.
+class Mos:
+    def __init__(self, kind, width, length, stripes, gates, ties=()):
+        if len(stripes) != len(gates) + 1:
+            raise ValueError("a device has one stripe more than it has gates")
+        self.kind = kind
+        self.height = width
+        self.length = length
+        self.stripes = stripes
+        self.gates = gates
+        self.ties = set(ties)
+
+    def prepare(self, leaf):
+        fingers = len(self.gates)
+        params = {"w": f"{self.height * fingers:.3f}u", "l": f"{self.length:.3f}u", "ng": str(fingers)}
+        self.cell = leaf.pcell(self.kind, params)
+        self.stripe_boxes = [box for box in unique_boxes(self.cell, METAL1) if box.height() >= self.height - 0.01]
+        self.gate_boxes = unique_boxes(self.cell, GATPOLY)
+        if len(self.stripe_boxes) != fingers + 1 or len(self.gate_boxes) != fingers:
+            raise RuntimeError(f"{self.kind} {params}: {len(self.stripe_boxes)} stripes and {len(self.gate_boxes)} gates drawn")
+        activ = max(unique_boxes(self.cell, ACTIV), key=lambda box: box.height())
+        if abs(activ.height() - self.height) > 0.001:
+            raise RuntimeError(f"{self.kind} {params}: finger drawn {activ.height():.3f} um wide")
+        self.width = activ.width()
+        self.bottom = 0.0
+        self.top = self.height + BAR_POLY[1]
+
+    def pieces(self):
+        start = 0
+        for index in range(1, len(self.gates) + 1):
+            if index == len(self.gates) or self.gates[index] != self.gates[start]:
+                yield start, index - 1
+                start = index
+
+    def draw(self, leaf, x, y):
+        leaf.place(self.cell, x, y)
+        w = self.height
+        self.drops = [(box.center().x, DROP_Y, net, "metal1")
+                      for box, net in zip(self.stripe_boxes, self.stripes) if net is not None]
+        self.risers = []
+        for first, last in self.pieces():
+            x1 = self.gate_boxes[first].left - GATE_END
+            x2 = self.gate_boxes[last].right + GATE_END
+            if x2 - x1 < 0.30:
+                middle = (x1 + x2) / 2
+                x1, x2 = middle - 0.15, middle + 0.15
+
+            # join the gates of one net with a poly bar above Activ
+            for gate in self.gate_boxes[first:last + 1]:
+                leaf.rect(GATPOLY, x + gate.left, y + w + 0.1, x + gate.right, y + w + BAR_POLY[0] + 0.1)
+            leaf.rect(GATPOLY, x + x1, y + w + BAR_POLY[0], x + x2, y + w + BAR_POLY[1])
+
+            # contact the bar along its length
+            count = max(1, int((x2 - x1 - 0.30) / 0.36) + 1)
+            step = (x2 - x1 - 0.30) / (count - 1) if count > 1 else 0.0
+            for k in range(count):
+                center = snap(x + (x1 + 0.15 + k * step if count > 1 else (x1 + x2) / 2))
+                leaf.rect(CONT, center - 0.08, y + w + BAR_CONT[0], center + 0.08, y + w + BAR_CONT[1])
+
+            # cover it with Metal1, tied down to a rail stripe for a dummy or raised to the channel above
+            metal_x1, metal_x2 = x1, x2
+            tied = [index for index in (first, last + 1) if index in self.ties]
+            for index in tied:
+                stripe = self.stripe_boxes[index]
+                metal_x1 = min(metal_x1, stripe.left)
+                metal_x2 = max(metal_x2, stripe.right)
+                leaf.rect(METAL1, x + stripe.left, y + stripe.top - 0.1, x + stripe.right, y + w + BAR_METAL[1])
+            leaf.rect(METAL1, x + metal_x1, y + w + BAR_METAL[0], x + metal_x2, y + w + BAR_METAL[1])
+            if not tied:
+                self.risers.append(((x1 + x2) / 2, w + BAR_METAL[1], self.gates[first]))
+
+
+# A poly resistor of the kit turned to lie along x; nets name its terminals from the left.
+class Resistor:
+    def __init__(self, kind, params, nets):
+        self.kind = kind
+        self.params = params
+        self.nets = nets
+        self.rotation = db.DTrans.R270
+
+    def prepare(self, leaf):
+        self.cell = leaf.pcell(self.kind, self.params)
+        turn = db.DTrans(self.rotation, db.DVector(0, 0))
+        box = turn * self.cell.dbbox()
+        self.shift = db.DVector(-box.left, -box.bottom)
+        self.width = box.width()
+        self.height = box.height()
+        self.bottom = 0.0
+        self.top = box.height()
+        self.terminals = sorted(((turn * terminal).moved(self.shift) for terminal in unique_boxes(self.cell, METAL1)),
+                                key=lambda terminal: terminal.left)
+        if len(self.terminals) != 2:
+            raise RuntimeError(f"{self.kind} {self.params}: {len(self.terminals)} terminals drawn")
+
+    def draw(self, leaf, x, y):
+        leaf.place(self.cell, x + self.shift.x, y + self.shift.y, self.rotation)
+        self.drops = [(snap(box.center().x), snap(box.center().y), net, "metal1")
+                      for box, net in zip(self.terminals, self.nets)]
+        self.risers = []
+
+
+# A MIM capacitor. The bottom plate (Metal5) comes down on the left and the top plate (TopMetal1)
+# on the right, each through a via stack to Metal3 under the capacitor.
+class Mim:
+    TOWER = 3.0
+
+    def __init__(self, size, top_net, bottom_net):
+        self.size = size
+        self.top_net = top_net
+        self.bottom_net = bottom_net
+
+    def prepare(self, leaf):
+        self.cell = leaf.pcell("cmim", {"w": f"{self.size:.3f}u", "l": f"{self.size:.3f}u"})
+        self.lower = leaf.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
+        self.upper = leaf.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                                              "vt1_columns": 1, "vt1_rows": 1})
+        self.width = self.size + 1.2
+        self.height = self.TOWER + self.size + 0.6
+        self.bottom = 0.0
+        self.top = self.height
+
+    def draw(self, leaf, x, y):
+        left = x + 0.6
+        base = y + self.TOWER
+        leaf.place(self.cell, left, base)
+        tower_y = y + 1.0
+        bottom_x = left + 2.0
+        top_x = left + self.size - 2.0
+        leaf.place(self.lower, bottom_x, tower_y)
+        leaf.rect(METAL5, bottom_x - 0.6, tower_y - 0.31, bottom_x + 0.6, base - 0.5)
+        leaf.place(self.upper, top_x, tower_y)
+        leaf.rect(TOPMETAL1, top_x - 0.82, tower_y - 0.82, top_x + 0.82, base + 1.5)
+        self.drops = [(bottom_x - x, 1.0, self.bottom_net, "metal3"), (top_x - x, 1.0, self.top_net, "metal3")]
+        self.risers = []
+
+
+def units(kind, width, length, plan, nets):
+    # two-finger units (stripes source, drain, source) in the order of plan; a letter maps to (source, gate, drain)
+    elements = []
+    for letter in plan:
+        source, gate, drain = nets[letter]
+        ties = (0, 2) if source == gate == drain else ()
+        elements.append(Mos(kind, width, length, [source, drain, source], [gate, gate], ties=ties))
+    return elements
+
+
+def slvs_tx_driver():
+    leaf = Leaf("slvs_tx_driver", ["VDD", "VSS", "PBIAS", "PCAS", "DP", "DN", "NGATE", "VCMS", "TXP", "TXN"])
+
+    # sink: 160 main fingers, the replica's 16 as a slice in the middle, a dummy finger at each end
+    stripes = ["VSS", "VSS"]
+    for drain in range(88):
+        stripes += ["rep_sink" if 40 <= drain < 48 else "sink", "VSS"]
+    stripes.append("VSS")
+    sink = Mos("nmos", 5.0, 0.3, stripes, ["VSS"] + ["NGATE"] * 176 + ["VSS"], ties=(0, 178))
+
+    # H-bridge: upper switches share the top node in the middle, TXP to the left and TXN to the right
+    upper = Mos("nmos", 5.0, 0.13,
+                ["top" if k % 2 == 0 else ("TXP" if k < 24 else "TXN") for k in range(49)],
+                ["DP"] * 24 + ["DN"] * 24)
+    lower_p = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXP" for k in range(9)], ["DN"] * 8)
+    lower_n = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXN" for k in range(9)], ["DP"] * 8)
+    replica_upper = Mos("nmos", 6.0, 0.13, ["rep_p", "rep_top", "rep_p"], ["VDD", "VDD"])
+    replica_lower = Mos("nmos", 4.0, 0.13, ["rep_n", "rep_sink"], ["VDD"])
+
+    # source and cascode units: 40 main (A), 4 replica (B) spread evenly, a dummy (D) at each end
+    plan = "D" + "".join("B" if k in (5, 16, 27, 38) else "A" for k in range(44)) + "D"
+    source = units("pmos", 6.0, 0.5, plan, {"A": ("VDD", "PBIAS", "src_mid"), "B": ("VDD", "PBIAS", "rep_mid"),
+                                           "D": ("VDD", "VDD", "VDD")})
+    cascode = units("pmos", 6.0, 0.3, plan, {"A": ("src_mid", "PCAS", "top"), "B": ("rep_mid", "PCAS", "rep_top"),
+                                            "D": ("VDD", "VDD", "VDD")})
+
+    # replica load: two rsil bars end to end, VCMS between them
+    load = {"w": "1u", "l": f"{REPLICA_LOAD_LENGTH}u"}
+    loads = [Resistor("rsil", load, ["rep_p", "VCMS"]), Resistor("rsil", load, ["VCMS", "rep_n"])]
+
+    leaf.build([
+        Channel(["sink", "rep_sink"]),
+        Row("nmos", [sink]),
+        Channel(["NGATE", "sink", "rep_sink", "rep_n", "rep_p", "rep_top", "top", "TXP|TXN"]),
+        Row("nmos", [replica_upper, lower_p, upper, lower_n, replica_lower]),
+        Channel(["DP", "DN", "top", "rep_top", "src_mid", "rep_mid"]),
+        Row("pmos", cascode, pitch=2.7),
+        Channel(["PCAS", "src_mid", "rep_mid"]),
+        Row("pmos", source, pitch=2.7),
+        Channel(["PBIAS", "rep_p", "VCMS", "rep_n"]),
+        Row(None, loads, gap=1.0),
+    ], trunks=["VSS", "VDD", "NGATE", "sink", "rep_sink", "rep_n", "rep_p", "rep_top", "top", "DP", "DN",
+               "src_mid", "rep_mid", "PCAS", "PBIAS", "VCMS"])
+    return leaf
+
+
+def slvs_cmfb_ota():
+    leaf = Leaf("slvs_cmfb_ota", ["VDD", "VSS", "PBIAS", "VCMS", "VREF", "NGATE"])
+
+    # mirror load, one finger each, a dummy at each end
+    load = Mos("nmos", 6.0, 2.0, ["mirror", "VSS", "NGATE"], ["mirror", "mirror"])
+    nmos_dummies = [Mos("nmos", 6.0, 2.0, ["VSS", "VSS"], ["VSS"], ties=(side,)) for side in (0, 1)]
+
+    # input pair: two-finger units in ABBA order on one diffusion, sources shared
+    stripes = ["tail"]
+    gates = []
+    for letter in "ABBAABBAABBAABBA":
+        drain, gate = {"A": ("mirror", "VCMS"), "B": ("NGATE", "VREF")}[letter]
+        stripes += [drain, "tail"]
+        gates += [gate, gate]
+    pair = Mos("pmos", 4.0, 2.0, stripes, gates)
+    pmos_dummies = [Mos("pmos", 4.0, 2.0, ["VDD"] * 3, ["VDD"] * 2, ties=(0, 2)) for _ in range(2)]
+    tail = Mos("pmos", 6.0, 0.5, ["VDD", "tail", "VDD"], ["PBIAS", "PBIAS"])
+
+    leaf.build([
+        Channel(["mirror", "NGATE"]),
+        Row("nmos", [nmos_dummies[0], load, nmos_dummies[1]]),
+        Channel(["mirror", "tail", "NGATE"]),
+        Row("pmos", [tail, pmos_dummies[0], pair, pmos_dummies[1]]),
+        Channel(["PBIAS", "VCMS", "VREF", "NGATE", "VSS"]),
+        Row(None, [Mim(45.0, "NGATE", "VSS")]),
+    ], trunks=["VSS", "VDD", "mirror", "NGATE", "PBIAS", "VCMS", "VREF"])
+    return leaf
+
+
+def slvs_bias():
+    leaf = Leaf("slvs_bias", ["VDD", "VSS", "IBIAS", "PBIAS", "PCAS", "VREF"])
+
+    # PCAS sink and its diode as two-finger units in ABBA order, a dummy at each end
+    stripes = ["VSS"]
+    for letter in "ABBA":
+        stripes += [{"A": "pcas_ref", "B": "PCAS"}[letter], "VSS"]
+    sink = Mos("nmos", 10.0, 1.0, stripes, ["pcas_ref"] * 8)
+    dummies = [Mos("nmos", 10.0, 1.0, ["VSS", "VSS"], ["VSS"], ties=(side,)) for side in (0, 1)]
+
+    # unit copies and their cascodes as the bridge's units, a dummy unit where a cascode is missing
+    dummy = ("VDD", "VDD", "VDD")
+    source = units("pmos", 6.0, 0.5, "DIPRD", {"D": dummy, "I": ("VDD", "IBIAS", "diode_mid"),
+                                             "P": ("VDD", "PBIAS", "pcas_ref"), "R": ("VDD", "PBIAS", "vref_mid")})
+    cascode = units("pmos", 6.0, 0.3, "DIDRD", {"D": dummy, "I": ("diode_mid", "PCAS", "IBIAS"),
+                                              "R": ("vref_mid", "PCAS", "VREF")})
+    weak_diode = Mos("pmos", 2.0, 0.5, ["VDD", "PCAS"], ["PCAS"])
+
+    # filter and reference resistors, then the three MIMs
+    filter_resistor = Resistor("rppd", {"w": "0.5u", "l": f"{FILTER_SEGMENT}u", "b": "2"}, ["IBIAS", "PBIAS"])
+    reference_resistor = Resistor("rppd", {"w": "1u", "l": "15.5u", "b": "0"}, ["VREF", "VSS"])
+    capacitors = [Mim(64.0, "PBIAS", "VDD"), Mim(26.0, "PCAS", "VDD"), Mim(52.0, "VREF", "VSS")]
+
+    leaf.build([
+        Channel(["pcas_ref", "PCAS"]),
+        Row("nmos", [dummies[0], sink, dummies[1]]),
+        Channel(["pcas_ref", "diode_mid", "vref_mid", "PCAS"]),
+        Row("pmos", source + [weak_diode], pitch=2.7),
+        Channel(["IBIAS", "PBIAS", "PCAS", "diode_mid", "vref_mid", "VREF"]),
+        Row("pmos", cascode, pitch=2.7),
+        Channel(["PCAS", "IBIAS", "PBIAS", "VREF", "VSS"]),
+        Row(None, [filter_resistor, reference_resistor], gap=3.0),
+        Channel(["PBIAS", "PCAS", "VREF", "VDD", "VSS"]),
+        Row(None, capacitors, gap=1.0),
+    ], trunks=["VSS", "VDD", "pcas_ref", "diode_mid", "vref_mid", "IBIAS", "PBIAS", "PCAS", "VREF"])
+    return leaf
+
+
+def slvs_tx_predriver():
+    leaf = Leaf("slvs_tx_predriver", ["VDD", "VSS", "TXD", "DP", "DN"])
+
+    # pass gate first, then the inverters in signal order: output, input, PMOS and NMOS finger widths
+    stages = [
+        ("a", "TXD", 2.0, 1.0),
+        ("p1", "p0", 2.0, 1.0),
+        ("p2", "p1", 4.0, 2.0),
+        ("DP", "p2", 6.0, 2.0),
+        ("n1", "a", 2.0, 1.0),
+        ("n2", "n1", 2.0, 1.0),
+        ("n3", "n2", 4.0, 2.0),
+        ("DN", "n3", 6.0, 2.0),
+    ]
+    pmos = [Mos("pmos", 2.0, 0.13, ["a", "p0"], ["VSS"])]
+    nmos = [Mos("nmos", 1.0, 0.13, ["a", "p0"], ["VDD"])]
+    for output, gate, p_width, n_width in stages:
+        if p_width == 6.0:
+            pmos.append(Mos("pmos", p_width, 0.13, ["VDD", output, "VDD"], [gate, gate]))
+        else:
+            pmos.append(Mos("pmos", p_width, 0.13, ["VDD", output], [gate]))
+        nmos.append(Mos("nmos", n_width, 0.13, ["VSS", output], [gate]))
+
+    leaf.build([
+        Channel(["a", "p0", "p1", "p2", "DP", "n1", "n2", "n3", "DN"]),
+        Row("nmos", nmos, pitch=2.0),
+        Channel(["TXD", "a", "p0", "p1", "p2", "n1", "n2", "n3", "DP", "DN"]),
+        Row("pmos", pmos, pitch=2.0),
+        Channel(["TXD", "VSS", "a", "p0", "p1", "p2", "n1", "n2", "n3"]),
+    ], trunks=["VSS", "VDD", "TXD", "a", "p0", "p1", "p2", "n1", "n2", "n3", "DP", "DN"])
+    return leaf
+
+
+LEAVES = {
+    "slvs_tx_driver": slvs_tx_driver,
+    "slvs_cmfb_ota": slvs_cmfb_ota,
+    "slvs_bias": slvs_bias,
+    "slvs_tx_predriver": slvs_tx_predriver,
+}
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: slvs_tx_layout.py OUTPUT_FOLDER [LEAF ...]")
+    folder = sys.argv[1]
+    names = sys.argv[2:] or list(LEAVES)
+    unknown = [name for name in names if name not in LEAVES]
+    if unknown:
+        sys.exit(f"slvs_tx_layout: unknown leaf {' '.join(unknown)}")
+    for name in names:
+        print(f"slvs_tx_layout: drawing {name}")
+        LEAVES[name]().write(folder)
+
+
+if __name__ == "__main__":
+    main()
