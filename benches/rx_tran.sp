@@ -111,6 +111,8 @@ echo "rx_delay_fall_ps = $&fall_ps"
 echo "rx_delay_skew_ps = $&skew_ps"
 echo "rx_delay_rise_max_ps = $&rise_max_ps"
 echo "rx_delay_fall_max_ps = $&fall_max_ps"
+echo "rx_delay_ps = $&rise_max_ps"
+echo "rx_delay_ps = $&fall_max_ps"
 echo "rx_eye_ui = $&eye_ui"
 .endc
 .end

@@ -1,0 +1,215 @@
+"""Crossings script on logs and rows with known answers"""
+
+import importlib.util
+import shutil
+
+import pytest
+
+from conftest import CASES, ROOT
+
+SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "benches" / "crossings.py")
+crossings = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crossings)
+
+WINDOW = {"name": "rx_term", "figure": "rx_term.term_ohm", "min": 75, "max": 125, "unit": "ohm"}
+FLOOR = {"name": "rx_tail_margin", "figure": "rx_cm.tail_margin_mv", "min": 50, "unit": "mV"}
+CEILING = {"name": "rx_delay", "figure": "rx_tran.rx_delay_ps", "max": 300, "stretch": True}
+
+
+def read_case(name):
+    return (CASES / f"crossings_{name}.log").read_text()
+
+
+# parse the echoed figures
+def test_figures_in_order():
+    figures = crossings.parse_figures(read_case("clean"))
+    print(figures)
+    assert figures["vod_mv"] == [209.247, 195.5]
+    assert figures["vcm_v"] == [0.2]
+    assert figures["unity_gain_mhz"] == [6.1277e6]
+
+
+def test_measure_lines_are_not_figures():
+    figures = crossings.parse_figures(read_case("clean"))
+    assert "vod_high" not in figures
+
+
+@pytest.mark.parametrize("case", ["error", "garbled_value", "garbled_nan", "no_figures"])
+def test_bad_log_fails(case):
+    with pytest.raises(crossings.RunError) as error:
+        crossings.parse_figures(read_case(case))
+    print(error.value)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(crossings.RunError):
+        crossings.read_figures(tmp_path, "rx_term")
+
+
+def test_two_runs_fail(tmp_path):
+    for sample in ("tt_sample_1", "tt_sample_2"):
+        folder = tmp_path / "spec" / "rx_offset" / sample
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "crossings_clean.log", folder / "run.log")
+    with pytest.raises(crossings.RunError):
+        crossings.read_figures(tmp_path, "rx_offset")
+
+
+def test_one_run_is_read(tmp_path):
+    folder = tmp_path / "spec" / "tx_dc" / "ff_cold"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "crossings_clean.log", folder / "run.log")
+    assert crossings.read_figures(tmp_path, "tx_dc")["vod_mv"] == [209.247, 195.5]
+
+
+# worst value against a window, both orders
+@pytest.mark.parametrize("values", [[120.0, 80.0], [80.0, 120.0]])
+def test_equal_margins_take_higher(values):
+    assert crossings.judge(WINDOW, {"term_ohm": values}) == (120.0, "met")
+
+
+@pytest.mark.parametrize("values", [[122.0, 80.0], [80.0, 122.0]])
+def test_worst_closer_to_top(values):
+    assert crossings.judge(WINDOW, {"term_ohm": values}) == (122.0, "met")
+
+
+@pytest.mark.parametrize("values", [[78.0, 110.0], [110.0, 78.0]])
+def test_worst_nearest_bottom(values):
+    assert crossings.judge(WINDOW, {"term_ohm": values}) == (78.0, "met")
+
+
+@pytest.mark.parametrize("values", [[94.0, 188.0], [188.0, 94.0]])
+def test_doubled_value_is_missed(values):
+    assert crossings.judge(WINDOW, {"term_ohm": values}) == (188.0, "missed")
+
+
+@pytest.mark.parametrize("values", [[47.0, 94.0], [94.0, 47.0]])
+def test_halved_value_is_missed(values):
+    assert crossings.judge(WINDOW, {"term_ohm": values}) == (47.0, "missed")
+
+
+@pytest.mark.parametrize("values", [[60.0, 51.0], [51.0, 60.0]])
+def test_floor_takes_least(values):
+    assert crossings.judge(FLOOR, {"tail_margin_mv": values}) == (51.0, "met")
+
+
+def test_negative_margin_is_missed():
+    assert crossings.judge(FLOOR, {"tail_margin_mv": [-60.0]}) == (-60.0, "missed")
+
+
+@pytest.mark.parametrize("values", [[620.0, 280.0], [280.0, 620.0]])
+def test_stretch_miss_is_marked(values):
+    assert crossings.judge(CEILING, {"rx_delay_ps": values}) == (620.0, "missed (stretch)")
+
+
+def test_figure_not_printed():
+    assert crossings.judge(WINDOW, {"rsil_share_pct": [51.0]}) == (None, "not printed")
+
+
+# which rows hold at a crossing
+def test_rows_with_own_corners_are_not_applied():
+    row = dict(FLOOR, corners=["tt"])
+    assert not crossings.applies(row, "rx_cm")
+    assert crossings.applies(FLOOR, "rx_cm")
+    assert not crossings.applies(FLOOR, "rx_term")
+
+
+def test_rows_load_from_the_project():
+    rows = crossings.load_rows(ROOT / crossings.CONFIGURATION)
+    names = [row["name"] for row in rows]
+    assert names.index("tx_vod") < names.index("rx_term")
+
+
+def test_no_rows_fails(tmp_path):
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(crossings.RunError):
+        crossings.load_rows(empty)
+
+
+# document with a failed run and a missed row
+def test_document_lists_failures(tmp_path):
+    corners = {name: {"name": name, "process": "ff", "vdd": 1.08, "temp": 100}
+               for name, _, _ in crossings.CROSSINGS}
+    results = [{"bench": "rx_term", "corner": "ff_lowv_hot", "command": "",
+                "figures": {"term_ohm": [188.0, 94.0]}, "missed": ["rx_term"]},
+               {"bench": "rx_cm", "corner": "ff_lowv_hot", "command": "",
+                "error": "signoff sim exited with 1"}]
+    document = tmp_path / "crossings.rst"
+    misses = crossings.write_document(document, corners, results, [WINDOW, FLOOR], "today")
+    text = document.read_text()
+    print(text)
+    assert "188 missed" in text
+    assert "not run" in text
+    assert any("rx_cm at ff_lowv_hot did not run" in miss for miss in misses)
+    assert any(miss.startswith("rx_term at ff_lowv_hot: 188") for miss in misses)
+
+
+def test_document_flags_disagreement(tmp_path):
+    corners = {name: {"name": name, "process": "ss", "vdd": 1.08, "temp": 0}
+               for name, _, _ in crossings.CROSSINGS}
+    results = [{"bench": "rx_cm", "corner": "ss_bcs_cold", "command": "",
+                "figures": {"tail_margin_mv": [80.0]}, "missed": ["rx_tail_margin"]}]
+    misses = crossings.write_document(tmp_path / "crossings.rst", corners, results, [FLOOR],
+                                      "today")
+    print(misses)
+    assert misses == ["rx_tail_margin at ss_bcs_cold: signoff sim and this script disagree"]
+
+
+# leaves simulated from a layout
+def test_schematic_leaves_are_not_drawn(tmp_path):
+    configuration = tmp_path / "schematic.toml"
+    configuration.write_text('[library]\ncells = ["slvs_rx_term", "slvs_bias"]\n'
+                             'schematic = "ip/{cell}.sp"\n')
+    assert crossings.drawn_cells(configuration) == []
+
+
+def test_drawn_leaves_are_named(tmp_path):
+    configuration = tmp_path / "drawn.toml"
+    configuration.write_text('[library]\ncells = ["slvs_bias", "slvs_rx_term"]\n'
+                             'layout = "build/gds/{cell}.gds"\n'
+                             '[[cell]]\nname = "slvs_rx_term"\nlayout = ""\n')
+    assert crossings.drawn_cells(configuration) == ["slvs_bias"]
+
+
+# level at the receiver pins
+def run_with(figures):
+    return {"figures": figures, "missed": []}
+
+
+def test_level_known_answer():
+    level = crossings.pin_level(run_with({"vod_mv": [200.0, 210.0]}),
+                                run_with({"term_ohm": [110.0]}))
+    assert level == pytest.approx((220.0, 231.0))
+
+
+def test_level_extremes_in_both_orders():
+    for vod in ([216.0, 200.0], [200.0, 216.0]):
+        for term in ([76.0, 114.0], [114.0, 76.0]):
+            level = crossings.pin_level(run_with({"vod_mv": vod}), run_with({"term_ohm": term}))
+            assert level == pytest.approx((152.0, 246.24))
+
+
+def test_level_without_a_run_is_none():
+    assert crossings.pin_level(None, run_with({"term_ohm": [94.0]})) is None
+    assert crossings.pin_level({"error": "no figures printed"},
+                               run_with({"term_ohm": [94.0]})) is None
+
+
+def test_level_with_a_missing_figure_fails():
+    with pytest.raises(crossings.RunError):
+        crossings.pin_level(run_with({"vcm_v": [0.2]}), run_with({"term_ohm": [94.0]}))
+
+
+def test_document_flags_level_outside_window(tmp_path):
+    corners = {name: {"name": name, "process": "ff", "vdd": 1.32, "temp": 100}
+               for name, _, _ in crossings.CROSSINGS}
+    results = [{"bench": "tx_dc", "corner": "ff_wcs_hot", "command": "", "missed": [],
+                "figures": {"vod_mv": [216.0, 216.0]}},
+               {"bench": "rx_term", "corner": "ff_wcs_hot", "command": "", "missed": [],
+                "figures": {"term_ohm": [140.0, 140.0]}}]
+    misses = crossings.write_document(tmp_path / "crossings.rst", corners, results, [WINDOW],
+                                      "today")
+    print(misses)
+    assert any(miss.startswith("level at the receiver pins at ff_wcs_hot: 302.4") for miss in misses)
+    assert any(miss.startswith("rx_term at ff_wcs_hot: 140") for miss in misses)
