@@ -1,6 +1,5 @@
 * link_640: PRBS7 through the channel at 640 Mb/s
-* CLK_RX is shifted by half a UI, so the checker samples near the middle of the eye.
-.param ui=1.5625n rx_phase=0.78125n
+.param ui=1.5625n rx_phase={rx_phase_640}
 .include $ROOT/benches/link.inc
 .include $ROOT/benches/channel.sp
 

@@ -1,5 +1,5 @@
 * link_channel: PRBS7 through the channel into the own receiver at 320 Mb/s
-.param ui=3.125n rx_phase=0
+.param ui=3.125n rx_phase={rx_phase_320}
 .include $ROOT/benches/link.inc
 .include $ROOT/benches/channel.sp
 
@@ -16,6 +16,6 @@ tran 20p 580n
 let pwr = v(vdd_dut)*i(vmeter)
 set wr_singlescale
 set wr_vecnames
-wrdata link_channel.txt v(txd) v(rxd) v(clk) v(clk_rx) v(rst_n) v(pass) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) pwr
+wrdata link_channel.txt v(txd) v(rxd) v(clk) v(clk_rx) v(rst_n) v(pass) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(rxp) v(rxn) v(txp) v(txn) pwr
 .endc
 .end

@@ -1,5 +1,5 @@
 * link_loopback: PRBS7 through the on-die loopback gates at 320 Mb/s
-.param ui=3.125n rx_phase=0
+.param ui=3.125n rx_phase={rx_phase_320}
 .include $ROOT/benches/link.inc
 
 * loopback mode, link pins off the probe card

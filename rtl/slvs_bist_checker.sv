@@ -12,9 +12,13 @@ module slvs_bist_checker #(
     output logic       pass
 );
 
+    logic       received;     // RXD as sampled at the port
     logic [6:0] history;      // history[0] is the newest bit
     logic [2:0] fill;
     logic [3:0] run_length;
+    logic       judged;
+    logic       judged_error;
+    logic       judged_transition;
     logic [7:0] checked;
     logic [5:0] transitions;
     logic       failed;
@@ -27,54 +31,70 @@ module slvs_bist_checker #(
     logic       zero_state;
     logic       bit_error;
 
+    // Sample RXD in one flip-flop, so that its setup window is that flip-flop's
+    // alone. It has no reset: while RST_N is low it keeps sampling the level
+    // that the link holds, which continues the run of seven ones.
+    always_ff @(posedge clk)
+        received <= rxd;
+
     // Predict from taps 7 and 6 of the received history
     assign filled    = (fill == 3'd7);
     assign predicted = history[6] ^ history[5];
 
     // Track the run of equal bits, which PRBS7 limits to 7 ones and 6 zeros
-    assign repeated  = (fill != 3'd0) && (rxd == history[0]);
+    assign repeated  = (fill != 3'd0) && (received == history[0]);
     assign next_run  = !repeated ? 4'd1 : (run_length == 4'd15) ? run_length : run_length + 4'd1;
-    assign run_error = rxd ? (next_run > 4'd7) : (next_run > 4'd6);
+    assign run_error = received ? (next_run > 4'd7) : (next_run > 4'd6);
 
     // Catch a receiver stuck low, which the predictor alone accepts
     assign zero_state = (history == 7'd0);
 
-    assign bit_error = rxd != predicted || run_error || zero_state;
+    assign bit_error = received != predicted || run_error || zero_state;
 
+    // Judge each bit and register the verdict before the counters
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history     <= '0;
-            fill        <= '0;
-            run_length  <= '0;
+            history           <= '0;
+            fill              <= '0;
+            run_length        <= '0;
+            judged            <= 1'b0;
+            judged_error      <= 1'b0;
+            judged_transition <= 1'b0;
+        end else begin
+            history           <= {history[5:0], received};
+            run_length        <= next_run;
+            judged            <= filled;
+            judged_error      <= filled && bit_error;
+            judged_transition <= filled && !repeated;
+
+            // Fill the predictor without judging these bits
+            if (!filled)
+                fill <= fill + 3'd1;
+        end
+    end
+
+    // Count judged bits and errors
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             checked     <= '0;
             transitions <= '0;
             failed      <= 1'b0;
             err_count   <= '0;
             pass        <= 1'b0;
-        end else begin
-            history    <= {history[5:0], rxd};
-            run_length <= next_run;
+        end else if (judged) begin
+            if (checked != 8'(PASS_BITS))
+                checked <= checked + 8'd1;
+            if (judged_transition && transitions != 6'(PASS_TRANSITIONS))
+                transitions <= transitions + 6'd1;
 
-            // Fill the predictor without judging these bits
-            if (!filled)
-                fill <= fill + 3'd1;
-
-            // Judge every bit once the predictor is full
-            if (filled) begin
-                if (checked != 8'(PASS_BITS))
-                    checked <= checked + 8'd1;
-                if (!repeated && transitions != 6'(PASS_TRANSITIONS))
-                    transitions <= transitions + 6'd1;
-
-                if (bit_error) begin
-                    failed <= 1'b1;
-                    pass   <= 1'b0;
-                    if (err_count != 8'hff)
-                        err_count <= err_count + 8'd1;
-                end else begin
-                    pass <= !failed && checked == 8'(PASS_BITS)
-                            && transitions == 6'(PASS_TRANSITIONS);
-                end
+            if (judged_error) begin
+                failed <= 1'b1;
+                pass   <= 1'b0;
+                if (err_count != 8'hff)
+                    err_count <= err_count + 8'd1;
+            end else begin
+                pass <= !failed && checked == 8'(PASS_BITS)
+                        && transitions == 6'(PASS_TRANSITIONS);
             end
         end
     end

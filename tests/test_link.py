@@ -39,6 +39,28 @@ def run_case(case, *options, vdd=VDD):
     return run(CASES / f"{case}.txt", "--ui", UI, "--vdd", vdd, *options)
 
 
+def printed(output, name):
+    """Every value printed under name, in order."""
+    values = []
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == name:
+            values.append(float(match.group(2)))
+    return values
+
+
+def drop_column(case, name, path):
+    """Copy of a case without one column."""
+    lines = (CASES / f"{case}.txt").read_text().splitlines()
+    column = lines[1].split().index(name)
+    kept = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        kept.append(" ".join(fields[:column] + fields[column + 1:]))
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def assert_fails(code, figures, output, reason):
     assert code != 0
     assert figures == {}, "a failed run must print no figure"
@@ -68,7 +90,9 @@ def test_eye_width(case, bits, width):
     assert figures["errors"] == 0
     assert figures["pass"] == 1
     assert figures["eye_width_ui"] == pytest.approx(width, abs=1e-3)
+    assert figures["latency_bits"] == 1
     assert "power_mw" not in figures
+    assert "rx_swing_mv" not in figures
 
 
 @pytest.mark.parametrize("case, error_count, mismatches", [
@@ -98,6 +122,70 @@ def test_latency_is_taken_from_the_command_line():
     assert code == 0
     assert figures["errors"] == 0
     assert figures["bits"] == 163
+
+    code, figures, output = run_case("rxd_late", "--latency", "1")
+    assert_fails(code, figures, output, "but TXD changes")
+    assert "83 mismatch(es)" in output
+
+
+@pytest.mark.parametrize("case, latency, crossings", [
+    ("clean", 1, 83),
+    ("rxd_late", 2, 82),
+    ("rxd_latency_7", 7, 81),
+])
+def test_latency_is_found(case, latency, crossings):
+    code, figures, output = run_case(case)
+    assert code == 0
+    assert figures["latency_bits"] == latency
+    assert figures["errors"] == 0
+    assert figures["bits"] == 163
+    assert f"{crossings} rxd crossings against {crossings} TXD transitions" in output
+
+
+def test_rxd_one_bit_late_is_found():
+    """RXD one bit later than the clean case now passes at two bits.
+
+    This case once failed, because the measurement compared at a fixed
+    latency of one bit. The latency is searched now, and two bits lies inside
+    the range that the checker accepts, so the run passes and says so.
+    """
+    code, figures, output = run_case("rxd_late")
+    assert code == 0
+    assert figures["latency_bits"] == 2
+    assert figures["errors"] == 0
+    assert "mismatches at latencies 0 to 10 over 163 samples: 83 83 0 " in output
+
+
+@pytest.mark.parametrize("case, setup, hold", [
+    ("clean", 1.5625, 1.5625),
+    ("setup_smaller", 0.625, 1.25),
+    ("hold_smaller", 1.40625, 0.46875),
+    ("rise_early_fall_late", 1.40625, 1.25),
+    ("phase_wrap", 1.46875, 1.4375),
+])
+def test_sampling_margins(case, setup, hold):
+    code, figures, _ = run_case(case)
+    assert code == 0
+    assert figures["setup_margin_ns"] == pytest.approx(setup, abs=1e-4)
+    assert figures["hold_margin_ns"] == pytest.approx(hold, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, swing", [
+    ("pins", [210.0, 190.0]),
+    ("pins_low_larger", [190.0, 210.0]),
+])
+def test_pin_levels(case, swing):
+    code, figures, output = run_case(case, "--pins")
+    assert code == 0
+    assert printed(output, "rx_swing_mv") == pytest.approx(swing, abs=1e-3)
+    assert printed(output, "tx_cm_pp_mv") == pytest.approx([65.0], abs=1e-3)
+    assert figures["errors"] == 0
+
+
+def test_pin_levels_need_the_option():
+    code, figures, _ = run_case("pins")
+    assert code == 0
+    assert "rx_swing_mv" not in figures and "tx_cm_pp_mv" not in figures
 
 
 def test_settle_moves_the_window():
@@ -144,11 +232,28 @@ def test_case_fails(case, reason):
     assert_fails(*run_case(case), reason)
 
 
-def test_rxd_one_bit_late_fails():
-    code, figures, output = run_case("rxd_late")
-    assert not (code == 0 and figures.get("errors") == 0)
-    assert_fails(code, figures, output, "but TXD changes")
-    assert "83 mismatch(es)" in output
+@pytest.mark.parametrize("case, latency", [
+    ("rxd_latency_8", 8),
+    ("rxd_latency_0", 0),
+])
+def test_latency_outside_the_range_fails(case, latency):
+    assert_fails(*run_case(case), f"rxd matches txd best at a latency of {latency} bits")
+
+
+def test_given_latency_outside_the_range_fails():
+    assert_fails(*run_case("rxd_latency_8", "--latency", "8"),
+                 "a latency of 8 bits was given")
+
+
+def test_pin_level_on_a_slow_edge_fails():
+    assert_fails(*run_case("pins_slow_edge", "--pins"),
+                 "the differential at the receiver pins is not settled half a UI before 21 of 21")
+
+
+def test_pins_without_their_columns_fail(tmp_path):
+    assert_fails(*run_case("clean", "--pins"), "no rxp, rxn, txp, txn column(s)")
+    path = drop_column("pins", "rxn", tmp_path / "no_rxn.txt")
+    assert_fails(*run(path, "--ui", UI, "--vdd", VDD, "--pins"), "no rxn column(s)")
 
 
 def test_missing_file_fails(tmp_path):

@@ -8,14 +8,14 @@ The self-test logic of monlvs is a PRBS7 generator on CLK and a checker on CLK_R
 |---|---|
 | slvs_bist | top: ports below, one reset synchroniser in each clock domain |
 | slvs_bist_generator | 7-bit LFSR of x^7 + x^6 + 1 on CLK, TXD is its oldest bit |
-| slvs_bist_checker | predictor, run and zero-state checks, counters and PASS on CLK_RX |
+| slvs_bist_checker | input flip-flop, predictor, run and zero-state checks, verdict register, counters and PASS on CLK_RX |
 | slvs_bist_reset_sync | two flip-flops, asynchronous assertion and synchronous release |
 | slvs_bist_cosim | co-simulation top only, see below |
 
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | generator clock, one bit a period |
-| CLK_RX | input | checker clock, RXD is sampled on its rising edge |
+| CLK_RX | input | checker clock, RXD is sampled on its rising edge by one flip-flop |
 | RST_N | input | active low, asserts at once and releases after two edges of each clock |
 | RXD | input | received bit |
 | TXD | output | PRBS7 bit, launched on the rising edge of CLK |
@@ -24,11 +24,15 @@ The self-test logic of monlvs is a PRBS7 generator on CLK and a checker on CLK_R
 
 The generator resets to 1000000, which is the last bit of the run of seven ones. TXD stays high during reset, so the level that the link carries while the generator waits is itself part of the sequence.
 
-The checker shifts every received bit into a seven-bit history. The first seven bits after the release only fill the history. They are neither judged nor counted as checked bits. Each later bit is checked, and it is an error when any of these holds:
+RXD goes to exactly one flip-flop on CLK_RX and to nothing else, so the setup and hold window that RXD must respect around each CLK_RX edge is that flip-flop's own. The flip-flop has no reset, because a reset to zero would put a false zero into the history at the release. While RST_N is low it keeps sampling the level that the link holds.
+
+The checker shifts every bit from the input flip-flop into a seven-bit history. The first seven bits after the release only fill the history. They are neither judged nor counted as checked bits. Each later bit is checked, and it is an error when any of these holds:
 
 - it differs from the prediction, history bit 7 XOR history bit 6,
 - it extends a run of ones beyond seven or a run of zeros beyond six,
 - the history is all zeros.
+
+The verdict of each bit (judged, error, transition) is registered, and the counters and PASS act on the registered verdict one CLK_RX period later. This keeps the predictor and the run counter out of the paths into ERR_COUNT and PASS.
 
 The run and zero-state checks catch a receiver stuck low, which the predictor alone accepts. A receiver stuck high or an inverted stream misses the prediction on every bit. One flipped bit gives three errors, as the bit passes through the newest position and then the two taps.
 
@@ -36,7 +40,16 @@ PASS rises after the 150th checked bit when at least 60 transitions were seen an
 
 ### Latency
 
-The checker synchronises to the stream by itself, so the latency from TXD to RXD need not be known. Because the reset level continues the run of seven ones, a bit may reach the sampling edge up to seven CLK_RX periods after the CLK edge that launched it. A longer latency makes the reset level look like a run of eight ones and costs one or two errors.
+The checker synchronises to the stream by itself, so the latency from TXD to RXD need not be known. The latency L is counted in whole bits, from the CLK edge that launches a bit to the CLK edge paired with the CLK_RX edge that samples it at the RXD port, where a CLK_RX edge is paired with the CLK edge at or just before it. The link measurement counts it the same way.
+
+Because the reset level continues the run of seven ones, the history sees the reset level for L + 1 bits, one bit more than the latency because of the input flip-flop. The checker leaves reset on a CLK_RX edge and the generator on a CLK edge. When RST_N rises between a CLK edge and the CLK_RX edge that follows it, the checker leaves reset one period ahead and sees one more bit of the reset level. The run of ones must not exceed seven, so the checker accepts a latency of:
+
+| Release of RST_N | Latency accepted |
+|---|---|
+| between a CLK_RX edge and the next CLK edge | up to 6 bits |
+| between a CLK edge and the next CLK_RX edge | up to 5 bits |
+
+A longer latency makes the reset level look like a run of eight ones and costs one error or more, so PASS stays low. In the harness RST_N rises at 14 ns. At 320 Mb/s that lies 1.5 ns after a CLK edge, so a CLK_RX phase above 1.5 ns gives the second row. At 640 Mb/s it lies just before a CLK edge, and the first row applies at any phase below 1.5 ns.
 
 ## Co-simulation build
 
@@ -74,11 +87,13 @@ signoff inlines the harness, drops the standard-cell include and supplies the ce
 | rx_phase | 0 | delay of CLK_RX after CLK, from 0 to less than ui |
 | reset_release | 14n | time at which RST_N rises |
 
+The link decks set rx_phase from rx_phase_320 or rx_phase_640 in benches/link.inc, the tester's setting for each rate, which is the same at every corner and in both modes.
+
 The clock and reset sources have 50 ps edges. The bridges switch at VDD/2 with 10 ps of delay, the dac_bridges have 50 ps edges, and d_cosim has 50 ps of output delay. Each is set explicitly, because XSPICE defaults them to 1 ns. The adc_bridges have one threshold, so they never pass an unknown value to the logic.
 
 At the operating point the co-simulation has not started, so txd sits low until reset loads the seed about 0.2 ns later. Judge nothing before reset_release.
 
-PASS rises 161 CLK_RX periods after the release in the co-simulation build, plus the link latency. At 320 Mb/s with the defaults that is about 520 ns, so run a link deck for at least 570 ns (180 bits).
+PASS rises on the 162nd CLK edge after the release of RST_N in the co-simulation build: two edges for the synchroniser, seven to fill the history, 150 checked bits, one for the verdict register, one for PASS and one for the retiming onto CLK. It does not depend on the link latency, and a CLK_RX phase that makes the checker leave reset one period ahead moves it one period earlier. In the link decks PASS rose at 518.9 ns at 320 Mb/s and at 265.8 ns at 640 Mb/s, at tt and at ss_hot alike, so run a link deck for at least 570 ns or 300 ns.
 
 ### Waveform file
 
@@ -104,13 +119,30 @@ Decks that close the loop digitally with one kit buffer from txd to rxd were run
 | inverted (kit inverter) | 168 | 0 | 73 s |
 | loopback at 640 Mb/s, rx_phase = ui/2 | 0 | 1 | 74 s |
 
-The failing cases count every checked bit. The run times of the failing cases were taken with two runs side by side.
+The failing cases count every checked bit. The run times of the failing cases were taken with two runs side by side. These runs were made before the input flip-flop and the verdict register were added.
+
+The checker with both was run in Icarus alone, through slvs_bist_cosim, with RXD driven as TXD after a transport delay and 200 bits after the release:
+
+| Case | ERR_COUNT | PASS |
+|---|---|---|
+| latency 1 to 6 at 320 Mb/s, CLK_RX 0 to 3 ns after CLK | 0 | 1 |
+| latency 7 at 320 Mb/s | 1 | 0 |
+| latency 8 at 320 Mb/s | 2 | 0 |
+| latency 1 to 5 at 640 Mb/s, CLK_RX half a UI after CLK, released one period ahead | 0 | 1 |
+| latency 6 at 640 Mb/s, released one period ahead | 1 | 0 |
+| RXD held low, held high and inverted | 190 | 0 |
+
+PASS rose 161 periods after the first CLK edge after the release in every passing case, one period later than before the verdict register.
 
 ## Failures met
 
 ### Lost TXD edge in d_cosim
 
 With slvs_bist loaded directly and a 5 ps maximum step, the loopback deck counted errors from about 515 ns on (9 errors by the end), although the generator's state was correct in Icarus. TXD changed on CLK at the same instant as PASS changed on CLK_RX, and the analog TXD never saw that change. d_cosim writes a pending output at the start of a step and can write a second batch in the same call, which clears the changed flags of the first. The fix is slvs_bist_cosim, which makes every output change on CLK alone. With it the same deck at 5 ps passes, the stuck-high deck at 5 ps counts 168 errors, and TXD follows PRBS7 in every run above, including the stuck cases where ERR_COUNT changes on every bit.
+
+### Latency reach depends on the release
+
+The checker was documented as accepting a latency of up to seven bits. In the Icarus runs above, the checker without the input flip-flop passed at seven bits when both domains left reset in the same period, but failed at seven bits with one error when the checker left reset one period ahead, at 640 Mb/s with CLK_RX half a UI late. The reach is one bit shorter in that case, and one bit shorter again with the input flip-flop. The latency section now gives both.
 
 ### `checker` is a keyword
 

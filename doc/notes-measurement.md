@@ -1,13 +1,13 @@
 # Link measurement
 
-The link figures come from the Python package monlvs, which reads the waveforms that a link testbench writes and turns them into the specification's figures. The checker on die already counts errors, but the package does not trust it alone: it decodes RXD itself, aligns it with TXD at a fixed latency, and refuses any run that it cannot judge. The eye is measured from the same waveform.
+The link figures come from the Python package monlvs, which reads the waveforms that a link testbench writes and turns them into the specification's figures. The checker on die already counts errors, but the package does not trust it alone. It decodes RXD itself, finds the latency at which RXD matches TXD, counts the errors there, and refuses any run that it cannot judge. The eye and the sampling margins are measured from the same waveform, and the levels at the link pins on request.
 
 ## Running it
 
 A link deck writes its waveforms with wrdata and names the measurement as its post step:
 
 ```
-post = "python3 -m monlvs.link link.txt --ui 3.125e-9 --power"
+post = "python3 -m monlvs.link link_channel.txt --ui 3.125e-9 --power --pins"
 ```
 
 | Option | Default | Meaning |
@@ -15,9 +15,10 @@ post = "python3 -m monlvs.link link.txt --ui 3.125e-9 --power"
 | FILE | | wrdata file, relative to $SIGNOFF_DIR when that is set, else to the current folder |
 | --ui | required | unit interval in seconds |
 | --vdd | $SIGNOFF_VDD | supply in volts, required when the variable is not set |
-| --latency | 1 | bits from the launching clk edge to the sampling clk_rx edge |
+| --latency | searched | compare at exactly this latency in bits, without the search |
 | --settle | 8 | UI from the release of rst_n to the first sample |
 | --power | off | also print power_mw from the pwr column |
+| --pins | off | also print rx_swing_mv and tx_cm_pp_mv from the rxp, rxn, txp and txn columns |
 
 The deck must set `wr_singlescale` and `wr_vecnames`. A node voltage may be written as it is, because the reader takes the column `v(txd)` as `txd`. A vector made with `let`, such as the power, is written under its own name:
 
@@ -25,7 +26,7 @@ The deck must set `wr_singlescale` and `wr_vecnames`. A node voltage may be writ
 set wr_singlescale
 set wr_vecnames
 let pwr = v(vdd_dut) * i(vmeter)
-wrdata link.txt v(txd) v(rxd) v(clk) v(clk_rx) v(rst_n) v(pass) v(err0) ... v(err7) pwr
+wrdata link_channel.txt v(txd) v(rxd) v(clk) v(clk_rx) v(rst_n) v(pass) v(err0) ... v(err7) v(rxp) v(rxn) v(txp) v(txn) pwr
 ```
 
 | Column | Content |
@@ -36,6 +37,7 @@ wrdata link.txt v(txd) v(rxd) v(clk) v(clk_rx) v(rst_n) v(pass) v(err0) ... v(er
 | rst_n | reset of slvs_bist |
 | pass, err0 to err7 | PASS and ERR_COUNT bits 0 to 7 |
 | pwr | power drawn by monlvs from its VDD pin in W, positive, needed with --power |
+| rxp, rxn, txp, txn | the four link pins in V, needed with --pins |
 
 Lines that begin with `#` are skipped. Any other line that is not a row of numbers, one for each column, fails the run.
 
@@ -46,20 +48,49 @@ The script prints its progress, then these lines. On any failure it prints a lin
 | Figure | Meaning |
 |---|---|
 | bits | number of RXD samples compared with TXD in the window |
-| errors | the larger of ERR_COUNT at the end and the mismatches in the window |
+| errors | the larger of ERR_COUNT at the end and the mismatches at the latency found |
 | pass | PASS at the end (always 1, because a low PASS fails the run) |
+| latency_bits | bits from the launching clk edge to the sampling clk_rx edge, 1 to 7 |
+| setup_margin_ns | least time from an RXD crossing to the next clk_rx edge |
+| hold_margin_ns | least time from a clk_rx edge to the next RXD crossing |
 | eye_width_ui | 1 minus the spread of the RXD crossings about the clk grid, in UI |
 | power_mw | time average of pwr over the window, in mW |
+| rx_swing_mv | settled differential level at the receiver pins, printed twice (high, then low) as magnitudes |
+| tx_cm_pp_mv | peak-to-peak of the common mode at the transmitter pins over the window |
 
-Note that errors above zero with PASS high is not a failure of the measurement. The figure is printed and the specification's row rejects it.
+Note that errors above zero with PASS high is not a failure of the measurement. The figure is printed and the specification's row rejects it. The margins and the levels at the pins carry no limit of their own in the measurement.
 
 ## Definitions
 
 The logic threshold is vdd/2. Clock edges are the upward crossings of vdd/2, linearly interpolated between rows. Every period of clk and of clk_rx must be within 10 % of the UI.
 
-The window runs from the first clk_rx edge at least `settle` UI after the last rising edge of rst_n to the last clk_rx edge in the file. RXD sample j is rxd at clk_rx edge j. It is compared with the TXD bit of the clk edge `latency` periods before the clk edge at or just before clk_rx edge j, and that bit is txd half a UI after its clk edge. A clk edge up to 0.1 UI after a clk_rx edge still counts as at that edge, because two buffered copies of one clock never cross at exactly the same instant. The latency is never searched for, so an RXD one bit late fails.
+The window runs from the first clk_rx edge at least `settle` UI after the last rising edge of rst_n to the last clk_rx edge in the file. RXD sample j is rxd at clk_rx edge j. At a latency of L bits it is compared with the TXD bit of the clk edge L periods before the clk edge at or just before clk_rx edge j, and that bit is txd half a UI after its clk edge. A clk edge up to 0.1 UI after a clk_rx edge still counts as at that edge, because two buffered copies of one clock never cross at exactly the same instant.
 
 The eye takes every crossing of rxd through vdd/2, in either direction, between the first and the last sample of the window. Each crossing's phase is its distance from the last clk edge before it, modulo the UI. The spread is the shortest arc of the circle that holds every phase, which is one UI less the largest gap between neighbouring phases, so an eye that straddles a clk edge is measured correctly.
+
+### Latency
+
+The latency is searched over 0 to 10 bits, wider than the 1 to 7 that a run may have, so that a best match outside that range is seen and reported rather than cut off. Each candidate is scored by its mismatches over the samples that every candidate can reach, so the scores compare alike, and the fewest mismatches win. A tie goes to the shorter latency. The progress output lists every score:
+
+```
+link: mismatches at latencies 0 to 10 over 163 samples: 83 83 0 82 83 85 83 84 77 77 83
+```
+
+PRBS7 against itself shifted by a bit or more mismatches in about half of the bits, so a working link stands out by more than 70 mismatches. bits and errors are then counted at the latency found, over the whole window. Note that the checker on die reaches fewer than seven bits (see the logic notes), and a run beyond its reach fails on PASS. With --latency the search is skipped, which you can use to see how a run fares at a latency that it did not choose.
+
+### Sampling margins
+
+The margins use every RXD crossing in the window, the same crossings as the eye. For each crossing, the setup margin is the time to the first clk_rx edge at or after it, and the hold margin is the time from the last clk_rx edge at or before it. Each figure is the least over all crossings, so a crossing exactly on a sampling edge gives zero for both. They are measured at the clk_rx node of the testbench, and leave out the clock tree and the setup and hold of the checker's input flip-flop (for sg13g2_dfrbpq_1 about 0.11 ns of setup and 0.06 ns of hold at the kit's typical Liberty corner, 0.19 ns and 0.09 ns at the slow one), which the margins must cover.
+
+The link decks take CLK_RX's phase from one setting for each rate in benches/link.inc, where the RXD crossings that it is centred on are given.
+
+### Levels at the link pins
+
+rx_swing_mv is the settled differential level v(rxp) - v(rxn). Each run of equal bits at the pins lies between two zero crossings of the differential, and a run that lasts three bits or more (more than 2.5 UI) is read half a UI before the crossing that ends it. The readings of each polarity are averaged, and the positive polarity is printed first. The level steps for a few round trips of the channel after each transition, because the reflections at the pads and the termination take that long to die out. A settled level is the one that the specification's amplitude window of 150 to 250 mV speaks of, so shorter runs are left out. The window must hold at least one long run of each polarity.
+
+A reading is refused when the differential moved by more than 10 percent of it over the quarter UI before it. That happens when the pins' edges are so slow that the differential leaves its level more than half a UI before it crosses zero, and the reading would then lie on the next edge. Through the channel model the largest move was 3.7 percent, at ff_hot.
+
+tx_cm_pp_mv is the peak-to-peak of (v(txp) + v(txn)) / 2 over the window, ends interpolated. It includes the short dips at each transition, which the static common mode of tx_dc does not see.
 
 ## Failures
 
@@ -76,10 +107,46 @@ A run fails when any of these holds:
 | rst_n | never rises through vdd/2, or is low at the end |
 | clocks | fewer than two edges, a period more than 10 % off the UI, or clk_rx slipping against clk |
 | digital columns | below -0.5 vdd or above 1.5 vdd (a wrong --vdd) |
+| latency | the best match outside 1 to 7 bits, or a --latency outside that range |
 | pwr with --power | column missing, or an average that is not positive |
+| rxp, rxn, txp, txn with --pins | any column missing, or no run of three bits or more of either polarity at the receiver pins |
 | file | missing, not text, no header, a missing or duplicate column, fewer than two rows, a field that is not a plain number (nan and inf included), a short or long row, a blank line, or time that does not increase |
 
 A level is between the logic levels when it lies above 0.2 vdd and below 0.8 vdd.
+
+## Link runs
+
+The link decks sample at a CLK_RX phase of 0.56 ns after CLK at both rates. These figures come from `signoff sim signoff/monlvs.toml BENCH --corner CORNER` with the post steps of signoff/monlvs.toml, the transmitter leaves simulated from their folded extracted netlists and the rest from the schematic. Every run compared 173 bits (175 at 640 Mb/s) with zero errors and PASS high.
+
+| Bench | Corner | latency_bits | setup_margin_ns | hold_margin_ns | eye_width_ui |
+|---|---|---|---|---|---|
+| link_channel | tt | 1 | 1.256 | 1.844 | 0.992 |
+| link_channel | ss_cold | 1 | 0.776 | 2.288 | 0.981 |
+| link_channel | ss_hot | 1 | 0.644 | 2.268 | 0.932 |
+| link_channel | ff_hot | 1 | 1.431 | 1.628 | 0.979 |
+| link_loopback | tt | 1 | 2.276 | 0.804 | 0.986 |
+| link_loopback | ss_cold | 1 | 1.825 | 1.277 | 0.993 |
+| link_loopback | ss_hot | 1 | 1.699 | 1.251 | 0.944 |
+| link_loopback | ff_hot | 1 | 2.470 | 0.642 | 0.996 |
+| link_640 | tt | 2 | 1.204 | 0.279 | 0.950 |
+| link_640 | ss_cold | 2 | 0.675 | 0.691 | 0.874 |
+| link_640 | ss_hot | 2 | 0.588 | 0.675 | 0.808 |
+| link_640 | ff_hot | 2 | 1.395 | 0.059 | 0.931 |
+
+| Corner | rx_swing_mv (high, low) | tx_cm_pp_mv |
+|---|---|---|
+| tt | 196.0, 196.6 | 52.6 |
+| ss_cold | 217.4, 218.4 | 44.3 |
+| ss_hot | 226.2, 227.0 | 70.2 |
+| ff_hot | 176.4, 176.5 | 97.9 |
+
+These levels are from link_channel with the receiver termination of rsil and rhigh in series.
+
+At 320 Mb/s the phase sits in the middle of the eye that loopback and the channel leave together, and it keeps about 0.64 ns clear of RXD's crossings on both sides. At 640 Mb/s no phase serves both modes with room for the input flip-flop. Loopback, run once at ss_cold, ss_hot and ff_hot as link_loopback with `--at ui=1.5625n` (its post step then fails on the UI, and the crossings were read from its waveforms), crossed 1.20 to 2.07 ns after CLK, and the channel 0.62 to 1.55 ns after CLK modulo the UI. Only 0.11 ns is left between them. The setting sits in its middle, so link_640 keeps just 0.06 ns of hold margin at ff_hot. A phase of about 0.3 ns would centre link_640 alone, with about 0.3 ns on each side, but it would sample loopback at 640 Mb/s on its crossings at the ss corners.
+
+### Phase moved with the extracted transmitter
+
+The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes.
 
 ## Reusing the eye
 
@@ -100,9 +167,16 @@ You run the tests with `python3 -m pytest -v tests`. They use waveform files in 
 | clk_rx_early | 163 bits with clk_rx 0.03 UI ahead of clk |
 | err_count_above, mismatch_above | 6 errors from ERR_COUNT 6 against 3 mismatches, and the reverse |
 | power | 3.4 mW inside the window, with 20 mW and 50 mW outside it |
-| rxd_late | fails at latency 1, 0 errors at latency 2 |
+| rxd_late | latency 2 found, 0 errors; with --latency 1 it fails with 83 mismatches |
+| rxd_latency_7 | latency 7 found, the longest accepted |
+| clean, setup_smaller, hold_smaller | setup and hold margins of 0.5 and 0.5 UI, 0.2 and 0.4 UI, 0.45 and 0.15 UI |
+| rise_early_fall_late, phase_wrap | setup and hold margins of 0.45 and 0.40 UI, 0.47 and 0.46 UI |
+| pins, pins_low_larger | rx_swing_mv 210 and 190, and 190 and 210, each with tx_cm_pp_mv 65 |
+| pins_slow_edge | fails, because the differential leaves each level 0.7 UI before it crosses zero |
 
-The cases that must fail are a flat RXD, an RXD with rising edges only, a mid-level rxd, pass or err3, PASS low with and without errors, rst_n held low, 148 bits, and garbled files (a text field, nan, a missing column, a truncated row, swapped rows, no rows).
+In the pins cases the differential at the receiver pins overshoots its settled level by 50 mV for 1.7 UI after every transition, so a run of one or two bits is read before it settles and must be left out. The common mode at the transmitter pins dips to 0.17 V after each transition and rises once to 0.235 V inside the window, and a spike to 0.4 V before the window must be left out.
+
+The cases that must fail are a flat RXD, an RXD with rising edges only, a mid-level rxd, pass or err3, PASS low with and without errors, rst_n held low, 148 bits, a best latency of 0 and of 8 bits, --latency 8, --pins on a file without the pin columns or without rxn alone, and garbled files (a text field, nan, a missing column, a truncated row, swapped rows, no rows).
 
 ## Design notes
 
@@ -114,7 +188,27 @@ A probe deck run through the sign-off tool failed with missing columns, because 
 
 Reading a file of 300 000 rows took 9.5 s when every field was checked in Python. Whole files are now converted at once, after a scan for any character that cannot belong to a number, and only a file that fails is read line by line to name the bad line. The same file now takes 4.5 s.
 
+The search first stopped at the first reason it found, a best latency outside the range, and dropped the reasons collected after it. A flat RXD then failed on its latency alone, and the rule that names an RXD that never crosses was never reached. The search now returns its choice, the range check adds a reason to the list, and the other rules still run.
+
+The case of an RXD one bit later than the clean case failed while the latency was fixed at one bit. With the search it passes at two bits, and its test now checks that.
+
 ## Limits
+
+### Probed loopback
+
+`make loopback-probed` runs link_loopback at tt with a 1 ns, 50 ohm line, open at the far end, on each of the four link pins, as a wafer tester's probe card would add them. It is outside CI. With the settings above it is refused:
+
+```
+link: 173 bits compared at a latency of 1, 0 mismatch(es)
+link: ERR_COUNT 0 at the end, PASS at 1.2 V
+link: least time from an rxd crossing to the next sample 0.1969 ns, from a sample to the next crossing 2.737 ns
+link: common mode at the transmitter pins spans 84.51 mV
+link: FAIL: the differential at the receiver pins is not settled half a UI before 22 of 22 run ends, first at 62.16 ns (-190.5 mV, then -52.55 mV), so the pins' edges are slower than the reading allows
+```
+
+The line on each pin must be charged after every transition, so the differential needs most of a UI to cross zero and then creeps towards its level over the whole run. RXD arrives about 2 ns later than without the lines, and the setup margin falls from 2.28 ns to 0.20 ns. With CLK_RX at 0.3 ns, the same run counted 108 errors (ERR_COUNT 108, 43 mismatches at a latency of 2 bits, PASS low), because the sampling instant fell on RXD's crossings. A pass in loopback with probes on the link pins therefore depends on the phase and proves no amplitude. Keep the link pins off the probe card, or disconnected by relays, during loopback.
+
+### Resolution
 
 Under the sign-off tool, wrdata wrote eleven significant digits, which resolves 0.1 fs at 1 us. Plain ngspice 45 writes nine by default, which resolves 10 fs at 1 us. A time step below that resolution prints two rows with the same time, and the file then fails as garbled, so a deck run outside the tool should set `numdgt` high enough.
 
