@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = "benches/crossings.toml"
-DOCUMENT = "doc/crossings.rst"
+DOCUMENT = "doc/crossings-runs.rst"
 OUT = "build/crossings"
 
 TRANSMITTER = ["tx_dc", "tx_loop", "tx_psrr", "tx_startup"]
@@ -236,7 +236,7 @@ def write_document(path, corners, results, rows, started, drawn=()):
     results_at = {(result["bench"], result["corner"]): result for result in results}
     names = [name for name, _, _ in CROSSINGS]
     misses = []
-    text = ["Crossings", "=========", "",
+    text = ["Crossing runs", "=============", "",
             "The block benches run once at the crossings of the specification's ranges of "
             "process, supply, temperature and passives that the four corners of CI leave out. "
             "Each runs on the same decks and cells as CI, from ``benches/crossings.toml``, which "

@@ -544,8 +544,8 @@ def slvs_cmfb_ota():
     leaf = Leaf("slvs_cmfb_ota", ["VDD", "VSS", "PBIAS", "VCMS", "VREF", "NGATE"])
 
     # mirror load, one finger each, a dummy at each end
-    load = Mos("nmos", 6.0, 2.0, ["mirror", "VSS", "NGATE"], ["mirror", "mirror"])
-    nmos_dummies = [Mos("nmos", 6.0, 2.0, ["VSS", "VSS"], ["VSS"], ties=(side,)) for side in (0, 1)]
+    load = Mos("nmos", 6.0, 4.0, ["mirror", "VSS", "NGATE"], ["mirror", "mirror"])
+    nmos_dummies = [Mos("nmos", 6.0, 4.0, ["VSS", "VSS"], ["VSS"], ties=(side,)) for side in (0, 1)]
 
     # input pair: two-finger units in ABBA order on one diffusion, sources shared
     stripes = ["tail"]
@@ -556,7 +556,7 @@ def slvs_cmfb_ota():
         gates += [gate, gate]
     pair = Mos("pmos", 4.0, 2.0, stripes, gates)
     pmos_dummies = [Mos("pmos", 4.0, 2.0, ["VDD"] * 3, ["VDD"] * 2, ties=(0, 2)) for _ in range(2)]
-    tail = Mos("pmos", 6.0, 0.5, ["VDD", "tail", "VDD"], ["PBIAS", "PBIAS"])
+    tail = Mos("pmos", 3.0, 0.5, ["VDD", "tail"], ["PBIAS"])
 
     leaf.build([
         Channel(["mirror", "NGATE"]),
@@ -564,7 +564,7 @@ def slvs_cmfb_ota():
         Channel(["mirror", "tail", "NGATE"]),
         Row("pmos", [tail, pmos_dummies[0], pair, pmos_dummies[1]]),
         Channel(["PBIAS", "VCMS", "VREF", "NGATE", "VSS"]),
-        Row(None, [Mim(45.0, "NGATE", "VSS")]),
+        Row(None, [Mim(72.0, "NGATE", "VSS")]),
     ], trunks=["VSS", "VDD", "mirror", "NGATE", "PBIAS", "VCMS", "VREF"])
     return leaf
 

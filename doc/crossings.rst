@@ -1,0 +1,25 @@
+Crossings and wafer test
+========================
+
+The four corners of CI (tt, ss_cold, ss_hot and ff_hot) leave out some combinations that the specification's ranges of process, supply, temperature and passives allow. You run each block's shortest bench at those crossings once, outside CI, with ``make crossings``. It writes ``doc/crossings-runs.rst``, which is included below with every figure, failures too.
+
+Two crossings failed on the first run, both in the transmitter's replica common-mode loop: a phase margin of 39.5 degrees at ff, wcs, 1.32 V and 0 C, and a loop gain of 18.6 dB at ss, bcs, 1.08 V and 100 C. The OTA was mended (see the transmitter notes), and both cases are kept as rows in ``signoff/cm_loop_crossings.toml``, which CI runs. The receiver held every row at every crossing.
+
+Loopback with probed link pins
+------------------------------
+
+During loopback the four link pins must be off the probe card or disconnected by relays. ``make loopback-probed`` shows why. It runs link_loopback at tt with a 1 ns, 50 ohm line, open at the far end, on each link pin beside its pad, as a probe card adds them (``signoff sim signoff/monlvs.toml link_loopback_probed --corner tt``). Each line must be charged after every transition, so the differential at the receiver pins needs most of a UI to cross zero and then creeps towards its level over a whole run of bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK_RX phase
+     - Result
+   * - 0.56 ns (the tester setting)
+     - 173 bits, no mismatch, ERR_COUNT 0 and PASS high, but the measurement refuses the run because the differential at the receiver pins never settles before a run ends (22 of 22 runs). RXD arrives about 2 ns later than without the lines, and the setup margin falls from 2.28 ns to 0.20 ns.
+   * - 0.3 ns
+     - 108 errors (43 mismatches at a latency of 2 bits), PASS low, because the sampling instant falls on RXD's crossings.
+
+A pass in loopback with probes on the link pins therefore depends on the phase and proves no amplitude. This is a limitation of wafer test, and the README states the pin states that loopback needs.
+
+.. include:: crossings-runs.rst

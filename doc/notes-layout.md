@@ -21,11 +21,11 @@ Port labels are text on the metal's own layer with datatype 25, on the port's tr
 | Leaf | Size (um) | Area (um2) | Devices | Fingers drawn | Dummy fingers |
 |---|---|---|---|---|---|
 | slvs_tx_driver | 167.9 x 59.5 | 9993 | 12 MOS, 2 rsil | 429 | 10 |
-| slvs_cmfb_ota | 101.8 x 76.8 | 7809 | 5 MOS, 1 MIM | 42 | 6 |
+| slvs_cmfb_ota | 100.9 x 101.8 | 10264 | 5 MOS, 1 MIM | 41 | 6 |
 | slvs_bias | 161.0 x 123.8 | 19933 | 8 MOS, 2 rppd, 3 MIM | 31 | 12 |
 | slvs_tx_predriver | 34.4 x 41.5 | 1427 | 18 MOS | 20 | 0 |
 
-The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_tx.toml --only drc,lvs`. In slvs_bias the three MIMs take 7,500 um2 and set the width.
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_tx.toml --only drc,lvs`. In slvs_bias the three MIMs take 7,500 um2 and set the width. In slvs_cmfb_ota the 7.8 pF MIM takes 5,200 um2 and sets the height. It grew from 45 to 72 um on a side when the common-mode loop was mended, and the leaf from 7809 to 10264 um2 (see the transmitter design notes).
 
 ### slvs_tx_driver
 
@@ -41,7 +41,7 @@ In rows 3 and 4 the replica's four units sit at positions 6, 17, 28 and 39 of th
 
 ### slvs_cmfb_ota
 
-The input pair is one pmos PCell of 32 fingers (4/2 um) with the sources shared. Its two-finger units run ABBA ABBA ABBA ABBA, where A is the VCMS side and B the VREF side, so both halves have the same centroid. A dummy unit stands at each end of the pair and the tail beside it. The NMOS mirror is one two-finger PCell (mirror, VSS, NGATE) with a dummy finger at each end, in the row below. The 3 pF MIM is on top.
+The input pair is one pmos PCell of 32 fingers (4/2 um) with the sources shared. Its two-finger units run ABBA ABBA ABBA ABBA, where A is the VCMS side and B the VREF side, so both halves have the same centroid. A dummy unit stands at each end of the pair, and the tail (one 3/0.5 um finger) beside it. The NMOS mirror is one two-finger PCell of 6/4 um fingers (mirror, VSS, NGATE) with a dummy finger of the same size at each end, in the row below. The 7.8 pF MIM is on top.
 
 ### slvs_bias
 
@@ -70,16 +70,16 @@ Each MIM is drawn with its top plate (TopMetal1) on the net that comes first on 
 | DRC and LVS | `signoff run signoff/slvs_tx.toml --only drc,lvs` | 4 of 4 pass each |
 | Layout fault | `signoff run signoff/slvs_tx.toml --only faults` | caught, lvs fails |
 
-The tx_dc bench on the leaves as drawn, extracted by signoff with one device a finger (`signoff sim signoff/slvs_tx.toml tx_dc --corner CORNER`), gives these amplitudes for the row tx_vod_drawn (150 to 250 mV):
+The tx_dc bench on the leaves as drawn, extracted and folded by `make extracted` (`signoff sim signoff/slvs_tx.toml tx_dc --corner CORNER`), gives these amplitudes for the row tx_vod_drawn (150 to 250 mV):
 
 | Corner | vod_mv | vcm_v |
 |---|---|---|
-| tt | 209.3 | 0.210 |
-| ss_cold | 200.6 | 0.216 |
-| ss_hot | 201.7 | 0.186 |
-| ff_hot | 216.2 | 0.190 |
+| tt | 209.3 | 0.212 |
+| ss_cold | 200.6 | 0.218 |
+| ss_hot | 201.7 | 0.188 |
+| ff_hot | 216.2 | 0.193 |
 
-The schematic without wire loads gives 209.2 mV and 0.210 V at tt (`--schematic`).
+The schematic without wire loads gives 209.3 mV and 0.212 V at tt (`--schematic`).
 
 ## Faults
 
@@ -105,3 +105,7 @@ slvs_bias failed V1.c and V1.c1 at both ends of its ptap strip. On a long ptap1 
 ### Riser via beside a tap via
 
 slvs_tx_driver failed V1.a and slvs_tx_predriver V1.b where a gate riser of the tap's own net (the replica switches' and the pass gate's gates on VDD) ended with a via on the tap track next to one of the tap's vias. Such a riser now ends on the tap's Metal1 without a via of its own.
+
+### Extraction refused after a resize
+
+After the OTA's tail and mirror were resized, `make extracted` stopped at slvs_cmfb_ota with "build/folded/slvs_cmfb_ota.spice is not an extraction of this cell". signoff/slvs_tx.toml names the folded file as the leaf's extracted netlist, and `signoff extract` compares that stale file with the new schematic before it extracts, and it stops just the same when the file is missing. To get past it, you extract the leaf once from a configuration that lists its layout and schematic without the extracted key, and fold the result into build/folded with `layout/fold_fingers.py`. `make extracted` then runs through.

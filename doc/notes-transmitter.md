@@ -21,3 +21,58 @@ tx_startup read a common mode of 0.70 V at 4 us. The bench's ideal 50 uA source 
 ## Replica upper switch left at the old size
 
 When the bridge's upper switches were widened from 60 to 120 um, the replica's upper switch stayed at 6 um, so the replica was no longer a tenth of the bridge above VCMS. It was found by reading the netlist. The replica switch is now 12 um. With it, tx_loop reads 22.6 dB of loop gain at ss_hot (21.4 dB before) and a phase margin of 62.4 degrees at ss_cold (67.8 degrees before), and tx_dc still holds the amplitude and common mode at tt, ss_hot and ff_hot.
+
+## Common-mode loop at two crossings
+
+`make crossings` on the extracted transmitter found the replica loop short at two crossings, while the four CI corners held. At ff, wcs, 1.32 V and 0 C the phase margin was 39.5 degrees against the specification's 55, and at ss, bcs, 1.08 V and 100 C the loop gain was 18.6 dB against the project's 20 dB. ff_cold (55.0 degrees) and ff_lowv_hot (20.3 dB) were near misses.
+
+The replica's gain from NGATE to VCMS is roughly the sink's drain voltage over its overdrive, because the sink works in triode. The drain voltage is VREF less the rsil drop, so it rises in the cold with high resistors and falls when hot with low ones, and the replica's gain spans 26 dB over these cases. The high end pushed the unity-gain frequency to 45 MHz, where the poles at VCMS (the input pair's gate) and in the OTA's mirror cost about 50 degrees. At the low end the OTA's 29 dB was not enough, and it was held down by its NMOS mirror. At 25 uA a side, the 6/2 um mirror needed 0.2 to 0.27 V of Vdsat, and NGATE sits only 0.30 to 0.46 V above VSS, so the output device was close to triode and its gds was 1.7 to 4.5 times the pair's.
+
+### Tries
+
+A sweep of the tx_loop deck, run with ngspice outside signoff (the OTA from its schematic with its sizes as parameters, the other three leaves extracted), covered 376 sizings at the eight cases. Its figures at the two crossings were:
+
+| OTA sizing | Phase margin at ff_wcs_cold (degree) | Loop gain at ss_bcs_hot (dB) |
+|---|---|---|
+| as drawn: one-unit tail, 6/2 um mirror, 3 pF | 38.9 | 18.6 |
+| MIM of 4.5, 6.3 and 8.4 pF | 47.6, 54.7, 60.4 | 18.6 |
+| 12/4 um mirror, 3 pF and 8.4 pF | 31.3, 52.9 | 20.0 |
+| pair of 32/1 um, 3 pF | 63.3 | 17.1 |
+| half-unit tail, 3 pF | 45.1 | 20.3 |
+| half-unit tail, 6/4 um mirror, 7.8 pF | 59.2 | 21.4 |
+| quarter-unit tail, 6/4 um mirror, 6.3 pF | 60.3 | 22.5 |
+| quarter-unit tail, 6/4 um mirror, 7.8 pF | 63.7 | 22.5 |
+
+A larger MIM alone buys phase but no gain, and a longer mirror alone buys 1.5 dB of gain for a slower mirror pole. Less tail current helps both figures: the pair's gm and so the unity-gain frequency fall with it, and the mirror's Vdsat falls enough to take its output device out of near-triode. A smaller pair also moves the VCMS pole out, but it loses gain, and a pair of 48 um cannot be drawn in common centroid with two-finger units.
+
+### Fix
+
+The tail is now a quarter unit (3/0.5 um, about 12.5 uA, 14 uA at tt), the mirror is 6/4 um, and the compensation MIM is 72 x 72 um (7.8 pF). The input pair and its ABBA layout are unchanged. The OTA gain rises to 32 to 34 dB, near the 35 dB that the loop budget asked for, and the unity-gain frequency falls to 0.6 to 12 MHz.
+
+tx_loop before and after on the extracted leaves (`signoff sim signoff/monlvs.toml tx_loop --corner CORNER` for the CI corners, `signoff sim benches/crossings.toml tx_loop --corner CROSSING` for the crossings):
+
+| Case | OTA gain (dB) | Replica gain (dB) | Loop gain (dB) | Unity gain (MHz) | Phase margin (degree) |
+|---|---|---|---|---|---|
+| tt | 30.3 / 33.9 | 7.7 / 8.4 | 38.0 / 42.3 | 20.1 / 5.2 | 69.1 / 78.5 |
+| ss_cold | 30.9 / 34.4 | 10.3 / 10.8 | 41.2 / 45.2 | 25.8 / 6.6 | 61.8 / 75.4 |
+| ss_hot | 30.3 / 33.6 | -7.7 / -6.7 | 22.6 / 26.9 | 2.8 / 0.71 | 90.1 / 90.7 |
+| ff_hot | 27.9 / 33.0 | -4.0 / -2.8 | 23.9 / 30.2 | 5.1 / 1.4 | 86.9 / 88.3 |
+| ff_wcs_cold | 30.1 / 33.9 | 15.4 / 15.9 | 45.5 / 49.8 | 44.7 / 12.0 | 39.5 / 63.9 |
+| ff_cold | 29.8 / 33.6 | 11.7 / 12.3 | 41.5 / 45.9 | 34.4 / 9.5 | 55.0 / 70.1 |
+| ss_bcs_hot | 29.3 / 32.1 | -10.8 / -9.6 | 18.6 / 22.5 | 2.2 / 0.59 | 93.8 / 92.8 |
+| ff_lowv_hot | 28.4 / 32.6 | -8.1 / -6.9 | 20.3 / 25.7 | 3.0 / 0.84 | 91.3 / 90.9 |
+
+Each cell gives the figure before and after. The figures before were run with ngspice in copies of those run folders, with the OTA's former extracted netlist in place of the new one.
+
+At the four CI corners after the change (`signoff sim signoff/monlvs.toml BENCH --corner CORNER`):
+
+| Corner | vod_mv | vcm_v | sink_drain_v | ngate_v | psrr_db | tx_startup vcm_v |
+|---|---|---|---|---|---|---|
+| tt | 209.3 | 0.212 | 0.070 | 0.380 | 28.0 | 0.208 |
+| ss_cold | 200.6 | 0.218 | 0.070 | 0.444 | 26.8 | 0.210 |
+| ss_hot | 201.7 | 0.188 | 0.036 | 0.433 | 25.7 | 0.180 |
+| ff_hot | 216.2 | 0.193 | 0.048 | 0.312 | 28.8 | 0.192 |
+
+The slower loop does not slow the start-up, which the PBIAS filter sets. At 4 us the common mode reads 0.208 V at tt and 0.180 V at ss_hot, against 0.205 V and 0.176 V with the former OTA in copies of the tx_startup run folders. NGATE stays at least 0.15 V below VREF + |Vtp| at ss_hot, ff_hot, ss_bcs_hot and ff_lowv_hot. The lower tail current leaves the VREF-side PMOS 52 mV beyond its Vdsat at ss_bcs_hot, where it had 88 mV. Both margins are taken from the operating points of the sweep.
+
+The two crossings are held as rows by `signoff run signoff/cm_loop_crossings.toml`, which runs tx_loop on the drawn leaves at ff_wcs_cold and ss_bcs_hot. `make crossings` then met every row at every crossing.
