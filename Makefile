@@ -1,9 +1,10 @@
 # monlvs build and test
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl link test pytest signoff clean
+.PHONY: all rtl layout extracted link crossings loopback-probed test pytest signoff clean
 
 all: rtl
 
@@ -17,9 +18,30 @@ $(BUILD)/slvs_bist.vvp: $(RTL_SOURCES)
 	@echo "iverilog: $@"
 	iverilog -g2012 -Wall -s slvs_bist_cosim -o $@ $(RTL_SOURCES)
 
+# layout of the transmitter leaves
+TX_LEAVES := slvs_bias slvs_tx_predriver slvs_tx_driver slvs_cmfb_ota
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/slvs_tx_layout.py $(BUILD)/gds $(TX_LEAVES)
+
+# extracted transmitter leaves, fingers folded back into one device each
+extracted: layout
+	signoff extract layout/extract.toml $(TX_LEAVES) --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
+	@for leaf in $(TX_LEAVES); do \
+	  $(PYTHON) layout/fold_fingers.py $(BUILD)/extracted/$$leaf.spice $(BUILD)/folded/$$leaf.spice || exit 1; \
+	done
+
 # main job: the typical link through the channel
 link: rtl
 	signoff sim signoff/monlvs.toml link_channel --corner tt
+
+# block benches at the crossings of the specification's ranges (outside CI)
+crossings:
+	$(PYTHON) benches/crossings.py
+
+# loopback with a 50 ohm tester line on each link pin (outside CI)
+loopback-probed: rtl
+	signoff sim signoff/monlvs.toml link_loopback_probed --corner tt --out $(BUILD)/loopback-probed
 
 # measurement tests
 pytest:
@@ -28,7 +50,7 @@ pytest:
 # sign-off of every configuration
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl extracted
 	@for configuration in $(CONFIGURATIONS); do \
 	  echo "signoff run $$configuration"; \
 	  signoff run $$configuration || exit 1; \
