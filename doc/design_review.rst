@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - A tester's 50 ohm lines on the link pins take most of the current during loopback, so good dies fail.
      - major
      - The link pins stay off the probe card or behind relays in loopback, and link_loopback loads each pin with its pad only.
-     - link_loopback in CI. The run with a 1 ns, 50 ohm open line on each pin is *later*, as a make target.
+     - link_loopback in CI, and ``make loopback-probed`` with a 1 ns, 50 ohm open line on each pin, outside CI, whose refused run is recorded as a limitation of wafer test in ``doc/crossings.rst``.
    * - DR8
      - A model fault judged on the model bench reruns a whole transistor link at every corner, which pushes a sign-off run near 30 minutes.
      - major
@@ -67,30 +67,69 @@ The plan was reviewed before design work by reading and hand calculation against
      - major
      - PCAS is pulled by a weak-inversion NMOS mirror copy of a unit, and the upper bridge switches were widened to give that sink headroom.
      - tx_psrr at every corner.
+   * - DR12
+     - CLK_RX equalled CLK, so RXD was sampled one UI after launch with about 0.66 ns to spare at ss_hot that no figure showed, and the measurement assumed a latency of exactly one bit.
+     - major
+     - The measurement finds the latency as the alignment with the fewest mismatches over 0 to 10 bits, fails a best latency outside 1 to 7, and prints latency_bits, setup_margin_ns and hold_margin_ns. CLK_RX lags CLK by 0.56 ns at both rates, at every corner and in both modes.
+     - ``tests/test_link.py`` (two bits late passes, eight bits late fails, margins known in both orders), and link_channel, link_loopback and link_640 printing latency and margins at every corner.
+   * - DR13
+     - The 2 x 50 ohm rsil termination is about 140 ohm at ss_hot, so the level at the receiver pins reaches 275 mV against the 250 mV top of the amplitude window.
+     - major
+     - Each leg is 24 ohm of rsil in series with 22.9 ohm of rhigh (51 percent rsil at typical), 94 ohm differential at tt and 81 to 114 ohm over the CI corners.
+     - rx_term at every corner under the stretch row rx_term, and the project row rx_swing on the settled level at the receiver pins from link_channel, 150 to 250 mV at every corner.
+   * - DR14
+     - The common mode at the transmitter pins moves with the data by tens of millivolts, which the static rows do not see.
+     - minor
+     - None required by the specification. The peak-to-peak common mode is printed and will be stated in the datasheet.
+     - link_channel printing tx_cm_pp_mv at every corner.
+   * - DR15
+     - RXD fed the predictor, the counters and PASS in one cycle, about 2.2 ns of setup window at the slow corner.
+     - major
+     - RXD enters the checker through one flip-flop on CLK_RX, and the verdict of each bit is registered before the counters. The checker now absorbs up to six bits of latency.
+     - The link benches at every corner with their margins. The logic bench at latencies one to seven and the flow's slack with RXD's input delay are *later*, with the logic bench and the flow.
+   * - DR16
+     - A slip planted in the schematic of a drawn leaf changes nothing that is simulated, because the benches use the extracted layout.
+     - blocker
+     - replica_load_scale patches the schematic and the layout script together and is built with ``make layout extracted``. LVS still matches, so it stays a circuit slip.
+     - The faults check of ``signoff/monlvs.toml`` (tx_vcm reads 0.29 to 0.31 V in the fault's copy), and replica_finger_open in ``signoff/slvs_tx.toml``, which fails lvs.
+   * - DR17
+     - Magic extracts one device a finger, 429 in the driver alone, which would make every link run several times slower.
+     - blocker
+     - ``layout/fold_fingers.py`` folds each set of parallel fingers back into one device with ng and summed w, as, ad, ps and pd, and keeps every capacitor. The four leaves go from 521 fingers to 51 devices.
+     - ``tests/test_fold_fingers.py``, the pex check of ``signoff/slvs_tx.toml`` on the folded netlists, and one extracted link_channel at ss_hot timed before the layout keys landed (4 min 2 s with the driver drawn, 3 min 30 s later with all four leaves), which keeps minutes at 15.
+   * - DR18
+     - A crossing kept as a corner of monlvs would rerun every link row there.
+     - major
+     - ``make crossings`` runs the block benches at ten crossings from ``benches/crossings.toml`` outside CI. The two that failed are kept as rows of their own configuration, ``signoff/cm_loop_crossings.toml``.
+     - ``doc/crossings.rst`` and the CI time.
+   * - DR19
+     - A bench that no row names never runs in CI, so the termination and the receiver's delays were never printed.
+     - minor
+     - rx_term and rx_tran get stretch rows (rx_term, rx_delay, rx_delay_skew).
+     - Their figures in the CI log.
 
-Bench times
+Check times
 -----------
 
-Times of single runs at tt with ``signoff sim``, one ngspice thread each, while up to three other simulations shared the 8 cores.
+Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preceded the README's results, with every link bench on the extracted transmitter. The whole run, with pytest, the layout, the extraction and the three configurations, took 6 min 39 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Time of one run
-   * - tx_dc, tx_loop, tx_psrr
-     - under 5 s
-   * - tx_startup
-     - 7 s
-   * - rx_offset, rx_cm
-     - under 5 s a sample
-   * - rx_tran
-     - 38 s
-   * - link_channel
-     - 7 min 42 s with a 10 ps print step, before the step was raised to 20 ps
-   * - link_loopback
-     - 4 min 55 s
-   * - link_640
-     - 5 min 24 s
+   * - Configuration
+     - Check
+     - Time
+   * - monlvs
+     - spec (every bench at four corners, 50 offset samples)
+     - 360 s
+   * - monlvs
+     - faults (replica_load_scale, rebuilt and run on tx_vcm)
+     - 9 s
+   * - slvs_tx
+     - drc, lvs, pex, spec, faults
+     - 6 s, 2 s, 2 s, 3 s, 3 s
+   * - cm_loop_crossings
+     - spec (tx_loop at two crossings)
+     - 4 s
 
-A whole ``signoff run signoff/monlvs.toml`` of the tree before rx_tran was added took 10 min 17 s on 8 cores, with the replica_load_scale fault.
+Single link runs at one corner with ``signoff sim``, one ngspice thread each and four at once, took 157 to 261 s through the channel and in loopback at 320 Mb/s and 138 to 186 s at 640 Mb/s.

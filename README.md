@@ -59,18 +59,24 @@ Rows still open are listed in signoff/pending, which CI prints.
 | TXD | input | CMOS | bit to send |
 | LPBK | input | CMOS | 1 connects TXP to RXP and TXN to RXN |
 | TXP, TXN | output | SLVS | transmitter pins |
-| RXP, RXN | input | SLVS | receiver pins, 100 ohm on die |
+| RXP, RXN | input | SLVS | receiver pins, 94 ohm on die at typical (81 to 114 ohm over the corners) |
 | RXD | output | CMOS | received bit, high when RXP is above RXN |
 
-During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current. RST_N of the self-test logic must be pulsed after LPBK changes.
+During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current (doc/crossings.rst). RST_N of the self-test logic must be pulsed after LPBK changes.
+
+The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays by 0.56 ns at both 320 and 640 Mb/s, in loopback and through a channel alike. At 320 Mb/s that keeps the sampling instant at least 0.6 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes leave only 0.11 ns between them, so the same setting keeps 0.06 ns of hold margin through the channel at ff_hot, and 640 Mb/s stays a stretch goal.
 
 ## Use
 
-On a machine with the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Icarus Verilog and signoff:
+On a machine with the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Icarus Verilog, KLayout with its Python module ($PYTHON_EXE), Magic, Netgen and signoff:
 
 ```
-make link    # the typical link through the channel: errors, bits, eye width and power
-make test    # pytest on the measurement, then signoff run on each configuration in signoff/
+make layout           # draw the transmitter leaves into build/gds
+make extracted        # extract them and fold their fingers into build/folded
+make link             # the typical link through the channel: errors, bits, eye width and power
+make test             # pytest, then signoff run on each configuration in signoff/
+make crossings        # block benches at the crossings of the ranges, outside CI
+make loopback-probed  # loopback with a tester line on each link pin, outside CI
 ```
 
 `make link` takes about five minutes and `make test` about half an hour on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.
@@ -82,9 +88,10 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 | Folder | Content |
 |---|---|
 | ip/ | one SPICE subcircuit a block, the parents slvs_tx, slvs_rx and monlvs only connect leaves |
+| layout/ | the klayout.db script that draws the transmitter's leaves, its render script and the finger folding |
 | rtl/ | slvs_bist in SystemVerilog |
 | benches/ | ngspice decks, the channel model and the co-simulation harness |
 | monlvs/ | the link measurement in Python |
 | tests/ | pytest tests, their cases in tests/cases, planted faults in tests/faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (monlvs, the drawn transmitter slvs_tx, the loop's crossings), the locked limits and the pending list |
 | doc/ | design review, design notes |
