@@ -19,34 +19,41 @@ The bridge's PMOS source is cascoded, and its gate line is held to VDD by 6.2 pF
 
 ## Results
 
-The figures below come from the schematic (transistors with estimated wire loads), at the worst of the four corners tt, ss_cold, ss_hot and ff_hot, from the `signoff run signoff/monlvs.toml` that `.ci/run` made on a clean clone of the commit before this table was written (SIGNOFF OPEN, 575 s for the spec check on 8 cores). Nothing is drawn or extracted yet.
+The figures below come from the clean-clone run of `.ci/run` on 8 cores that preceded this table (6 min 5 s in all, SIGNOFF OPEN for monlvs, SIGNOFF PASS for slvs_tx and cm_loop_crossings), at the worst of the four corners tt, ss_cold, ss_hot and ff_hot unless a row names its own. The transmitter's four leaves are drawn, and every bench simulates them from their extracted netlists with the fingers folded and every wiring capacitance kept. The receiver, the loopback gates and the logic stay schematics with estimated wire loads. signoff labels every row of a configuration of kind models as met on the schematic, so the last column says which netlist each figure comes from. The last two rows are the common-mode loop at the crossings ff, wcs, 1.32 V, 0 C and ss, bcs, 1.08 V, 100 C.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| transmitter differential amplitude into 100 ohm, both polarities, transistors | at least 150, at most 250 | 216.1 | mV | ff_hot | 200.58 | 216.1 | met on the schematic |
-| transmitter output common mode into 100 ohm, both polarities, transistors | at least 0.15, at most 0.25 | 0.21626 | V | ss_cold | 0.18581 | 0.21626 | met on the schematic |
-| phase margin of the replica common-mode loop, AC check, transistors | at least 55 | 62.398 | degree | ss_cold | 62.398 | 90.23 | met on the schematic |
-| rejection of supply ripple at 10 MHz in the differential amplitude, transistors | at least 20 | 25.877 | dB | ss_hot | 25.877 | 29.864 | met on the schematic |
-| output common mode after a supply ramp from zero, start-up of the replica loop, transistors | at least 0.15, at most 0.25 | 0.17604 | V | ss_hot | 0.17604 | 0.20645 | met on the schematic |
-| receiver input offset with no trim, mean plus and minus three sigma over fixed-seed mismatch, transistors | at least -30, at most 30 | 9.3859 | mV | tt, 3sigma of 50 samples | -1.9023 | 9.3859 | met on the schematic |
-| PRBS7 errors through the channel model at 320 Mb/s, typical corner, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PRBS7 errors through the channel model at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PRBS7 bits compared through the channel model, transistors | at least 150 | 173 |  | tt | 173 | 173 | met on the schematic |
-| PRBS7 errors in loopback at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PRBS7 bits compared in loopback, transistors | at least 150 | 173 |  | tt | 173 | 173 | met on the schematic |
-| receiver eye width through the channel model at 320 Mb/s, transistors | at least 0.6 | 0.92618 | UI | ss_hot | 0.92618 | 0.99245 | met on the schematic |
-| power of the pair at 320 Mb/s, transistors | at most 8 | 3.4273 | mW | tt | 3.4273 | 3.4273 | met on the schematic |
-| PRBS7 errors through the channel model at 640 Mb/s, transistors | at most 0 |  |  |  |  |  | not measured (stretch) |
-| difference between the model's and the transistors' eye width through the channel, model | at most 0.1 |  | UI |  |  |  | not measured |
-| failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the logic after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| low-frequency gain of the replica common-mode loop, which holds the static common-mode error under 10 mV, transistors | at least 20 | 22.566 | dB | ss_hot | 22.566 | 41.155 | met on the schematic |
-| comparator tail beyond saturation over input common modes of 0.15 to 0.35 V, transistors | at least 50 | 59.491 | mV | ss_cold | 59.491 | 421.66 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| transmitter differential amplitude into 100 ohm, both polarities, transistors | at least 150, at most 250 | 216.17 | mV | ff_hot | 200.59 | 216.17 | met | extracted transmitter |
+| transmitter output common mode into 100 ohm, both polarities, transistors | at least 0.15, at most 0.25 | 0.21807 | V | ss_cold | 0.18812 | 0.21807 | met | extracted transmitter |
+| phase margin of the replica common-mode loop, AC check, transistors | at least 55 | 75.427 | degree | ss_cold | 75.427 | 90.707 | met | extracted transmitter |
+| rejection of supply ripple at 10 MHz in the differential amplitude, transistors | at least 20 | 25.683 | dB | ss_hot | 25.683 | 28.787 | met | extracted transmitter |
+| output common mode after a supply ramp from zero, start-up of the replica loop, transistors | at least 0.15, at most 0.25 | 0.18023 | V | ss_hot | 0.18023 | 0.21039 | met | extracted transmitter |
+| receiver input offset with no trim, mean plus and minus three sigma over fixed-seed mismatch, transistors | at least -30, at most 30 | 8.8009 | mV | tt, 3sigma of 50 samples | -1.4177 | 8.8009 | met | schematic receiver |
+| PRBS7 errors through the channel model at 320 Mb/s, typical corner, transistors | at most 0 | 0 |  | tt | 0 | 0 | met | extracted transmitter, schematic receiver |
+| PRBS7 errors through the channel model at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met | extracted transmitter, schematic receiver |
+| PRBS7 bits compared through the channel model, transistors | at least 150 | 173 |  | tt | 173 | 173 | met | extracted transmitter, schematic receiver |
+| PRBS7 errors in loopback at 320 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met | extracted transmitter, schematic receiver |
+| PRBS7 bits compared in loopback, transistors | at least 150 | 173 |  | tt | 173 | 173 | met | extracted transmitter, schematic receiver |
+| receiver eye width through the channel model at 320 Mb/s, transistors | at least 0.6 | 0.9319 | UI | ss_hot | 0.9319 | 0.99204 | met | extracted transmitter, schematic receiver |
+| power of the pair at 320 Mb/s, transistors | at most 8 | 3.3877 | mW | tt | 3.3877 | 3.3877 | met | extracted transmitter, schematic receiver |
+| PRBS7 errors through the channel model at 640 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met (stretch) | extracted transmitter, schematic receiver |
+| difference between the model's and the transistors' eye width through the channel, model | at most 0.1 |  | UI |  |  |  | not measured |  |
+| failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |  |
+| outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
+| routing and DRC violations of the logic after the stock flow | at most 0 |  |  |  |  |  | not measured |  |
+| setup slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
+| hold slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
+| setup slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
+| hold slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
+| low-frequency gain of the replica common-mode loop, which holds the static common-mode error under 10 mV, transistors | at least 20 | 26.901 | dB | ss_hot | 26.901 | 45.161 | met | extracted transmitter |
+| comparator tail beyond saturation over input common modes of 0.15 to 0.35 V, transistors | at least 50 | 59.272 | mV | ss_cold | 59.272 | 422.79 | met | schematic receiver |
+| settled differential level at the receiver pins through the channel model, the specification's amplitude window, transistors | at least 150, at most 250 | 227.04 | mV | ss_hot | 176.43 | 227.04 | met | extracted transmitter, schematic receiver |
+| differential resistance of the receiver termination at 2 mA of either polarity, against the specification's 150 to 250 mV amplitude window divided by the nominal 2 mA, kit resistors | at least 75, at most 125 | 80.953 | ohm | ff_hot | 80.953 | 114.03 | met (stretch) | schematic receiver |
+| pin to RXD delay of the comparator and buffer through the channel model, worst rising and worst falling edge, against the 300 ps of the timing budget, transistors | at most 300 | 851.1 | ps | ss_hot | 565.37 | 851.1 | missed (stretch) | schematic receiver |
+| mean rising less mean falling pin to RXD delay through the channel model, against the 50 ps of the timing budget, transistors | at least -50, at most 50 | 139.13 | ps | ss_hot | 1.9824 | 139.13 | missed (stretch) | schematic receiver |
+| differential amplitude into 100 ohm of the drawn transmitter alone, both polarities, extracted | at least 150, at most 250 | 216.17 | mV | ff_hot | 200.59 | 216.17 | met | extracted transmitter |
+| phase margin of the replica common-mode loop at the crossings where the replica's gain is highest and lowest, transistors | at least 55 | 63.896 | degree | ff_wcs_cold | 63.896 | 92.834 | met | extracted transmitter |
+| low-frequency gain of the replica common-mode loop at the same crossings, which holds the static common-mode error under 10 mV, transistors | at least 20 | 22.476 | dB | ss_bcs_hot | 22.476 | 49.801 | met | extracted transmitter |
 
 Rows still open are listed in signoff/pending, which CI prints.
 
@@ -79,7 +86,7 @@ make crossings        # block benches at the crossings of the ranges, outside CI
 make loopback-probed  # loopback with a tester line on each link pin, outside CI
 ```
 
-`make link` takes about five minutes and `make test` about half an hour on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make link` takes about four minutes and `make test` about seven minutes on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. It runs every bench at every corner and mismatch sample and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
