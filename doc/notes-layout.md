@@ -108,4 +108,4 @@ slvs_tx_driver failed V1.a and slvs_tx_predriver V1.b where a gate riser of the 
 
 ### Extraction refused after a resize
 
-After the OTA's tail and mirror were resized, `make extracted` stopped at slvs_cmfb_ota with "build/folded/slvs_cmfb_ota.spice is not an extraction of this cell". signoff/slvs_tx.toml names the folded file as the leaf's extracted netlist, and `signoff extract` compares that stale file with the new schematic before it extracts, and it stops just the same when the file is missing. To get past it, you extract the leaf once from a configuration that lists its layout and schematic without the extracted key, and fold the result into build/folded with `layout/fold_fingers.py`. `make extracted` then runs through.
+After the OTA's tail and mirror were resized, `make extracted` stopped at slvs_cmfb_ota with "build/folded/slvs_cmfb_ota.spice is not an extraction of this cell". It then extracted through signoff/slvs_tx.toml, which names the folded file as the leaf's extracted netlist, and `signoff extract` compares that file with the schematic before it extracts. It stops just the same when the file is missing, so a clean clone and a fault's copy with a resized leaf could not build at all. `make extracted` now extracts through layout/extract.toml, which lists the leaves' layouts and schematics without an extracted key, and folds the result into build/folded.
