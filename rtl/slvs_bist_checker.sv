@@ -14,7 +14,7 @@ module slvs_bist_checker #(
 
     logic       received;     // RXD as sampled at the port
     logic [6:0] history;      // history[0] is the newest bit
-    logic [2:0] fill;
+    logic [3:0] fill;
     logic [3:0] run_length;
     logic       judged;
     logic       judged_error;
@@ -37,12 +37,15 @@ module slvs_bist_checker #(
     always_ff @(posedge clk)
         received <= rxd;
 
-    // Predict from taps 7 and 6 of the received history
-    assign filled    = (fill == 3'd7);
+    // Predict from taps 7 and 6 of the received history. Nine bits fill it,
+    // not seven, because at a latency of seven bits the level that the link
+    // held during reset reaches the checker as eight or nine ones, which no
+    // PRBS7 segment holds.
+    assign filled    = (fill == 4'd9);
     assign predicted = history[6] ^ history[5];
 
     // Track the run of equal bits, which PRBS7 limits to 7 ones and 6 zeros
-    assign repeated  = (fill != 3'd0) && (received == history[0]);
+    assign repeated  = (fill != 4'd0) && (received == history[0]);
     assign next_run  = !repeated ? 4'd1 : (run_length == 4'd15) ? run_length : run_length + 4'd1;
     assign run_error = received ? (next_run > 4'd7) : (next_run > 4'd6);
 
@@ -69,7 +72,7 @@ module slvs_bist_checker #(
 
             // Fill the predictor without judging these bits
             if (!filled)
-                fill <= fill + 3'd1;
+                fill <= fill + 4'd1;
         end
     end
 

@@ -26,7 +26,7 @@ The generator resets to 1000000, which is the last bit of the run of seven ones.
 
 RXD goes to exactly one flip-flop on CLK_RX and to nothing else, so the setup and hold window that RXD must respect around each CLK_RX edge is that flip-flop's own. The flip-flop has no reset, because a reset to zero would put a false zero into the history at the release. While RST_N is low it keeps sampling the level that the link holds.
 
-The checker shifts every bit from the input flip-flop into a seven-bit history. The first seven bits after the release only fill the history. They are neither judged nor counted as checked bits. Each later bit is checked, and it is an error when any of these holds:
+The checker shifts every bit from the input flip-flop into a seven-bit history. The first nine bits after the release only fill the history. They are neither judged nor counted as checked bits. Each later bit is checked, and it is an error when any of these holds:
 
 - it differs from the prediction, history bit 7 XOR history bit 6,
 - it extends a run of ones beyond seven or a run of zeros beyond six,
@@ -34,7 +34,7 @@ The checker shifts every bit from the input flip-flop into a seven-bit history. 
 
 The verdict of each bit (judged, error, transition) is registered, and the counters and PASS act on the registered verdict one CLK_RX period later. This keeps the predictor and the run counter out of the paths into ERR_COUNT and PASS.
 
-The run and zero-state checks catch a receiver stuck low, which the predictor alone accepts. A receiver stuck high or an inverted stream misses the prediction on every bit. One flipped bit gives three errors, as the bit passes through the newest position and then the two taps.
+The run and zero-state checks catch a receiver stuck low, which the predictor alone accepts. A receiver stuck high or an inverted stream misses the prediction on every bit. A flipped bit usually gives three errors, as it passes through the newest position and then the two taps. The logic bench counts them exactly: a flip inside the fill gives two, and a flip of the one that follows the run of six zeros gives eight, because the zero-state check then fires on the next bits as well.
 
 PASS rises after the 150th checked bit when at least 60 transitions were seen and no error occurred. It falls with the first error and stays low until reset. RST_N must be pulsed after LPBK changes.
 
@@ -42,14 +42,14 @@ PASS rises after the 150th checked bit when at least 60 transitions were seen an
 
 The checker synchronises to the stream by itself, so the latency from TXD to RXD need not be known. The latency L is counted in whole bits, from the CLK edge that launches a bit to the CLK edge paired with the CLK_RX edge that samples it at the RXD port, where a CLK_RX edge is paired with the CLK edge at or just before it. The link measurement counts it the same way.
 
-Because the reset level continues the run of seven ones, the history sees the reset level for L + 1 bits, one bit more than the latency because of the input flip-flop. The checker leaves reset on a CLK_RX edge and the generator on a CLK edge. When RST_N rises between a CLK edge and the CLK_RX edge that follows it, the checker leaves reset one period ahead and sees one more bit of the reset level. The run of ones must not exceed seven, so the checker accepts a latency of:
+Because the reset level continues the run of seven ones, the history sees the reset level for L + 1 bits, one bit more than the latency because of the input flip-flop. The checker leaves reset on a CLK_RX edge and the generator on a CLK edge. When RST_N rises between a CLK edge and the CLK_RX edge that follows it, the checker leaves reset one period ahead and sees one more bit of the reset level. Only the last seven of those ones can belong to PRBS7, and the nine fill bits absorb the rest, so the checker accepts a latency of:
 
 | Release of RST_N | Latency accepted |
 |---|---|
-| between a CLK_RX edge and the next CLK edge | up to 6 bits |
-| between a CLK edge and the next CLK_RX edge | up to 5 bits |
+| between a CLK_RX edge and the next CLK edge | up to 8 bits |
+| between a CLK edge and the next CLK_RX edge | up to 7 bits |
 
-A longer latency makes the reset level look like a run of eight ones and costs one error or more, so PASS stays low. In the harness RST_N rises at 14 ns. At 320 Mb/s that lies 1.5 ns after a CLK edge, so a CLK_RX phase above 1.5 ns gives the second row. At 640 Mb/s it lies just before a CLK edge, and the first row applies at any phase below 1.5 ns.
+A longer latency makes the reset level look like a run of more than seven ones in a judged bit and costs one error or more, so PASS stays low. With seven fill bits the checker accepted only 6 and 5 bits, and the logic bench's loopback case at a latency of seven bits failed with one error, so the fill was lengthened to nine bits. In the harness RST_N rises at 14 ns. At 320 Mb/s that lies 1.5 ns after a CLK edge, so a CLK_RX phase above 1.5 ns gives the second row. At 640 Mb/s it lies just before a CLK edge, and the first row applies at any phase below 1.5 ns.
 
 ## Co-simulation build
 
@@ -93,7 +93,7 @@ The clock and reset sources have 50 ps edges. The bridges switch at VDD/2 with 1
 
 At the operating point the co-simulation has not started, so txd sits low until reset loads the seed about 0.2 ns later. Judge nothing before reset_release.
 
-PASS rises on the 162nd CLK edge after the release of RST_N in the co-simulation build: two edges for the synchroniser, seven to fill the history, 150 checked bits, one for the verdict register, one for PASS and one for the retiming onto CLK. It does not depend on the link latency, and a CLK_RX phase that makes the checker leave reset one period ahead moves it one period earlier. In the link decks PASS rose at 518.9 ns at 320 Mb/s and at 265.8 ns at 640 Mb/s, at tt and at ss_hot alike, so run a link deck for at least 570 ns or 300 ns.
+PASS rises on the 164th CLK edge after the release of RST_N in the co-simulation build: two edges for the synchroniser, nine to fill the history, 150 checked bits, one for the verdict register, one for PASS and one for the retiming onto CLK. It does not depend on the link latency, and a CLK_RX phase that makes the checker leave reset one period ahead moves it one period earlier. With seven fill bits PASS rose in the link decks at 518.9 ns at 320 Mb/s and at 265.8 ns at 640 Mb/s, at tt and at ss_hot alike. Nine fill bits move it two periods later, to about 525 ns and 269 ns, so run a link deck for at least 570 ns or 300 ns.
 
 ### Waveform file
 
@@ -143,6 +143,8 @@ With slvs_bist loaded directly and a 5 ps maximum step, the loopback deck counte
 ### Latency reach depends on the release
 
 The checker was documented as accepting a latency of up to seven bits. In the Icarus runs above, the checker without the input flip-flop passed at seven bits when both domains left reset in the same period, but failed at seven bits with one error when the checker left reset one period ahead, at 640 Mb/s with CLK_RX half a UI late. The reach is one bit shorter in that case, and one bit shorter again with the input flip-flop. The latency section now gives both.
+
+With the input flip-flop the reach fell to six bits, below the one to seven that the link measurement accepts. The self-checking logic bench showed it: its loopback case at seven bits counted one error, because the reset level reached the first judged bit as an eighth one. The fix is a fill of nine bits, two more than the history needs, so that every one of the reset level beyond the last seven lies in the fill. All nineteen cases of the logic bench then pass, and the checker_tap patch was regenerated for the new lines.
 
 ### `checker` is a keyword
 
