@@ -1,0 +1,35 @@
+* model comparison: model pair through the channel
+.include @header@
+.include @root@/benches/supply.inc
+vsupply vdd_source 0 {vdd}
+.include @pdk_root@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include @root@/benches/channel.sp
+
+* PRBS7 on TXD through a kit buffer
+vtxd txd_source 0 pwl(
+@txd@)
+xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_2
+
+* model pair, its pins joined by the channel
+ntx vdd 0 txd txp txn tx_model @tx_parameters@
+.model tx_model slvs_tx
+xchannel txp txn rxp rxn 0 channel
+nrx vdd 0 rxp rxn rxd rx_model @rx_parameters@
+.model rx_model slvs_rx
+
+* RXD load, one flip-flop input and 20 fF
+xff q clk rxd vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
+vclk clk 0 0
+crxd rxd 0 20f
+
+.save v(txd) v(rxd) v(rxp) v(rxn)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 20p @stop@
+set wr_singlescale
+set wr_vecnames
+wrdata @waveforms@ v(txd) v(rxd) v(rxp) v(rxn)
+.endc
+.end

@@ -1,0 +1,51 @@
+* model parameters: transmitter block
+.include @header@
+.include @netlist@
+.include @root@/benches/supply.inc
+vsupply vdd_source 0 {vdd}
+.include @pdk_root@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include @root@/ip/slvs_tx.sp
+
+* TXD through a kit buffer
+vtxd txd_source 0 pwl(
+@txd@)
+xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_2
+
+* DUT, with the off loopback gates on its pins as in monlvs
+xbias vdd 0 ibias pbias pcas vref slvs_bias
+xtx vdd 0 txd pbias pcas vref txp txn slvs_tx
+xloopback vdd 0 lpbk txp txn far_p far_n slvs_loopback
+xlpbk_tie lpbk vdd_bench 0 sg13g2_tielo
+vfar_p far_p 0 0.2
+vfar_n far_n 0 0.2
+
+* pads and a 100 ohm load split at its centre
+cpad_p txp 0 0.5p
+cpad_n txn 0 0.5p
+rload_p txp centre 50
+rload_n txn centre 50
+
+* common-mode current into the centre while it is on
+iinject 0 centre pwl(0 0 @inject_on@ 0 @inject_ramp@ @inject@ @inject_off@ @inject@ @inject_fall@ 0)
+
+* differential AC current for the output capacitance
+iac txn txp dc 0 ac 1
+
+.save v(txd) v(txp) v(txn)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+op
+ac lin 1 @frequency@ @frequency@
+let admittance = 1 / (v(txp) - v(txn))
+let tx_conductance = real(admittance)
+let tx_susceptance = imag(admittance)
+echo "tx_conductance = $&tx_conductance"
+echo "tx_susceptance = $&tx_susceptance"
+tran 10p @stop@
+set wr_singlescale
+set wr_vecnames
+wrdata @waveforms@ v(txd) v(txp) v(txn)
+.endc
+.end
