@@ -41,6 +41,9 @@ let rep_low = rep_db[0]
 echo "ota_gain_db = $&ota_low"
 echo "replica_gain_db = $&rep_low"
 echo "loop_gain_db = $&gain_low"
+set wr_singlescale
+set wr_vecnames
+wrdata tx_loop.txt loop_db loop_phase
 
 * measure the margin only where the gain crosses 0 dB
 let gain_high = vecmin(loop_db)

@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+"""Datasheet curves"""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from monlvs.edges import crossings, rising_edges  # noqa: E402
+from monlvs.waveform import read_waveform  # noqa: E402
+
+CONFIGURATION = "signoff/monlvs.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+WORST = "ss_hot"
+UI = 3.125e-9
+RESET_RELEASE = 14e-9
+SETTLE_UI = 8
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+
+
+def log(message):
+    print(f"datasheet: {message}", file=sys.stderr, flush=True)
+
+
+def simulate(bench, corner, out, samples=None):
+    """Run one bench at one corner through signoff sim; return its run folders."""
+    folder = out / f"{bench}_{corner}"
+    command = ["signoff", "sim", CONFIGURATION, bench, "--corner", corner, "--out", str(folder)]
+    if samples:
+        command += ["--samples", str(samples)]
+    log(" ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{bench} at {corner} failed, see {out}/{bench}_{corner}.log")
+    runs = sorted((folder / "spec" / bench).glob(f"{corner}*"))
+    if not runs:
+        raise RuntimeError(f"{bench} at {corner} left no run folder under {folder}")
+    return runs
+
+
+def figures(run):
+    """Every 'name = value' line of a run's log, as lists of floats."""
+    found = {}
+    for line in (run / "run.log").read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def needed(values, name, run):
+    if name not in values:
+        raise RuntimeError(f"{run}/run.log has no {name}")
+    return values[name]
+
+
+def read_table(path):
+    """A wrdata table with a header row of names."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def eye_traces(run, bench):
+    """Differential pin voltage and RXD folded over two UI about the CLK grid."""
+    wave = read_waveform(run / f"{bench}.txt", required=("clk", "rxd", "rxp", "rxn"))
+    time = wave.time
+    edges = rising_edges(time, wave["clk"], 0.5 * wave["clk"].max())
+    start = RESET_RELEASE + SETTLE_UI * UI
+    grid = edges[edges >= start]
+    differential = wave["rxp"] - wave["rxn"]
+    slope = slope_at_crossings(time, differential, grid[0], grid[-1])
+    traces = []
+    for first, last in zip(grid[:-2:2], grid[2::2]):
+        inside = (time >= first) & (time <= last)
+        traces.append((time[inside] - first, differential[inside], wave["rxd"][inside]))
+    return traces, slope
+
+
+def slope_at_crossings(time, values, start, stop):
+    """Median of |dV/dt| where values cross zero, in V/s."""
+    times = crossings(time, values, 0.0)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < 10:
+        raise RuntimeError("too few crossings at the receiver pins to take a slope")
+    derivative = np.gradient(values, time)
+    return float(np.median(np.abs(np.interp(times, time, derivative))))
+
+
+def plot_eyes(plt, eyes, path):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), sharex=True)
+    for column, corner in enumerate(eyes):
+        traces, _ = eyes[corner]
+        for offset, differential, rxd in traces:
+            axes[0, column].plot(offset * 1e9, differential * 1e3, color=COLOURS[corner], lw=0.4, alpha=0.5)
+            axes[1, column].plot(offset * 1e9, rxd, color=COLOURS[corner], lw=0.4, alpha=0.5)
+        axes[0, column].set_title(f"{corner}, through the channel, 320 Mb/s")
+        axes[1, column].set_xlabel("time after CLK (ns)")
+    axes[0, 0].set_ylabel("RXP - RXN (mV)")
+    axes[1, 0].set_ylabel("RXD (V)")
+    for axis in axes.flat:
+        axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_levels(plt, levels, path):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    positions = np.arange(len(CORNERS))
+    for index, corner in enumerate(CORNERS):
+        vod, vcm = levels[corner]
+        axes[0].plot([index] * len(vod), vod, "o", color=COLOURS[corner])
+        axes[1].plot([index] * len(vcm), vcm, "o", color=COLOURS[corner])
+    for axis, low, high, label in ((axes[0], 150, 250, "Vod (mV)"), (axes[1], 0.15, 0.25, "common mode (V)")):
+        axis.axhspan(low, high, color="tab:green", alpha=0.08)
+        axis.set_xticks(positions, CORNERS)
+        axis.set_ylabel(label)
+        axis.grid(True, lw=0.3)
+    axes[0].set_title("into 100 ohm, both polarities")
+    axes[1].set_title("shaded: specification window")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_psrr(plt, sweeps, path):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        table = sweeps[corner]
+        axis.semilogx(table["frequency"], table["psrr"], color=COLOURS[corner], label=corner)
+    axis.plot([10e6], [20], "kv", label="20 dB at 10 MHz")
+    axis.set_xlabel("supply ripple frequency (Hz)")
+    axis.set_ylabel("PSRR of Vod (dB)")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_loop(plt, loops, path):
+    figure, axes = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        table = loops[corner]
+        axes[0].semilogx(table["frequency"], table["loop_db"], color=COLOURS[corner], label=corner)
+        axes[1].semilogx(table["frequency"], table["loop_phase"], color=COLOURS[corner])
+    axes[0].axhline(0, color="k", lw=0.6)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[1].set_ylabel("loop phase (degree)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[0].legend(fontsize=8)
+    for axis in axes:
+        axis.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_offset(plt, offsets, path):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.hist(offsets, bins=12, color="tab:blue")
+    axis.set_xlabel("input offset (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"{len(offsets)} mismatch samples at tt")
+    axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the benches behind the datasheet's curves and plot them.")
+    parser.add_argument("--out", default="build/datasheet", help="run folder")
+    parser.add_argument("--plots", default="doc/plots", help="folder for the PNG files")
+    parser.add_argument("--figures", default="doc/datasheet-runs.md", help="generated figure table")
+    parser.add_argument("--jobs", type=int, default=4, help="benches run at once")
+    args = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out = ROOT / args.out
+    out.mkdir(parents=True, exist_ok=True)
+    plots = ROOT / args.plots
+    plots.mkdir(parents=True, exist_ok=True)
+
+    # Run the benches
+    jobs = [("tx_dc", corner, None) for corner in CORNERS]
+    jobs += [("tx_psrr_sweep", corner, None) for corner in CORNERS]
+    jobs += [("tx_loop", corner, None) for corner in CORNERS]
+    jobs += [("rx_noise", corner, None) for corner in CORNERS]
+    jobs += [("link_channel", corner, None) for corner in ("tt", WORST)]
+    jobs += [("rx_offset", "tt", 50)]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {(bench, corner): pool.submit(simulate, bench, corner, out, samples)
+                   for bench, corner, samples in jobs}
+        runs = {key: future.result() for key, future in futures.items()}
+
+    # Collect the figures
+    levels, sweeps, loops, noise, rows = {}, {}, {}, {}, []
+    for corner in CORNERS:
+        run = runs["tx_dc", corner][0]
+        values = figures(run)
+        levels[corner] = (needed(values, "vod_mv", run), needed(values, "vcm_v", run))
+
+        run = runs["tx_psrr_sweep", corner][0]
+        sweeps[corner] = read_table(run / "tx_psrr_sweep.txt")
+        values = figures(run)
+        psrr_10 = needed(values, "psrr_10mhz_db", run)[0]
+        psrr_min = needed(values, "psrr_min_db", run)[0]
+        worst_at = sweeps[corner]["frequency"][int(np.argmin(sweeps[corner]["psrr"]))]
+
+        run = runs["tx_loop", corner][0]
+        loops[corner] = read_table(run / "tx_loop.txt")
+        values = figures(run)
+        loop_gain = needed(values, "loop_gain_db", run)[0]
+        unity = needed(values, "unity_gain_mhz", run)[0]
+        margin = needed(values, "phase_margin_deg", run)[0]
+
+        run = runs["rx_noise", corner][0]
+        values = figures(run)
+        noise[corner] = needed(values, "input_noise_uv", run)[0]
+        gain = needed(values, "comparator_gain_db", run)[0]
+        bandwidth = needed(values, "comparator_bandwidth_mhz", run)[0]
+
+        rows.append((corner, min(levels[corner][0]), max(levels[corner][0]), min(levels[corner][1]),
+                     max(levels[corner][1]), psrr_10, psrr_min, worst_at / 1e6, loop_gain, unity, margin,
+                     gain, bandwidth, noise[corner]))
+
+    offsets = []
+    for run in runs["rx_offset", "tt"]:
+        offsets += needed(figures(run), "offset_mv", run)
+
+    eyes = {}
+    for corner in ("tt", WORST):
+        eyes[corner] = eye_traces(runs["link_channel", corner][0], "link_channel")
+
+    # Draw the curves
+    plot_eyes(plt, eyes, plots / "eye.png")
+    plot_levels(plt, levels, plots / "tx_levels.png")
+    plot_psrr(plt, sweeps, plots / "tx_psrr.png")
+    plot_loop(plt, loops, plots / "cm_loop.png")
+    plot_offset(plt, offsets, plots / "rx_offset.png")
+    log(f"plots written to {plots}")
+
+    # Write the figure table
+    lines = [
+        "<!-- Generated by `make datasheet` (benches/datasheet.py); do not edit. -->",
+        "",
+        "# Datasheet runs",
+        "",
+        "These figures come from the runs that drew the datasheet's curves, made by `make datasheet`"
+        " with `signoff sim` on the extracted transmitter and the schematic receiver.",
+        "",
+        "| Corner | Vod (mV) | Common mode (V) | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) "
+        "| at (MHz) | Loop gain (dB) | Unity gain (MHz) | Phase margin (degree) | Comparator gain (dB) "
+        "| Comparator bandwidth (MHz) | Input noise (uV rms) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        corner, vod_low, vod_high, vcm_low, vcm_high = row[:5]
+        rest = row[5:]
+        lines.append(f"| {corner} | {vod_low:.1f} to {vod_high:.1f} | {vcm_low:.3f} to {vcm_high:.3f} | "
+                     + " | ".join(f"{value:.4g}" for value in rest) + " |")
+    lines += ["", "| Corner | Slope of RXP - RXN at its crossings (mV/ps) | Random jitter estimate (fs rms) |",
+              "|---|---|---|"]
+    for corner in eyes:
+        slope = eyes[corner][1]
+        jitter = noise[corner] * 1e-6 / slope
+        lines.append(f"| {corner} | {slope * 1e-9:.3g} | {jitter * 1e15:.3g} |")
+    offsets = np.array(offsets)
+    lines += ["", f"Offset over {offsets.size} mismatch samples at tt: mean {offsets.mean():.2f} mV,"
+              f" sigma {offsets.std(ddof=1):.2f} mV, mean + 3 sigma {offsets.mean() + 3 * offsets.std(ddof=1):.2f} mV.",
+              ""]
+    (ROOT / args.figures).write_text("\n".join(lines))
+    log(f"figures written to {args.figures}")
+
+
+if __name__ == "__main__":
+    main()
