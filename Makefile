@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl layout extracted link crossings loopback-probed test pytest signoff clean
+.PHONY: all rtl layout extracted link crossings loopback-probed datasheet test pytest signoff clean
 
 all: rtl
 
@@ -43,6 +43,12 @@ crossings:
 loopback-probed: rtl
 	signoff sim signoff/monlvs.toml link_loopback_probed --corner tt --out $(BUILD)/loopback-probed
 
+# datasheet curves, the noise estimate and the layout picture (outside CI)
+datasheet: rtl extracted
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) benches/datasheet.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/render_layout.py $(BUILD)/gds doc/slvs_tx_layout.png
+
 # measurement tests
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -60,3 +66,6 @@ test: pytest signoff
 
 clean:
 	rm -rf $(BUILD) spec
+
+# model, logic and flow targets
+include $(wildcard mk/*.mk)

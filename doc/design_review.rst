@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification and its locked limits. Each finding below is a case that failed on the plan as first written. Its fix is in the design, and the last column names the test or run that shows it. A finding marked *later* belongs to a part that is not built yet and stands in ``signoff/pending`` until it is.
+The plan was reviewed before design work by reading and hand calculation against the specification and its locked limits. Each finding below is a case that failed on the plan as first written. Its fix is in the design, and the last column names the test or run that shows it. Every finding is covered by a test or a run.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and hand calculation against
      - With RXD stuck low, a predictor of taps 7 and 6 predicts zero on every bit, so PASS rises with ERR_COUNT at zero.
      - blocker
      - The checker also counts runs of more than seven ones or six zeros and an all-zero history, and PASS needs 60 transitions.
-     - Co-simulated RXD held low, high and inverted (168 errors each, PASS low). The Icarus logic bench cases and the link_loopback run with LPBK held low are *later*, with the logic bench.
+     - The logic bench's cases rxd_low, rxd_high and rxd_inverted (errors counted, PASS low), co-simulated RXD held low, high and inverted (168 errors each, PASS low), and the misuse run misuse_loopback_open of ``make misuse`` (LPBK held low, ERR_COUNT 168, refused by the measurement), recorded in ``doc/misuse-runs.rst``.
    * - DR2
      - A flat RXD, a late RXD or a deck that never releases RST_N printed zero errors and a full eye.
      - major
      - RXD is aligned with the TXD waveform of the same run at a fixed latency, errors is the larger of ERR_COUNT and the mismatches, and the run fails on a low PASS, a mid-level output or a crossing count that differs from TXD's.
-     - ``tests/test_link.py`` on flat, rising-only, one-bit-late, mid-level and garbled cases. A link deck with RST_N held low is *later*, with the logic bench's faults.
+     - ``tests/test_link.py`` on flat, rising-only, one-bit-late, mid-level and garbled cases, and the misuse run misuse_reset_held of ``make misuse`` (RST_N never released, refused by the measurement), recorded in ``doc/misuse-runs.rst``.
    * - DR3
      - VREF asked for 25 uA into 8 kohm, but the unit is 50 uA, so the common mode would settle near 0.4 V.
      - blocker
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reading and hand calculation against
      - A model fault judged on the model bench reruns a whole transistor link at every corner, which pushes a sign-off run near 30 minutes.
      - major
      - The model fault is caught by an own command that runs the compiled model alone. Link benches set minutes.
-     - The bench times below. The model fault itself is *later*, with the model.
+     - The bench times below, and the model fault term_rsil_narrow, whose own command ``python3 benches/model.py swing`` runs the termination block and the model link at tt in about 1.3 s and fails on the slipped copy with a settled level of 283 mV at the receiver pins.
    * - DR9
      - The eye agreement row holds only a maximum. A signed difference, model minus transistors, passes a model eye of 0.45 UI against a transistor eye of 0.85 UI.
      - major
      - eye_delta_ui is the absolute difference of the two eye widths, tested with unequal eyes in both orders.
-     - *later*, with the model bench.
+     - ``tests/test_model.py`` with unequal eyes in both orders, equal eyes and missing or garbled inputs, and the model_eye row at every corner.
    * - DR10
      - The start-up bench's ideal IBIAS source drives the pin to several volts below VSS while VDD ramps, and the PBIAS filter then takes microseconds to recover.
      - major
@@ -85,8 +85,8 @@ The plan was reviewed before design work by reading and hand calculation against
    * - DR15
      - RXD fed the predictor, the counters and PASS in one cycle, about 2.2 ns of setup window at the slow corner.
      - major
-     - RXD enters the checker through one flip-flop on CLK_RX, and the verdict of each bit is registered before the counters. The checker now absorbs up to six bits of latency.
-     - The link benches at every corner with their margins. The logic bench at latencies one to seven and the flow's slack with RXD's input delay are *later*, with the logic bench and the flow.
+     - RXD enters the checker through one flip-flop on CLK_RX, and the verdict of each bit is registered before the counters. Nine fill bits let the checker absorb a latency of up to seven bits at either release of RST_N.
+     - The link benches at every corner with their margins, the logic bench's loopback cases at latencies one to seven, and logic_flow's slack at 640 Mb/s with RXD's input delay taken from those margins (``doc/flow.md``).
    * - DR16
      - A slip planted in the schematic of a drawn leaf changes nothing that is simulated, because the benches use the extracted layout.
      - blocker

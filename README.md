@@ -84,6 +84,11 @@ make link             # the typical link through the channel: errors, bits, eye 
 make test             # pytest, then signoff run on each configuration in signoff/
 make crossings        # block benches at the crossings of the ranges, outside CI
 make loopback-probed  # loopback with a tester line on each link pin, outside CI
+make logic-bench      # the self-checking logic bench and reset test in Icarus
+make flow             # slvs_bist through the stock OpenROAD flow into build/flow
+make model            # the Verilog-A model compiled by OpenVAF into build/model
+make misuse           # the loopback test misused on purpose, outside CI (doc/misuse-runs.rst)
+make datasheet        # the datasheet's curves and noise estimate, outside CI (installs matplotlib)
 ```
 
 `make link` takes about four minutes and `make test` about seven minutes on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.
@@ -97,8 +102,12 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 | ip/ | one SPICE subcircuit a block, the parents slvs_tx, slvs_rx and monlvs only connect leaves |
 | layout/ | the klayout.db script that draws the transmitter's leaves, its render script and the finger folding |
 | rtl/ | slvs_bist in SystemVerilog |
+| tb/ | the self-checking logic testbench and the reset test |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for slvs_bist |
+| model/ | the Verilog-A model of the transmitter and the receiver |
+| mk/ | make targets of the logic, the flow and the model |
 | benches/ | ngspice decks, the channel model and the co-simulation harness |
 | monlvs/ | the link measurement in Python |
 | tests/ | pytest tests, their cases in tests/cases, planted faults in tests/faults |
 | signoff/ | the configurations (monlvs, the drawn transmitter slvs_tx, the loop's crossings), the locked limits and the pending list |
-| doc/ | design review, design notes |
+| doc/ | the datasheet (doc/datasheet.md) and its curves, design review, design notes, recorded runs |
