@@ -111,25 +111,28 @@ The plan was reviewed before design work by reading and hand calculation against
 Check times
 -----------
 
-Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preceded the README's results, with every link bench on the extracted transmitter. The whole run, with pytest, the layout, the extraction and the three configurations, took 6 min 39 s.
+Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preceded the README's results, with every link bench on the extracted transmitter. The whole run, with pytest, the layout, the extraction, the stock flow, the model's compilation and the three configurations, took 9 min 0 s and 57 CPU minutes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Configuration
+   * - Step
      - Check
      - Time
+   * - make flow
+     - slvs_bist through the stock flow and its DRC, 4 threads
+     - 74 s
    * - monlvs
-     - spec (every bench at four corners, 50 offset samples)
-     - 360 s
+     - spec (every bench at four corners, 50 offset samples, the model bench at four corners, logic_bench and logic_flow once)
+     - 422 s
    * - monlvs
-     - faults (replica_load_scale, rebuilt and run on tx_vcm)
-     - 9 s
+     - faults (replica_load_scale rebuilt and run on tx_vcm, checker_tap on logic_failures, term_rsil_narrow by its own command)
+     - 11 s
    * - slvs_tx
      - drc, lvs, pex, spec, faults
-     - 6 s, 2 s, 2 s, 3 s, 3 s
+     - 6 s, 2 s, 2 s, 4 s, 3 s
    * - cm_loop_crossings
      - spec (tx_loop at two crossings)
      - 4 s
 
-Single link runs at one corner with ``signoff sim``, one ngspice thread each and four at once, took 157 to 261 s through the channel and in loopback at 320 Mb/s and 138 to 186 s at 640 Mb/s.
+Single link runs at one corner with ``signoff sim``, one ngspice thread each and four at once, took 157 to 261 s through the channel and in loopback at 320 Mb/s and 138 to 186 s at 640 Mb/s. The model bench took 97 to 109 s a corner in one thread, of which its transistor link took 51 to 63 s.

@@ -19,7 +19,7 @@ The bridge's PMOS source is cascoded, and its gate line is held to VDD by 6.2 pF
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 8 cores that preceded this table (6 min 5 s in all, SIGNOFF OPEN for monlvs, SIGNOFF PASS for slvs_tx and cm_loop_crossings), at the worst of the four corners tt, ss_cold, ss_hot and ff_hot unless a row names its own. The transmitter's four leaves are drawn, and every bench simulates them from their extracted netlists with the fingers folded and every wiring capacitance kept. The receiver, the loopback gates and the logic stay schematics with estimated wire loads. signoff labels every row of a configuration of kind models as met on the schematic, so the last column says which netlist each figure comes from. The last two rows are the common-mode loop at the crossings ff, wcs, 1.32 V, 0 C and ss, bcs, 1.08 V, 100 C.
+The figures below come from the clean-clone run of `.ci/run` on 8 cores that preceded this table (9 min 0 s in all, SIGNOFF PASS for monlvs, slvs_tx and cm_loop_crossings, 250 tests passed), at the worst of the four corners tt, ss_cold, ss_hot and ff_hot unless a row names its own. The transmitter's four leaves are drawn, and every bench simulates them from their extracted netlists with the fingers folded and every wiring capacitance kept. The receiver, the loopback gates and the logic stay schematics with estimated wire loads. signoff labels the rows of a configuration of kind models as met on the schematic, so the last column says which netlist each figure comes from. The logic's rows come from Icarus and from the stock OpenROAD flow, and they are judged once, which signoff lists at tt. The last two rows are the common-mode loop at the crossings ff, wcs, 1.32 V, 0 C and ss, bcs, 1.08 V, 100 C. The datasheet (doc/datasheet.md) gives the figures at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -37,17 +37,17 @@ The figures below come from the clean-clone run of `.ci/run` on 8 cores that pre
 | receiver eye width through the channel model at 320 Mb/s, transistors | at least 0.6 | 0.9319 | UI | ss_hot | 0.9319 | 0.99204 | met | extracted transmitter, schematic receiver |
 | power of the pair at 320 Mb/s, transistors | at most 8 | 3.3877 | mW | tt | 3.3877 | 3.3877 | met | extracted transmitter, schematic receiver |
 | PRBS7 errors through the channel model at 640 Mb/s, transistors | at most 0 | 0 |  | tt | 0 | 0 | met (stretch) | extracted transmitter, schematic receiver |
-| difference between the model's and the transistors' eye width through the channel, model | at most 0.1 |  | UI |  |  |  | not measured |  |
-| failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |  |
-| outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
-| routing and DRC violations of the logic after the stock flow | at most 0 |  |  |  |  |  | not measured |  |
-| setup slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
-| hold slack at the slow Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
-| setup slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
-| hold slack at the fast Liberty corner with a 5 percent derate | at least 0 |  | ns |  |  |  | not measured |  |
+| difference between the model's and the transistors' eye width through the channel, model | at most 0.1 | 0.026395 | UI | ss_hot | 0.001573 | 0.026395 | met | model and extracted transmitter, schematic receiver |
+| failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| outputs left unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| routing and DRC violations of the logic after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist of the stock flow |
+| setup slack at the slow Liberty corner with a 5 percent derate | at least 0 | 0.0224 | ns | tt | 0.0224 | 0.0224 | met | routed netlist of the stock flow |
+| hold slack at the slow Liberty corner with a 5 percent derate | at least 0 | 0.0998 | ns | tt | 0.0998 | 0.0998 | met | routed netlist of the stock flow |
+| setup slack at the fast Liberty corner with a 5 percent derate | at least 0 | 0.1659 | ns | tt | 0.1659 | 0.1659 | met | routed netlist of the stock flow |
+| hold slack at the fast Liberty corner with a 5 percent derate | at least 0 | 0.0284 | ns | tt | 0.0284 | 0.0284 | met | routed netlist of the stock flow |
 | low-frequency gain of the replica common-mode loop, which holds the static common-mode error under 10 mV, transistors | at least 20 | 26.901 | dB | ss_hot | 26.901 | 45.161 | met | extracted transmitter |
 | comparator tail beyond saturation over input common modes of 0.15 to 0.35 V, transistors | at least 50 | 59.272 | mV | ss_cold | 59.272 | 422.79 | met | schematic receiver |
-| settled differential level at the receiver pins through the channel model, the specification's amplitude window, transistors | at least 150, at most 250 | 227.04 | mV | ss_hot | 176.43 | 227.04 | met | extracted transmitter, schematic receiver |
+| settled differential level at the receiver pins through the channel model, the specification's amplitude window, transistors | at least 150, at most 250 | 227.05 | mV | ss_hot | 176.43 | 227.05 | met | extracted transmitter, schematic receiver |
 | differential resistance of the receiver termination at 2 mA of either polarity, against the specification's 150 to 250 mV amplitude window divided by the nominal 2 mA, kit resistors | at least 75, at most 125 | 80.953 | ohm | ff_hot | 80.953 | 114.03 | met (stretch) | schematic receiver |
 | pin to RXD delay of the comparator and buffer through the channel model, worst rising and worst falling edge, against the 300 ps of the timing budget, transistors | at most 300 | 851.1 | ps | ss_hot | 565.37 | 851.1 | missed (stretch) | schematic receiver |
 | mean rising less mean falling pin to RXD delay through the channel model, against the 50 ps of the timing budget, transistors | at least -50, at most 50 | 139.13 | ps | ss_hot | 1.9824 | 139.13 | missed (stretch) | schematic receiver |
@@ -55,7 +55,7 @@ The figures below come from the clean-clone run of `.ci/run` on 8 cores that pre
 | phase margin of the replica common-mode loop at the crossings where the replica's gain is highest and lowest, transistors | at least 55 | 63.896 | degree | ff_wcs_cold | 63.896 | 92.834 | met | extracted transmitter |
 | low-frequency gain of the replica common-mode loop at the same crossings, which holds the static common-mode error under 10 mV, transistors | at least 20 | 22.476 | dB | ss_bcs_hot | 22.476 | 49.801 | met | extracted transmitter |
 
-Rows still open are listed in signoff/pending, which CI prints.
+signoff/pending, which CI prints, lists no open row: every row of the specification is met, and the two stretch rows of the receiver's delay are printed as missed.
 
 ## Ports
 
@@ -75,7 +75,7 @@ The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays 
 
 ## Use
 
-On a machine with the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Icarus Verilog, KLayout with its Python module ($PYTHON_EXE), Magic, Netgen and signoff:
+On a machine with the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout with its Python module ($PYTHON_EXE), Magic, Netgen and signoff:
 
 ```
 make layout           # draw the transmitter leaves into build/gds
@@ -91,7 +91,7 @@ make misuse           # the loopback test misused on purpose, outside CI (doc/mi
 make datasheet        # the datasheet's curves and noise estimate, outside CI (installs matplotlib)
 ```
 
-`make link` takes about four minutes and `make test` about seven minutes on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make link` takes about four minutes and `make test` about nine minutes on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. It runs every bench at every corner and mismatch sample and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 

@@ -6,10 +6,10 @@ These figures come from the runs that drew the datasheet's curves, made by `make
 
 | Corner | Vod (mV) | Common mode (V) | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) | at (MHz) | Loop gain (dB) | Unity gain (MHz) | Phase margin (degree) | Comparator gain (dB) | Comparator bandwidth (MHz) | Input noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 209.3 to 209.3 | 0.212 to 0.212 | 28 | 15.9 | 1e+03 | 42.3 | 5.25 | 78.5 | 24.8 | 46.6 | 52.2 |
-| ss_cold | 200.6 to 200.6 | 0.218 to 0.218 | 26.8 | 13.7 | 1e+03 | 45.2 | 6.57 | 75.4 | 25.7 | 42.6 | 47.9 |
-| ss_hot | 201.7 to 201.7 | 0.188 to 0.188 | 25.7 | 13.1 | 1e+03 | 26.9 | 0.713 | 90.7 | 23.9 | 45.5 | 63.5 |
-| ff_hot | 216.2 to 216.2 | 0.193 to 0.193 | 28.8 | 15.3 | 1e+03 | 30.2 | 1.39 | 88.3 | 22.3 | 60.4 | 68.3 |
+| tt | 209.3 to 209.3 | 0.212 to 0.212 | 28.01 | 15.93 | 1000 | 42.3 | 5.248 | 78.46 | 24.79 | 46.59 | 52.18 |
+| ss_cold | 200.6 to 200.6 | 0.218 to 0.218 | 26.79 | 13.74 | 1000 | 45.16 | 6.57 | 75.43 | 25.72 | 42.62 | 47.91 |
+| ss_hot | 201.7 to 201.7 | 0.188 to 0.188 | 25.68 | 13.1 | 1000 | 26.9 | 0.7126 | 90.71 | 23.89 | 45.5 | 63.45 |
+| ff_hot | 216.2 to 216.2 | 0.193 to 0.193 | 28.79 | 15.31 | 1000 | 30.18 | 1.394 | 88.32 | 22.3 | 60.35 | 68.33 |
 
 | Corner | Slope of RXP - RXN at its crossings (mV/ps) | Random jitter estimate (fs rms) |
 |---|---|---|

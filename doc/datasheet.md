@@ -63,13 +63,56 @@ The checker samples RXD on the rising edge of CLK_RX. With 0.56 ns, the sampling
 
 ## Performance
 
-FIGURES_TABLE
+Every figure below comes from the clean-clone run of `.ci/run` on 8 cores that preceded this datasheet (SIGNOFF PASS for monlvs, slvs_tx and cm_loop_crossings), at the worst of the four corners unless the row says otherwise. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C, wcs) and ff_hot (ff, 1.32 V, 100 C, bcs). The transmitter's four leaves are simulated from their extracted layout with every wiring capacitance kept. The receiver, the loopback gates and the logic are schematics with estimated wire loads.
+
+| Figure | Limit | Worst | Corner | Range over the corners | Source |
+|---|---|---|---|---|---|
+| Vod into 100 ohm, both polarities | 150 to 250 mV | 216.2 mV | ff_hot | 200.6 to 216.2 mV | extracted transmitter |
+| Common mode into 100 ohm | 0.15 to 0.25 V | 0.218 V | ss_cold | 0.188 to 0.218 V | extracted transmitter |
+| Common-mode loop phase margin | at least 55 degrees | 75.4 degrees | ss_cold | 75.4 to 90.7 degrees | extracted transmitter |
+| Common-mode loop gain | at least 20 dB | 26.9 dB | ss_hot | 26.9 to 45.2 dB | extracted transmitter |
+| PSRR of Vod at 10 MHz | at least 20 dB | 25.7 dB | ss_hot | 25.7 to 28.8 dB | extracted transmitter |
+| Common mode after a supply ramp from zero | 0.15 to 0.25 V | 0.180 V | ss_hot | 0.180 to 0.210 V | extracted transmitter |
+| Receiver offset, mean + 3 sigma of 50 samples | within 30 mV | 8.8 mV | tt | -1.4 to 8.8 mV | schematic receiver |
+| Comparator tail beyond saturation, 0.15 to 0.35 V common mode | at least 50 mV | 59.3 mV | ss_cold | 59.3 to 422.8 mV | schematic receiver |
+| PRBS7 errors through the channel, 320 Mb/s | 0 | 0 | every corner | | extracted transmitter, schematic receiver |
+| PRBS7 bits compared through the channel | at least 150 | 173 | every corner | | extracted transmitter, schematic receiver |
+| PRBS7 errors in loopback, 320 Mb/s | 0 | 0 | every corner | | extracted transmitter, schematic receiver |
+| PRBS7 bits compared in loopback | at least 150 | 173 | every corner | | extracted transmitter, schematic receiver |
+| Eye width at RXD through the channel, 320 Mb/s | at least 0.6 UI | 0.932 UI | ss_hot | 0.932 to 0.992 UI | extracted transmitter, schematic receiver |
+| Settled level at the receiver pins through the channel | 150 to 250 mV | 227.0 mV | ss_hot | 176.4 to 227.0 mV | extracted transmitter, schematic receiver |
+| Power of the pair, 320 Mb/s | at most 8 mW | 3.39 mW | tt | | extracted transmitter, schematic receiver |
+| Model against transistors, eye width through the channel | within 0.1 UI | 0.026 UI | ss_hot | 0.002 to 0.026 UI | model and transistors |
+| PRBS7 errors through the channel, 640 Mb/s (stretch) | 0 | 0 | every corner | | extracted transmitter, schematic receiver |
+| Termination, 2 mA of either polarity (stretch) | 75 to 125 ohm | 81.0 ohm | ff_hot | 81.0 to 114.0 ohm | kit resistors, schematic |
+| Pin to RXD delay through the channel (stretch, missed) | at most 300 ps | 851 ps | ss_hot | 565 to 851 ps | schematic receiver |
+| Rising less falling pin to RXD delay (stretch, missed) | within 50 ps | 139 ps | ss_hot | 2 to 139 ps | schematic receiver |
+| Common-mode loop phase margin at the crossings | at least 55 degrees | 63.9 degrees | ff, wcs, 1.32 V, 0 C | 63.9 to 92.8 degrees | extracted transmitter |
+| Common-mode loop gain at the crossings | at least 20 dB | 22.5 dB | ss, bcs, 1.08 V, 100 C | 22.5 to 49.8 dB | extracted transmitter |
+
+The two delay rows miss the architecture's timing budget for the receiver, not a limit of the specification. The comparator's delay is data dependent, and it is what sets the eye, so you must budget the receiver at 0.85 ns and its rise-fall skew at 0.14 ns at the slow corners.
+
+Latency and sampling margins of the link at each corner, as the link measurement found them. The setup margin is the time that RXD was settled before the CLK_RX edge at the checker's input flip-flop, and the hold margin the time that it stayed after.
+
+| Corner | Through the channel, 320 Mb/s: latency, setup, hold | Loopback, 320 Mb/s | Through the channel, 640 Mb/s |
+|---|---|---|---|
+| tt | 1 bit, 1.256 ns, 1.844 ns | 1 bit, 2.276 ns, 0.804 ns | 2 bits, 1.204 ns, 0.279 ns |
+| ss_cold | 1 bit, 0.776 ns, 2.288 ns | 1 bit, 1.825 ns, 1.277 ns | 2 bits, 0.675 ns, 0.691 ns |
+| ss_hot | 1 bit, 0.644 ns, 2.268 ns | 1 bit, 1.700 ns, 1.251 ns | 2 bits, 0.588 ns, 0.675 ns |
+| ff_hot | 1 bit, 1.432 ns, 1.628 ns | 1 bit, 2.470 ns, 0.642 ns | 2 bits, 1.395 ns, 0.059 ns |
 
 ## Termination and levels at the receiver
 
-TERMINATION_TABLE
+| Corner | Termination (ohm) | Settled level at the receiver pins (mV) | Common mode at the transmitter pins, peak to peak (mV) |
+|---|---|---|---|
+| tt | 93.8 | 196.0 and 196.6 | 52.6 |
+| ss_cold | 109.5 | 217.4 and 218.4 | 44.3 |
+| ss_hot | 114.0 | 226.2 and 227.0 | 70.2 |
+| ff_hot | 81.0 | 176.4 and 176.5 | 97.9 |
 
-The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches about 254 mV at ss_hot. The common mode at the transmitter pins moves with the data (tx_cm_pp_mv in the table above), and its dynamic dip reaches 0.131 V at ff_hot, below the static 0.15 V window. A receiver that you connect to Monlvs must accept that dip.
+The two levels are those of the two polarities. The termination is rsil in series with rhigh, so its spread over the corners follows the kit's sheet resistances and rsil's +3100 ppm/K. At ss_cold rsil is 45.5 percent of it.
+
+The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches 238 mV at ff_hot, 253 mV at tt and ss_hot and 269 mV at ss_cold. The common mode at the transmitter pins moves with the data (the last column above) between 0.131 V (ff_hot) and 0.243 V (ss_cold), so its dynamic dip falls below the static 0.15 V window at ff_hot and ss_hot (0.147 V). A receiver that you connect to Monlvs must accept that dip. These peaks were read from the link_channel waveforms of the same CI run, from 8 UI after the release of RST_N to the end.
 
 ## Curves
 
@@ -101,7 +144,7 @@ The drawn transmitter, from the left: slvs_tx_driver, slvs_cmfb_ota, slvs_bias a
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the receiver's noise is an estimate. rx_noise biases the receiver at its trip point from a 2 x 50 ohm source, runs .noise at the comparator's output from 1 kHz to 100 GHz, and refers the integrated output noise to the pins by the comparator's low-frequency gain. The random jitter is that input noise divided by the slope of RXP - RXN at its crossings through the channel.
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the receiver's noise is an estimate. rx_noise biases the receiver at its trip point from a 2 x 50 ohm source, runs .noise at the comparator's output from 1 kHz to 100 GHz, and refers the integrated output noise to the pins by the comparator's low-frequency gain. The random jitter is that input noise divided by the slope of RXP - RXN at its crossings through the channel. The figures come from the same `make datasheet` run as the curves.
 
 | Corner | Input-referred noise (uV rms) | Comparator gain (dB) | Comparator bandwidth (MHz) |
 |---|---|---|---|
@@ -114,7 +157,18 @@ Through the channel, RXP - RXN crosses zero at a median slope of 1.31 mV/ps at t
 
 ## Power and area
 
-POWER_AREA
+The pair takes 3.39 mW at tt, 1.2 V and 320 Mb/s through the channel, from VDD alone and without the bench's clock and logic buffers. It takes 2.90 mW at ss_cold, 2.92 mW at ss_hot and 3.90 mW at ff_hot.
+
+| Leaf | Area (um2) |
+|---|---|
+| slvs_tx_driver | 9,993 |
+| slvs_cmfb_ota | 10,264 |
+| slvs_bias | 19,933 |
+| slvs_tx_predriver | 1,427 |
+| Transmitter, drawn | 41,617 |
+| slvs_bist, placed and routed core | 4,326 |
+
+The areas of the drawn leaves are signoff's figures from the layout. The receiver and the loopback gates are not drawn, so their area is not given.
 
 ## Loopback test
 
@@ -143,10 +197,29 @@ The checker finds its own alignment, so the latency from TXD to the sampling ins
 
 slvs_bist is synthesised and placed and routed by the stock OpenROAD flow on the sg13g2_stdcell library, constrained at the 640 Mb/s period (1.5625 ns) so that one netlist serves both rates (see flow.md beside this file). It holds 171 cells (3,788 um2 of cells) in a core of 4,326 um2.
 
-LOGIC_TABLE
+| Figure | Limit | Value |
+|---|---|---|
+| Failed checks of the logic bench (19 cases) | 0 | 0 |
+| Outputs unknown after reset | 0 | 0 |
+| Routing and DRC violations after the flow | 0 | 0 |
+| Setup slack, slow Liberty corner, 5 percent derate | at least 0 | 0.022 ns |
+| Hold slack, slow Liberty corner | at least 0 | 0.100 ns |
+| Setup slack, fast Liberty corner | at least 0 | 0.166 ns |
+| Hold slack, fast Liberty corner | at least 0 | 0.028 ns |
+
+The setup slack at the slow corner is small because RXD's input delay is taken from the link benches' measured margins at 640 Mb/s, and TXD's clock-to-output shares that budget. At 320 Mb/s the margins are larger on both sides.
 
 The checker predicts each bit from the last seven received bits, and also counts an error for a run of more than seven ones or six zeros and for an all-zero history. The first nine bits after reset only fill the history, so the latency from TXD to RXD may be one to seven bits. PASS rises about 164 bit periods after RST_N is released. The self-checking testbench in tb/ runs the loopback at each latency from one to seven bits, RXD held low, held high and inverted, single flipped bits, the saturation of ERR_COUNT at 255 and a reset in mid-run, and a reset test counts outputs left unknown after reset.
 
 ## Model
 
-MODEL_SECTION
+The Verilog-A model of both ends (model/slvs_tx.va and model/slvs_rx.va, see model.md beside this file) is compiled by OpenVAF and uses no event or delay operator. The transmitter is a differential current steered by a smoothed TXD with two poles, a capacitance on each pin and a common mode held through a resistance. The receiver is its termination, an input offset, a saturating comparator that slews between clamped levels and a limiting buffer. At each corner the model bench takes the parameters from short block runs of the transistors, then runs the same PRBS7 stream through the channel into the model pair and into the transistor pair.
+
+| Corner | Eye of the model (UI) | Eye of the transistors (UI) | Difference (UI) |
+|---|---|---|---|
+| tt | 0.985 | 0.991 | 0.006 |
+| ss_cold | 0.973 | 0.976 | 0.003 |
+| ss_hot | 0.957 | 0.931 | 0.026 |
+| ff_hot | 0.977 | 0.979 | 0.002 |
+
+Use the model for system runs that are too long for the transistors. Over PRBS15 at tt its eye is 0.971 UI at 320 Mb/s and 0.953 UI at 640 Mb/s, and over 7.5 to 45 cm of trace at 320 Mb/s it stays between 0.977 and 0.990 UI (model-records.rst beside this file). The model has no delay from TXD to the pins, so do not take a sampling phase from a model run.

@@ -64,7 +64,7 @@ The reference flip-flops are found by name (prbs_generator.state[6] and prbs_che
 
 The last run was made with `make flow FLOW_THREADS=3` on the RTL in the work tree, and took 65 s of wall time with 3 threads, DRC included. The design holds 171 cells after synthesis (3788 um²), and the final core area is 4326 um² at 35 percent utilisation.
 
-benches/logic_flow.py then printed:
+benches/logic_flow.py then printed these figures, and the clean-clone CI run that preceded the README's results printed the same:
 
 | Figure | Value |
 |---|---|
@@ -88,3 +88,13 @@ The bench logic_flow runs once (no_corners) after `make flow`. It fails with no 
 - OpenROAD fails, or a slack or the parasitic annotation is missing or unreadable.
 
 The route violations printed are the detailed router's final count plus the DRC items outside the density rules. For each corner in turn, the bench runs OpenROAD with `read_db 6_final.odb`, read_liberty of that corner alone, `read_sdc 6_final.sdc`, `read_spef 6_final.spef`, the derate, and report_worst_slack -max and -min. The flow extracts one SPEF from its single RC model, and the bench reads it at both corners. Every driver must be annotated except the clock tree's dummy loads (clkload*), which drive no net. The OpenROAD logs and scripts are kept in $SIGNOFF_DIR (or --out).
+
+## Failures met
+
+### RXD delays from the ideal clock edge
+
+The first constraints gave RXD and TXD their delays from the ideal CLK_RX and CLK edges. The clock trees then counted on one side of each path only, and the routed design missed setup by 0.20 ns at the slow corner and 0.23 ns at the fast corner. The delays are now given from the clock pins of the two flip-flops with -reference_pin, which matches the link benches, where both clocks came through equal kit buffers.
+
+### Derate in one command
+
+`set_timing_derate -early 0.95 -late 1.05` stops OpenSTA with STA-0110, because it takes one of the two options a command. The SDC and the bench's STA script give the early and the late derate in two commands.

@@ -86,7 +86,7 @@ Then the same PRBS7 stream of 168 bits at 320 Mb/s, from a 50 ps PWL source thro
 
 ## Results
 
-From `signoff sim CONFIG model --corner tt,ss_cold,ss_hot,ff_hot -j 4`, where CONFIG included signoff/monlvs.toml and added the [spice] osdi key and this bench before they stood in signoff/monlvs.toml. The four corners ran side by side in 1 min 52 s of wall time and 6 min 33 s of CPU time, so a corner takes about 1.6 CPU minutes, of which the transistor link is 51 to 63 s.
+From the clean-clone run of `.ci/run` on 8 cores that preceded the README's results, in which the model bench ran at the four corners side by side. A corner took 97 to 109 s of one thread when the bench was timed alone, of which the transistor link was 51 to 63 s.
 
 | Corner | eye_model_ui | eye_transistor_ui | eye_delta_ui |
 |---|---|---|---|
@@ -119,6 +119,12 @@ PRBS15 closes the eye by 0.016 UI more than PRBS7 at 320 Mb/s, because its runs 
 - The transmitter's pin capacitance is the small-signal value in one state. During an edge the bridge's top and sink nodes keep their charge, so the transistors cross zero in about 60 ps while the model follows the RC of the pins, and the fit then sets tau_edge at its 2 ps floor.
 - At ss_hot the transistors' rising delay exceeds the falling one by 140 ps for fast edges and by 215 ps for slow ones. The single trip point of the model gives about 120 ps and 140 ps, so its eye is 0.026 UI wider than that of monlvs.
 - rcm is taken at 100 uA. The sink is near saturation, so the common mode moves more for larger currents.
+
+## Failures met
+
+### Common mode moved by the fixture
+
+The first transmitter fixture tied the load's centre to ground through 5 kohm to measure rcm. The transmitter's common-mode output resistance is only 73 to 145 ohm at 100 uA, because the sink sits near saturation, so that resistor alone moved the common mode by 21 mV and Vod by 9 mV against tx_dc. tx_block now leaves the centre open and injects 100 uA there for the last 4.5 ns of the low state only, and its common mode and current agree with tx_dc at every corner.
 
 ## Fault
 
