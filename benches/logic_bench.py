@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tb" / "slvs_bist_tb.sv"
 RESET_BENCH = ROOT / "tb" / "slvs_bist_reset_tb.sv"
+INCLUDE = ROOT / "tb"
 LOG = "logic_bench.log"
 
 CASES = [
@@ -169,8 +170,9 @@ def bench(out):
         for testbench, top in ((BENCH, "slvs_bist_tb"), (RESET_BENCH, "slvs_bist_reset_tb")):
             image = out / f"{top}.vvp"
             progress(f"compiling {testbench.name}")
-            run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", image, testbench, *sources],
-                log, COMPILE_TIMEOUT_S, f"iverilog on {testbench.name}")
+            command = ["iverilog", "-g2012", "-Wall", "-I", str(INCLUDE), "-s", top, "-o", image,
+                       testbench, *sources]
+            run(command, log, COMPILE_TIMEOUT_S, f"iverilog on {testbench.name}")
 
             # Run it
             progress(f"running {top}")

@@ -7,36 +7,9 @@ module slvs_bist_reset_tb;
     localparam int RX_PHASE = 560;
     localparam int RELEASE  = 1500;
 
-    logic       CLK;
-    logic       CLK_RX;
-    logic       RST_N;
-    logic       RXD;
-    logic       TXD;
-    logic [7:0] ERR_COUNT;
-    logic       PASS;
-
     // Registers of the DUT are left at the simulator's X, so nothing here
     // may reach into it or give its variables an initial value.
-    slvs_bist dut (
-        .CLK       (CLK),
-        .CLK_RX    (CLK_RX),
-        .RST_N     (RST_N),
-        .RXD       (RXD),
-        .TXD       (TXD),
-        .ERR_COUNT (ERR_COUNT),
-        .PASS      (PASS)
-    );
-
-    // Run CLK, and CLK_RX as a delayed copy
-    always begin
-        CLK = 1'b1;
-        #(PERIOD - PERIOD / 2);
-        CLK = 1'b0;
-        #(PERIOD / 2);
-    end
-
-    always @(CLK)
-        CLK_RX <= #RX_PHASE CLK;
+    `include "slvs_bist_dut.svh"
 
     // Drive RXD with a known pattern of two ones and a zero
     int bit_number;
