@@ -19,7 +19,7 @@ DOCUMENT = "doc/crossings-runs.rst"
 OUT = "build/crossings"
 
 TRANSMITTER = ["tx_dc", "tx_loop", "tx_psrr", "tx_startup"]
-RECEIVER = ["rx_offset", "rx_cm", "rx_term"]
+RECEIVER = ["rx_offset", "rx_cm", "rx_term", "rx_tran"]
 
 # crossing, benches and reason, in the order of the document
 CROSSINGS = [
@@ -173,15 +173,13 @@ def command(bench, corner):
             "--out", f"{OUT}/{corner}-{bench}", *OPTIONS.get(bench, [])]
 
 
-def run_one(job, progress, total):
-    """Run one bench at one crossing and read its figures."""
-    bench, corner = job
+def run_sim(arguments, folder, bench, label, progress, total):
+    """Run one signoff sim of a bench into its folder and read its figures."""
     start = time.monotonic()
-    folder = ROOT / OUT / f"{corner}-{bench}"
-    result = {"bench": bench, "corner": corner, "command": " ".join(command(bench, corner))}
+    result = {"command": " ".join(arguments)}
     try:
-        process = subprocess.run(command(bench, corner), cwd=ROOT, capture_output=True,
-                                 text=True, timeout=TIMEOUT_S)
+        process = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True,
+                                 timeout=TIMEOUT_S)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "signoff.log").write_text(process.stdout + process.stderr)
 
@@ -192,14 +190,25 @@ def run_one(job, progress, total):
         result["figures"] = read_figures(folder, bench)
     except subprocess.TimeoutExpired:
         result["error"] = f"no result within {TIMEOUT_S} s"
+    except OSError as error:
+        result["error"] = f"signoff sim did not start: {error}"
     except RunError as error:
         result["error"] = str(error)
     seconds = time.monotonic() - start
     state = result.get("error", "done")
     with progress["lock"]:
         progress["done"] += 1
-        print(f"[{progress['done']}/{total}] {bench} at {corner}: {state} ({seconds:.0f} s)",
+        print(f"[{progress['done']}/{total}] {bench} at {label}: {state} ({seconds:.0f} s)",
               flush=True)
+    return result
+
+
+def run_one(job, progress, total):
+    """Run one bench at one crossing and read its figures."""
+    bench, corner = job
+    result = {"bench": bench, "corner": corner}
+    result.update(run_sim(command(bench, corner), ROOT / OUT / f"{corner}-{bench}", bench,
+                          corner, progress, total))
     return result
 
 

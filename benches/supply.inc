@@ -10,7 +10,8 @@ vbench vdd_bench 0 {vdd}
 
 * IBIAS drawn out of the pin, with the bench's source resistance and pin capacitance
 * The SoC's sink is an NMOS mirror, so the pin never goes below VSS while VDD ramps.
-iref vdd_bench ibias_ref 50u
+.param ibias = 50u
+iref vdd_bench ibias_ref {ibias}
 xibias_diode ibias_ref ibias_ref 0 0 sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xibias_sink ibias ibias_ref 0 0 sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 ribias ibias 0 1meg

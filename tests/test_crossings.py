@@ -213,3 +213,39 @@ def test_document_flags_level_outside_window(tmp_path):
     print(misses)
     assert any(miss.startswith("level at the receiver pins at ff_wcs_hot: 302.4") for miss in misses)
     assert any(miss.startswith("rx_term at ff_wcs_hot: 140") for miss in misses)
+
+
+# one signoff sim run, with a stand-in for signoff
+def stand_in(tmp_path, status, output):
+    folder = tmp_path / "run"
+    (folder / "spec" / "tx_dc" / "tt").mkdir(parents=True)
+    (folder / "spec" / "tx_dc" / "tt" / "run.log").write_text(read_case("clean"))
+    script = f"import sys; print({output!r}); sys.exit({status})"
+    return ["python3", "-c", script], folder
+
+
+def progress():
+    return {"lock": crossings.threading.Lock(), "done": 0}
+
+
+def test_run_with_a_missed_row_is_read(tmp_path):
+    arguments, folder = stand_in(tmp_path, 1, "row tx_vod, missed: 260 mV")
+    result = crossings.run_sim(arguments, folder, "tx_dc", "tt", progress(), 1)
+    assert result["missed"] == ["tx_vod"]
+    assert result["figures"]["vod_mv"] == [209.247, 195.5]
+
+
+def test_run_that_stops_fails(tmp_path):
+    arguments, folder = stand_in(tmp_path, 2, "Error: unknown subckt")
+    result = crossings.run_sim(arguments, folder, "tx_dc", "tt", progress(), 1)
+    print(result)
+    assert result["error"] == "signoff sim exited with 2"
+    assert "figures" not in result
+
+
+def test_run_that_cannot_start_fails(tmp_path):
+    folder = tmp_path / "run"
+    result = crossings.run_sim([str(tmp_path / "no-signoff")], folder, "tx_dc", "tt",
+                               progress(), 1)
+    print(result)
+    assert result["error"].startswith("signoff sim did not start")
