@@ -17,6 +17,15 @@ rsn src_n rxn 50
 .include $ROOT/ip/slvs_rx.sp
 xdut vdd 0 pbias rxp rxn rxd slvs_rx
 
+* copy of one comparator tail finger pair on the tail's own bias, drain held at the tail's level
+* Extraction renumbers the comparator's devices and folding merges its tail fingers, so the
+* saturation voltage is read from this copy. The VCVS senses the tail without loading it,
+* and the copy's current is put back into VDD so that the supply drop stays as it was.
+xtail_copy tail_copy xdut.xcomp.ptail vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+vtail_copy tail_copy tail_forced 0
+etail_copy tail_forced 0 xdut.xcomp.tail 0 1
+ftail_copy 0 vdd vtail_copy 1
+
 * next stage, one flip-flop input and 20 fF of wiring
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 xff q clk rxd vdd vdd 0 sg13g2_dfrbpq_1
@@ -52,19 +61,7 @@ foreach level 0.15 0.2 0.25 0.3 0.35
   if v(rxd) lt 0.9 * v(vdd_source)
     let errors = errors + 1
   end
-  let margin = @n.xdut.xcomp.xt1.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt1.nsg13_lv_pmos[vdss]
-  if margin lt margin_min
-    let margin_min = margin
-  end
-  let margin = @n.xdut.xcomp.xt2.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt2.nsg13_lv_pmos[vdss]
-  if margin lt margin_min
-    let margin_min = margin
-  end
-  let margin = @n.xdut.xcomp.xt3.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt3.nsg13_lv_pmos[vdss]
-  if margin lt margin_min
-    let margin_min = margin
-  end
-  let margin = @n.xdut.xcomp.xt4.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt4.nsg13_lv_pmos[vdss]
+  let margin = v(vdd) - v(xdut.xcomp.tail) - @n.xtail_copy.nsg13_lv_pmos[vdss]
   if margin lt margin_min
     let margin_min = margin
   end
@@ -73,19 +70,7 @@ foreach level 0.15 0.2 0.25 0.3 0.35
   if v(rxd) gt 0.1 * v(vdd_source)
     let errors = errors + 1
   end
-  let margin = @n.xdut.xcomp.xt1.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt1.nsg13_lv_pmos[vdss]
-  if margin lt margin_min
-    let margin_min = margin
-  end
-  let margin = @n.xdut.xcomp.xt2.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt2.nsg13_lv_pmos[vdss]
-  if margin lt margin_min
-    let margin_min = margin
-  end
-  let margin = @n.xdut.xcomp.xt3.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt3.nsg13_lv_pmos[vdss]
-  if margin lt margin_min
-    let margin_min = margin
-  end
-  let margin = @n.xdut.xcomp.xt4.nsg13_lv_pmos[vds] - @n.xdut.xcomp.xt4.nsg13_lv_pmos[vdss]
+  let margin = v(vdd) - v(xdut.xcomp.tail) - @n.xtail_copy.nsg13_lv_pmos[vdss]
   if margin lt margin_min
     let margin_min = margin
   end

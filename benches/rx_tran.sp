@@ -40,7 +40,15 @@ rstim stim 0 1k
 xch near_p near_n rxp rxn 0 channel
 
 .include $ROOT/ip/slvs_rx.sp
-xdut vdd 0 pbias rxp rxn rxd slvs_rx
+xdut vdd 0 pbias rxp rxn rxd slvs_rx_metered
+
+* receiver as slvs_rx, with a meter on the comparator's supply
+.subckt slvs_rx_metered VDD VSS PBIAS RXP RXN RXD
+xterm RXP RXN VSS slvs_rx_term
+vcomp VDD vdd_comp 0
+xcomp vdd_comp VSS PBIAS RXP RXN out slvs_rx_comp
+xbuf VDD VSS out RXD slvs_rx_buffer
+.ends
 
 * next stage, one flip-flop input and 20 fF of wiring
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -48,11 +56,12 @@ xff q clk rxd vdd vdd 0 sg13g2_dfrbpq_1
 vclk clk 0 0
 cload rxd 0 20f
 
-.save v(rxp) v(rxn) v(rxd) v(stim) v(vdd_source)
+.save v(rxp) v(rxn) v(rxd) v(stim) v(vdd_source) i(v.xdut.vcomp)
 
 .control
 set num_threads=1
 tran 5p 162n
+meas tran comp_current avg i(v.xdut.vcomp) from=10n to=160n
 
 * measure each edge from the pins and from the bench stimulus
 let vin = v(rxp) - v(rxn)
@@ -114,5 +123,7 @@ echo "rx_delay_fall_max_ps = $&fall_max_ps"
 echo "rx_delay_ps = $&rise_max_ps"
 echo "rx_delay_ps = $&fall_max_ps"
 echo "rx_eye_ui = $&eye_ui"
+let comp_ua = comp_current * 1e6
+echo "rx_comp_current_ua = $&comp_ua"
 .endc
 .end

@@ -1,6 +1,15 @@
 # Receiver design notes
 
-The receiver is a PMOS-input comparator with an NMOS mirror load and a tail of four bias units (200 uA), behind an on-die termination with a 2 pF centre tap, followed by three inverters. The input pair is 280/0.3 um in its own n-well tied to the tail, which holds its Vsg near 0.46 V at ss_cold. A narrower pair loses the tail's headroom at 0.35 V common mode, and a wider one slows the comparator output. The first buffer stage copies the mirror device against a narrow PMOS, so its trip point follows the comparator's resting level over the corners.
+The receiver is a PMOS-input comparator behind an on-die termination with a 2 pF centre tap, followed by one inverter. The comparator's input pair (80/0.2 um each) drives two NMOS diodes, and copies of the two diode currents meet at OUT, one directly and one through a PMOS mirror, so OUT swings from rail to rail with equal pull-up and pull-down currents. The tail (200 uA) is sixteen unit-size finger pairs biased at a quarter of the unit's current density from a local diode, so it saturates about 60 mV lower than a PBIAS copy. That headroom is what lets the pair be small: a tail of plain bias units needed a 280/0.3 um pair to keep 50 mV beyond saturation at 0.35 V common mode and ss_cold, and that pair's drain capacitance set the old comparator's delay of 565 to 851 ps.
+
+| Figure | Value | Bench |
+|---|---|---|
+| comparator supply current, average over the PRBS stream at tt | 467 uA | rx_tran |
+| tail current | 200 uA nominal, about 250 uA at tt with the local mirror's channel-length modulation | |
+| input pair area | 16 um2 each | |
+| mirror devices | 3.6 um2 (NMOS), 2.4 um2 (PMOS) | |
+
+The inverter's NMOS is wider than a balanced ratio. The pull-up of OUT passes one more mirror than its pull-down, so the rising edge of OUT is the slower one, and a trip point below VDD/2 catches it earlier and centres the rising less falling delay over the corners.
 
 ## Termination
 
@@ -36,10 +45,16 @@ Every figure comes from `signoff sim signoff/monlvs.toml BENCH --corner NAME` on
 
 The first termination was 2 x 50 ohm of rsil alone. rx_term (the same command, on that termination) gave 100.0 ohm at tt, 104.2 ohm at ss_cold, 139.6 ohm at ss_hot and 106.0 ohm at ff_hot, so the level at the pins at ss_hot would be about 282 mV, past the top of the window. The rsil and rhigh termination above replaced it.
 
-With the new termination the rising less falling delay of rx_tran at ss_hot is 139 ps against the 50 ps of the timing budget (the stretch row rx_delay_skew). It was 103 ps with the first termination (rx_tran at ss_hot, the same command), so the smaller swing added 36 ps. The pin to RXD delay is about twice the 300 ps of the budget at every corner (the stretch row rx_delay). The eye at RXD stays at 0.95 UI or more in the same runs, so no specification row is missed. Both come from the wide input pair, which is kept because the tail headroom at ss_cold depends on it, and the comparator is unchanged.
+The old comparator missed both timing budgets: rx_tran gave 565 to 851 ps from pin to RXD and 139 ps of rising less falling delay at ss_hot, against 300 ps and 50 ps. Three redesigns were tried. Each was run through rx_tran at the four corners and rx_cm at ss_cold, with the comparator and buffer of the try swapped into the bench's netlist.
+
+1. Diode loads on the 280/0.3 um pair, with the diode currents copied to a rail-to-rail output (the present output stage), a bleed of a quarter or a whole unit into each diode so that the idle side never collapses, and in two runs cross-coupled capacitors of 84 to 150 fF to cancel the pair's Cgd. Every variant stayed at 630 to 790 ps at ss_hot. The waveforms showed that the pair's drains (about 170 fF each) take 200 ps to cross, whatever the load, because the tail current is spread over so much capacitance. The pair's size was the cause, and it was fixed by the tail's own low-overdrive bias, which lets a pair of a quarter the width keep the same headroom (71 mV at ss_cold with 80/0.2 um).
+2. The small pair with a mirror load and two inverters, the first ratioed to trip in the middle of the mirror load's swing. It gave 420 to 450 ps at ss_hot, and the rising less falling delay swung from -100 ps at the ss corners to +55 ps at ff_hot, because a mirror-load output rises only to the tail's level, which moves with the corner, and a first inverter that trips near 0.4 V has a weak pull-up. The rail-to-rail output stage of the first try fixed the skew (within 60 ps).
+3. The small pair with the rail-to-rail output stage and one inverter instead of two. With 1.6 um2 mirror devices it reached 384 ps at ss_hot and 308 ps at tt, but the offset over 50 samples at tt was 18.3 mV at mean plus three sigma, against the 15 mV target, because the mirrors' mismatch reaches the input almost undivided. Mirrors of 3.6 um2 (NMOS) and 2.4 um2 (PMOS) bring the offset to 13.3 mV and the worst delay to 434 ps at ss_hot.
+
+The comparator as built is the third try with the larger mirrors. It meets the skew budget (-39 to +31 ps) and misses the 300 ps delay at every corner (316 to 434 ps), so rx_delay stays a stretch row with that figure. What remains is the slewing of OUT at about 200 uA into its 40 fF and the one inverter at 1.08 V, which take about 150 ps each at ss_hot. A faster output needs more current, and the comparator already draws 467 uA of its 0.5 mA at tt, or smaller mirrors, which the offset target forbids.
 
 At the crossings of `make crossings` every receiver row holds (doc/crossings.rst). The least tail margin is 61 mV at ss, bcs, 1.08 V and 0 C, and the lowest termination is 75.9 ohm at bcs and 0 C.
 
 ## Open points
 
-With the loopback gates off, each RX pin carries about 200 fF of gate and junction capacitance from the 120 um NMOS switches (rx_cm prints loopback_off_cap_ff).
+With the loopback gates off, each RX pin carries about 200 fF of gate and junction capacitance from the 320 um NMOS switches (rx_cm prints loopback_off_cap_ff).
