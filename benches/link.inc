@@ -1,14 +1,17 @@
 * link bench: supply, bias, co-simulated PRBS7 logic and the DUT
 * The deck sets ui and rx_phase, ties LPBK and loads the link pins.
 
-* CLK_RX phase after CLK, one tester setting for each rate
-* Over tt, ss_cold, ss_hot and ff_hot RXD crossed 1.21 to 2.00 ns after CLK in loopback and
-* 2.19 to 3.06 ns through the channel at 320 Mb/s, so 0.56 ns keeps about 0.63 ns clear of
-* both ends. At 640 Mb/s the channel's crossings fell 0.62 to 1.55 ns after CLK, and those of
-* link_loopback run with ui=1.5625n 1.20 to 2.07 ns, which wraps to 0.51 ns. That leaves only
-* 0.11 ns between them, and 0.56 ns is its middle.
-.param rx_phase_320=0.56n
-.param rx_phase_640=0.56n
+* CLK_RX phase after CLK, one tester setting for each rate and mode
+* With the faster receiver, RXD crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to
+* 2.59 ns through the channel over tt, ss_cold, ss_hot and ff_hot at 320 Mb/s, so 0.17 ns sits
+* in the middle of the gap and keeps about 0.7 ns clear of both. At 640 Mb/s the two modes'
+* crossings overlap, so each mode has its own phase. Through the channel the crossings wrap
+* to 0.39 to 1.03 ns; 0.06 ns keeps the 0.57 ns of setup that the checker's flip-flop and the
+* TXD budget of the flow take and leaves about 0.33 ns of hold. In loopback the same rule
+* gives 0.57 ns.
+.param rx_phase_320=0.17n
+.param rx_phase_640=0.06n
+.param rx_phase_640_loopback=0.57n
 
 .include $ROOT/benches/supply.inc
 vsupply vdd_source 0 {vdd}

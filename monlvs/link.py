@@ -411,6 +411,7 @@ def main(argv=None):
     print(f"latency_bits = {result.latency_bits}")
     print(f"setup_margin_ns = {result.setup_margin_ns * 1e9:.6f}")
     print(f"hold_margin_ns = {result.hold_margin_ns * 1e9:.6f}")
+    print(f"link_margin_ns = {min(result.setup_margin_ns, result.hold_margin_ns) * 1e9:.6f}")
     print(f"eye_width_ui = {result.eye_width_ui:.6f}")
     if result.power_mw is not None:
         print(f"power_mw = {result.power_mw:.6f}")

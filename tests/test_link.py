@@ -168,6 +168,7 @@ def test_sampling_margins(case, setup, hold):
     assert code == 0
     assert figures["setup_margin_ns"] == pytest.approx(setup, abs=1e-4)
     assert figures["hold_margin_ns"] == pytest.approx(hold, abs=1e-4)
+    assert figures["link_margin_ns"] == pytest.approx(min(setup, hold), abs=1e-4)
 
 
 @pytest.mark.parametrize("case, swing", [

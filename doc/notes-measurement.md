@@ -53,6 +53,7 @@ The script prints its progress, then these lines. On any failure it prints a lin
 | latency_bits | bits from the launching clk edge to the sampling clk_rx edge, 1 to 7 |
 | setup_margin_ns | least time from an RXD crossing to the next clk_rx edge |
 | hold_margin_ns | least time from a clk_rx edge to the next RXD crossing |
+| link_margin_ns | the smaller of the two margins |
 | eye_width_ui | 1 minus the spread of the RXD crossings about the clk grid, in UI |
 | power_mw | time average of pwr over the window, in mW |
 | rx_swing_mv | settled differential level at the receiver pins, printed twice (high, then low) as magnitudes |
@@ -146,7 +147,7 @@ At 320 Mb/s the phase sits in the middle of the eye that loopback and the channe
 
 ### Phase moved with the extracted transmitter
 
-The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes.
+The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes. It was, when the faster comparator came in: RXD then crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to 2.59 ns through the channel, and at 0.56 ns link_640 sampled on the crossings at tt (49 errors). The settings are now 0.17 ns at 320 Mb/s for both modes, and at 640 Mb/s 0.06 ns through the channel and 0.57 ns in loopback, where the two modes' crossings overlap.
 
 ## Reusing the eye
 
