@@ -18,17 +18,24 @@ $(BUILD)/slvs_bist.vvp: $(RTL_SOURCES)
 	@echo "iverilog: $@"
 	iverilog -g2012 -Wall -s slvs_bist_cosim -o $@ $(RTL_SOURCES)
 
-# layout of the transmitter leaves
+# layout of the drawn leaves
 TX_LEAVES := slvs_bias slvs_tx_predriver slvs_tx_driver slvs_cmfb_ota
+RX_LEAVES := slvs_rx_term slvs_loopback slvs_rx_comp slvs_rx_buffer
+DRAWN_LEAVES := $(TX_LEAVES) $(RX_LEAVES)
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
 
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/slvs_tx_layout.py $(BUILD)/gds $(TX_LEAVES)
+	$(KLAYOUT_RUN) layout/slvs_tx_layout.py $(BUILD)/gds $(TX_LEAVES)
+	$(KLAYOUT_RUN) layout/slvs_rx_layout.py $(BUILD)/gds $(RX_LEAVES)
 
-# extracted transmitter leaves, fingers folded back into one device each
+# extracted leaves, fingers folded back into one device each, a leaf without MOS copied
+PASSIVE_LEAVES := slvs_rx_term
+
 extracted: layout
-	signoff extract layout/extract.toml $(TX_LEAVES) --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
-	@for leaf in $(TX_LEAVES); do \
-	  $(PYTHON) layout/fold_fingers.py $(BUILD)/extracted/$$leaf.spice $(BUILD)/folded/$$leaf.spice || exit 1; \
+	signoff extract layout/extract.toml $(DRAWN_LEAVES) --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
+	@for leaf in $(DRAWN_LEAVES); do \
+	  case " $(PASSIVE_LEAVES) " in *" $$leaf "*) passive=--passive ;; *) passive= ;; esac; \
+	  $(PYTHON) layout/fold_fingers.py $$passive $(BUILD)/extracted/$$leaf.spice $(BUILD)/folded/$$leaf.spice || exit 1; \
 	done
 
 # main job: the typical link through the channel
@@ -48,6 +55,7 @@ datasheet: rtl extracted
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) benches/datasheet.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/render_layout.py $(BUILD)/gds doc/slvs_tx_layout.png
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/render_layout.py $(BUILD)/gds doc/slvs_rx_layout.png $(RX_LEAVES)
 
 # measurement tests
 pytest:

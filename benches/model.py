@@ -321,7 +321,12 @@ def own_corner(folder, vdd=1.2, temperature=27):
 def swing_check(folder):
     """Settled level at the receiver pins of the model link, with the termination of its block run."""
     corner = own_corner(folder)
-    corner.values["netlist"] = ROOT / "ip" / "slvs_rx_term.sp"
+
+    # Take the drawn termination, extracted by make extracted
+    drawn = ROOT / "build" / "folded" / "slvs_rx_term.spice"
+    if not drawn.is_file():
+        raise MeasurementError(f"{drawn.relative_to(ROOT)} is missing; run make layout extracted first")
+    corner.values["netlist"] = drawn
     rterm = termination(corner)
 
     # Run the model link with the design's bridge current

@@ -14,10 +14,4 @@ xnn RXN LPBK TXN VSS sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.
 * PMOS kept small, it barely conducts below 0.4 V and mainly adds pin capacitance
 xpp RXP lpbk_b TXP VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xpn RXN lpbk_b TXN VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-
-* route from the gates beside the receiver pins to the transmitter pins
-xwp TXP VSS cparasitic c=20f
-xwn TXN VSS cparasitic c=20f
-xwl LPBK VSS cparasitic c=10f
-xwb lpbk_b VSS cparasitic c=10f
 .ends

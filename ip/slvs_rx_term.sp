@@ -1,10 +1,6 @@
 * SLVS receiver termination
 .subckt slvs_rx_term RXP RXN VSS
 
-* pin wiring to the resistors, about 100 um of wide metal each
-xwp RXP VSS cparasitic c=20f
-xwn RXN VSS cparasitic c=20f
-
 * Each leg is 24 ohm of rsil in series with 23 ohm of rhigh. The rhigh's -2300 ppm/K
 * cancels most of the rsil's +3100 ppm/K, and the total sits at 94 ohm rather than 100
 * because that centres I x R in the 150 to 250 mV window over the resistor and
@@ -17,10 +13,6 @@ xsn RXN midn VSS rsil w=10u l=33u b=0
 * rhigh sections at minimum length, so 64 um wide (0.6 mA/um allows 38 mA)
 xhp midp ctap VSS rhigh w=64u l=0.96u b=0
 xhn midn ctap VSS rhigh w=64u l=0.96u b=0
-
-* joints between the sections, along the rhigh's 64 um contact strip
-xwmp midp VSS cparasitic c=10f
-xwmn midn VSS cparasitic c=10f
 
 * centre tap, about 2 pF so the common mode is terminated above 1.6 GHz only
 xc ctap VSS cap_cmim w=36u l=36u

@@ -1,4 +1,4 @@
-# Transmitter layout picture
+# Layout picture of leaves side by side
 
 import os
 import sys
@@ -6,22 +6,23 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LEAVES = ["slvs_tx_driver", "slvs_cmfb_ota", "slvs_bias", "slvs_tx_predriver"]
+TX_LEAVES = ["slvs_tx_driver", "slvs_cmfb_ota", "slvs_bias", "slvs_tx_predriver"]
 GAP = 15.0
 WIDTH = 1600
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: render_layout.py GDS_FOLDER PNG")
+    if len(sys.argv) < 3:
+        sys.exit("usage: render_layout.py GDS_FOLDER PNG [LEAF ...]")
     folder, png = sys.argv[1], sys.argv[2]
+    names = sys.argv[3:] or TX_LEAVES
 
     # place the leaves side by side in one picture
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("slvs_tx_leaves")
+    top = layout.create_cell("leaves")
     x = 0.0
-    for name in LEAVES:
+    for name in names:
         path = os.path.join(folder, f"{name}.gds")
         if not os.path.exists(path):
             sys.exit(f"render_layout: {path} is missing")

@@ -42,6 +42,10 @@ TRUNK = 0.6
 SUPPLY_TRUNK = 1.2
 TRUNK_SPACE = 0.6
 
+# tracks and trunks of nets that carry the link current, 3 mA in Metal2 and Metal3
+WIDE = 1.5
+WIDE_VIA_PITCH = 0.45
+
 # rows, relative to the bottom of Activ
 ROW_GAP = 0.6
 TAP_BOTTOM = -1.6
@@ -70,11 +74,13 @@ def unique_boxes(cell, layer):
 
 
 # One leaf: rows of devices stacked from the bottom, a channel of Metal2 tracks under each row,
-# and a Metal3 trunk on the right for each net that spans channels or leaves the cell.
+# and a Metal3 trunk on the right (or the left) for each net that spans channels or leaves the cell.
+# Nets listed in wide get wide tracks and trunks with a grid of vias where they meet.
 class Leaf:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, wide=()):
         self.name = name
         self.ports = ports
+        self.wide = set(wide)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -117,26 +123,31 @@ class Leaf:
         return [item for item in self.stack if isinstance(item, Channel)]
 
     def trunk_width(self, net):
-        return SUPPLY_TRUNK if net in ("VDD", "VSS") else TRUNK
+        if net in ("VDD", "VSS"):
+            return SUPPLY_TRUNK
+        return WIDE if net in self.wide else TRUNK
 
-    def build(self, stack, trunks):
+    def track_width(self, net):
+        return WIDE if net in self.wide else TRACK
+
+    def build(self, stack, trunks, left=()):
         self.stack = stack
         for row in self.rows():
             row.prepare(self)
-        self.place_rows(trunks)
+        self.place_rows(trunks, left)
         for row in self.rows():
             row.draw(self)
         self.connect()
         self.draw_trunks()
         self.draw_labels()
 
-    def place_rows(self, trunks):
+    def place_rows(self, trunks, left):
         # stack channels and rows from the bottom
         y = 0.0
         for index, item in enumerate(self.stack):
             if isinstance(item, Channel):
                 item.above = self.stack[index + 1] if index + 1 < len(self.stack) else None
-                item.place(y)
+                item.place(y, self.track_width)
                 y = item.top
             else:
                 item.y = y - item.bottom
@@ -147,12 +158,25 @@ class Leaf:
         for row in self.rows():
             row.shift(snap(middle - (row.x_start + row.x_end) / 2))
 
+        # move rows marked right against the right end, to shorten their tracks to the trunks
+        edge = max(row.x_end for row in self.rows())
+        for row in self.rows():
+            if row.right:
+                row.shift(snap(edge - row.x_end))
+
         # line the trunks up on the right
         x = max(row.x_end for row in self.rows()) + 2.0
         for net in trunks:
             width = self.trunk_width(net)
             self.trunk_x[net] = x + width / 2
             x += width + TRUNK_SPACE
+
+        # and those listed in left outwards on the left, as a mirror image
+        x = min(row.x_start for row in self.rows()) - 2.0
+        for net in left:
+            width = self.trunk_width(net)
+            self.trunk_x[net] = x - width / 2
+            x -= width + TRUNK_SPACE
 
     def connect(self):
         # drop every stripe and terminal to the channel below, and raise every gate bar to the channel above
@@ -193,6 +217,7 @@ class Leaf:
         for channel in self.channels():
             for net, y in channel.track_nets():
                 spans.setdefault(net, []).append(y)
+        reach = {net: self.track_width(net) / 2 for net in spans}
         for net, ys in spans.items():
             if len(ys) > 1 and net not in self.trunk_x:
                 raise RuntimeError(f"{self.name}: net {net} spans channels and needs a trunk")
@@ -201,7 +226,13 @@ class Leaf:
                 raise RuntimeError(f"{self.name}: trunk {net} meets no track")
             width = self.trunk_width(net)
             ys = spans[net]
-            self.rect(METAL3, x - width / 2, min(ys) - TRACK / 2, x + width / 2, max(ys) + TRACK / 2)
+            self.rect(METAL3, x - width / 2, min(ys) - reach[net], x + width / 2, max(ys) + reach[net])
+            if net in self.wide:
+                for y in ys:
+                    for column in (-1, 0, 1):
+                        for row in (-1, 0, 1):
+                            self.via2(x + column * WIDE_VIA_PITCH, y + row * WIDE_VIA_PITCH)
+                continue
             count = 2 if width > 1.0 else 1
             for y in ys:
                 for k in range(count):
@@ -238,14 +269,19 @@ class Channel:
         self.points = {}
         self.extent = {}
 
-    def place(self, y):
+    def place(self, y, track_width):
         self.bottom = y
         self.y = {}
+        self.width = {}
         center = y + CHANNEL_MARGIN
         for nets in self.tracks:
+            # a wide track keeps the usual space to its neighbours
+            width = max(track_width(net) for net in nets)
+            center += (width - TRACK) / 2
             for net in nets:
                 self.y[net] = center
-            center += TRACK_PITCH
+                self.width[net] = width
+            center += TRACK_PITCH + (width - TRACK) / 2
         self.top = center - TRACK_PITCH + CHANNEL_MARGIN if self.tracks else y
         if isinstance(self.above, Row) and self.above.tap:
             self.tap_net = self.above.tap_net
@@ -279,7 +315,8 @@ class Channel:
                 raise RuntimeError(f"{leaf.name}: track {net} has no connection")
             x1, x2 = min(xs) - 0.3, max(xs) + 0.3
             self.extent[net] = (x1, x2)
-            leaf.rect(METAL2, x1, y - TRACK / 2, x2, y + TRACK / 2)
+            half = self.width.get(net, TRACK) / 2
+            leaf.rect(METAL2, x1, y - half, x2, y + half)
 
         # check that nets sharing a track keep apart
         for nets in self.tracks:
@@ -290,15 +327,18 @@ class Channel:
 
 
 # Elements side by side. An nmos row gets a substrate tap strip below its devices; a pmos row gets
-# an n-well tap strip there, with one NWell and one pSD over the whole row.
+# an n-well tap strip there, with one NWell and one pSD over the whole row. The tap is on VSS or VDD
+# unless tap_net names another net, such as the shared source of a pair in its own well.
+# A row with right set stands against the right end of the widest row instead of in the middle.
 class Row:
-    def __init__(self, well, elements, gap=ROW_GAP, pitch=None):
+    def __init__(self, well, elements, gap=ROW_GAP, pitch=None, tap_net=None, right=False):
         self.well = well
         self.elements = elements
         self.gap = gap
         self.pitch = pitch
+        self.right = right
         self.tap = well in ("nmos", "pmos")
-        self.tap_net = {"nmos": "VSS", "pmos": "VDD"}.get(well)
+        self.tap_net = tap_net or {"nmos": "VSS", "pmos": "VDD"}.get(well)
         self.drops = []
         self.risers = []
 

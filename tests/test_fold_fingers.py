@@ -76,6 +76,36 @@ def test_garbled_netlists_fail(broken, reason):
         fold_fingers.fold(broken)
 
 
+def test_passive_netlist_is_copied_only_when_asked():
+    passive = ("* term\n.subckt term A B VSS\nX0 A B VSS rsil l=33u w=10u b=0\n"
+               "Cw0 A VSS 1e-15\n.ends term\n")
+    with pytest.raises(fold_fingers.FoldError, match="no MOS device"):
+        fold_fingers.fold(passive)
+    folded, fingers, devices = fold_fingers.fold(passive, passive=True)
+    assert folded == passive
+    assert (fingers, devices) == (0, 0)
+
+
+def test_pair_in_own_well_folds_apart_from_its_dummies():
+    pair = (".subckt pair INP INN da db tail VDD\n"
+            "X0 da INP tail tail sg13_lv_pmos ad=1.9p pd=10.4u as=1.9p ps=10.4u w=10u l=0.2u pre_layout=0\n"
+            "X1 tail INN db tail sg13_lv_pmos ad=1.9p pd=10.4u as=1.9p ps=10.4u w=10u l=0.2u pre_layout=0\n"
+            "X2 tail INP da tail sg13_lv_pmos ad=1.9p pd=10.4u as=1.9p ps=10.4u w=10u l=0.2u pre_layout=0\n"
+            "X3 db INN tail tail sg13_lv_pmos ad=1.9p pd=10.4u as=1.9p ps=10.4u w=10u l=0.2u pre_layout=0\n"
+            "X4 tail tail tail tail sg13_lv_pmos ad=1.9p pd=10.4u as=2.6p ps=20.4u w=10u l=0.2u pre_layout=0\n"
+            "X5 tail tail tail tail sg13_lv_pmos ad=1.9p pd=10.4u as=2.6p ps=20.4u w=10u l=0.2u pre_layout=0\n"
+            ".ends pair\n")
+    folded, fingers, count = fold_fingers.fold(pair)
+    print(folded)
+    assert (fingers, count) == (6, 3)
+    found = devices(folded)
+    assert set(found) == {"X0", "X1", "X4"}
+    assert found["X0"].split()[1:5] == ["da", "INP", "tail", "tail"]
+    assert parameters(found["X0"])["ng"] == 2
+    assert parameters(found["X1"])["w"] == pytest.approx(20e-6)
+    assert found["X4"].split()[1:5] == ["tail"] * 4
+
+
 def test_command_line(tmp_path):
     source = tmp_path / "cell.spice"
     source.write_text(NETLIST)

@@ -128,10 +128,10 @@ The first transmitter fixture tied the load's centre to ground through 5 kohm to
 
 ## Fault
 
-tests/faults/term_rsil_narrow.patch draws the rsil sections of slvs_rx_term 5 um wide instead of 10 um. Its own check runs only the termination block and the model:
+tests/faults/term_rsil_narrow.patch draws the rsil sections of slvs_rx_term 5 um wide instead of 10 um, in the schematic and the layout script alike. Its own check runs only the termination block and the model:
 
 ```
 python3 benches/model.py swing --out build/model/check
 ```
 
-It loads the kit's resistor and capacitor models at typical (27 C, 1.2 V) through its own header and start-up file, because `signoff sim` of the model bench would also judge model_eye. It runs term_block on ip/slvs_rx_term.sp, then the model link of 168 bits with the design's 2 mA and that termination, and prints the settled level at the receiver pins (model_rx_swing_mv, read as in monlvs.link). It fails when a level lies outside the specification's 150 to 250 mV. On the clean tree it reads 93.8 ohm and 186.2 mV, and with the patch 141.5 ohm and 282.9 mV. The check takes about 1.3 s, and the fault entry about 7 s in `signoff run --only =faults`.
+It loads the kit's resistor and capacitor models at typical (27 C, 1.2 V) through its own header and start-up file, because `signoff sim` of the model bench would also judge model_eye. It runs term_block on the drawn termination's extracted netlist (build/folded/slvs_rx_term.spice, made by `make layout extracted`, which the fault's build reruns after the patch), then the model link of 168 bits with the design's 2 mA and that termination, and prints the settled level at the receiver pins (model_rx_swing_mv, read as in monlvs.link). It fails when a level lies outside the specification's 150 to 250 mV. On the clean tree it reads 93.8 ohm and 186.2 mV, and with the patch 141.5 ohm and 282.9 mV. The check takes about 1.3 s, and the fault entry about 7 s in `signoff run --only =faults`.

@@ -1,4 +1,4 @@
-# Transmitter layout notes
+# Layout notes
 
 The four transmitter leaves are drawn by one klayout.db script, `layout/slvs_tx_layout.py`, from the kit's PCells (nmos, pmos, rsil, rppd, cmim, ptap1, ntap1, via_stack) and straight rectangles at computed coordinates. You build them with `make layout`, which writes `build/gds/<leaf>.gds` with one top cell named as the leaf. `signoff/slvs_tx.toml` lists the four leaves with those layouts and their schematics in `ip/`, and runs the tx_dc bench for the row tx_vod_drawn.
 
@@ -88,6 +88,121 @@ Two patches plant a slip in the drawn driver:
 - `tests/faults/replica_load_scale.patch` shortens both replica rsil bars to 6.5 um (2 x 50 ohm) in the schematic and in the layout script alike. LVS still matches, and tx_dc at tt on the drawn leaves reads a common mode of 0.30 V, beyond the 0.25 V of tx_vcm.
 - `tests/faults/replica_finger_open.patch` draws the first replica source unit without the drop from its left source stripe, so one finger of xrep_src has a floating source. It is built with `make layout`, and LVS fails with five PMOS in the layout against four in the schematic (parallel ones counted as one) and 19 nets against 18. DRC stays clean.
 
+## Receiver
+
+The four receiver leaves are drawn by `layout/slvs_rx_layout.py`, which imports the Leaf, Channel, Row and Mos helpers of the transmitter's script and has its own LEAVES table. `make layout` draws the leaves named in RX_LEAVES of the Makefile, and `make extracted` extracts and folds them with the transmitter's. The termination has no MOS, so fold_fingers.py copies its netlist unchanged (`--passive`). The other three are folded like the transmitter's leaves.
+
+`signoff/slvs_rx.toml` lists the four leaves with their layouts and the transmitter's slvs_bias, which its rx_offset bench uses, and runs that bench on all of them for the locked row rx_offset_drawn. In `signoff/monlvs.toml` the four leaves have their layout and extracted keys, so every bench of the link simulates the drawn receiver.
+
+![Drawn receiver leaves](slvs_rx_layout.png)
+
+The picture shows, from the left, slvs_rx_term, slvs_loopback, slvs_rx_comp and slvs_rx_buffer. You render it from the built GDS with `layout/render_layout.py build/gds doc/slvs_rx_layout.png slvs_rx_term slvs_loopback slvs_rx_comp slvs_rx_buffer`, which `make datasheet` runs beside the transmitter's picture. Without leaf names the script draws the transmitter's picture.
+
+| Leaf | Size (um) | Area (um2) | Devices |
+|---|---|---|---|
+| slvs_rx_term | 107.9 x 37.2 | 4015 | 2 rsil, 2 rhigh, 1 MIM |
+| slvs_loopback | 48.9 x 33.5 | 1636.5 | 3 NMOS, 3 PMOS (70 fingers) |
+| slvs_rx_comp | 49.8 x 49.5 | 2462.6 | 6 NMOS, 7 PMOS (73 fingers, 8 of them dummies) |
+| slvs_rx_buffer | 7.3 x 16.5 | 120.8 | 1 NMOS, 1 PMOS |
+
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_rx.toml`.
+
+### Current sizing
+
+Every wire in the path of the link current is sized for 2.5 mA against the process specification's limits for 11 years at 105 C, which are 1 mA/um for Metal1, 2 mA/um for Metal2 and Metal3 and 0.4 mA for each Via1 or Via2. The kit's PCells allow 0.11 mA for each contact width of an rsil terminal and 0.3 mA for rhigh.
+
+| Place | Drawn | Limit |
+|---|---|---|
+| rsil terminal, contact bar 9.86 um | 29 contact widths | 3.2 mA |
+| rsil terminal to Metal2 | 19 Via1 | 7.6 mA |
+| RXP and RXN pins, joint plates | Metal2, 2.76 and 2.06 um wide | 5.5 and 4.1 mA |
+| rhigh lower terminal strap | Metal1 and Metal2, 2.6 um wide, 128 Via1 | 5.2 mA, 51 mA |
+| centre tap between the rhigh terminals | Metal1, 64 um wide | far above |
+| loopback link tracks and trunks | Metal2 and Metal3, 1.5 um wide | 3 mA |
+| loopback track to trunk | 3 x 3 Via2 | 3.6 mA |
+| loopback stripe drop | 1 Via1 and 1 Via2, Metal3 0.29 um | 0.4 mA against 0.13 mA a stripe |
+
+### slvs_rx_term
+
+The two legs are mirror images about the centre tap, which runs along x through the middle of the leaf. Next to the centre line are the two rhigh sections (64/0.96 um, lying along x), with their inner terminals joined by one Metal1 plate that is the centre tap. The outer terminal of each rhigh is strapped along its full length in Metal1 and Metal2, and the strap comes down at the middle of the rhigh to the rsil section (10/33 um, lying along x) under it. The rsil's other end carries the pin, a Metal2 plate on the left edge (RXP at the bottom, RXN at the top). The 36 um MIM stands on the right, centred on the centre line, with its top plate brought up from the centre tap through a via stack. Two ptap1 strips above and below the centre tap are tied through Metal5 to the MIM's bottom plate (VSS).
+
+### slvs_loopback
+
+The gates are two rows in the transmitter's style, NMOS below and PMOS above, with P on the left and N on the right and the inverter between them. Each NMOS switch is one PCell of 32 fingers (10/0.13 um) with TXP or TXN on the 17 outer stripes and RXP or RXN on the 16 inner ones, and each PMOS switch is one PCell of two fingers (5/0.13 um) in the row above, beside the inverter's PMOS. TXP and TXN share one track in each channel, as do RXP and RXN, and the trunks of TXP and RXP on the left are the mirror images of those of TXN and RXN on the right, so the P and N routes are equal. LPBK has its trunk on the left and lpbk_b on the right. The ports are labelled on the trunks.
+
+### slvs_rx_comp
+
+The comparator is three rows in the transmitter's style. From the bottom:
+
+1. The PMOS row on VDD. The tail and the ptail diode share one diffusion of 36 fingers (6/0.5 um), with the diode's drain stripe in the middle of the tail's sixteen and a dummy finger at each end, so the copy ratio of 16 is common-centroid. Beside it stand the quarter-unit bias copy (3/0.5 um) and the PMOS mirror, whose four fingers (8/0.15 um) run ABBA with pd, the diode's drain, on the two outer stripes and OUT in the middle. A dummy finger of the mirror's size stands on each side of the mirror.
+2. The NMOS row. The bias diode and sink (4/2 um) share their source on one diffusion. The four mirror devices are two-finger units (6/0.3 um) in the order xload_p, xcopy_p, xload_n, xcopy_n, with a dummy finger at each end.
+3. The input pair, one pmos PCell of 18 fingers (10/0.2 um) in an n-well of its own, whose ntap1 strip and track are on tail. Its two-finger units run ABBA ABBA around shared tail sources, A for xin_p (INP, da) and B for xin_n (INN, db), and the end fingers are dummies.
+
+The loads and copies alternate, so a linear gradient along the row shifts the da and db mirror ratios by the same amount, and the two shifts cancel at OUT. The pair's dummies have gate, source and drain on tail, because a dummy on VDD in that well would forward-bias its junction to the well. LVS drops them like the VDD and VSS dummies, with 19 devices and ports and 12 nets on both sides.
+
+The NMOS row and the pair stand against the right end of the leaf (`right=True` of Row), next to the trunks, which keeps the tracks of da, db, pd and OUT short. Every net that reaches two channels has a trunk on the right, pd and OUT nearest. In each channel a quiet bias track (PBIAS, ptail, bref or tail) separates pd, OUT, da and db, which swing against each other. INP, INN and PBIAS are labelled on their tracks. The inner nets keep their schematic names (tail, ptail, bref, da, db and pd) in build/folded/slvs_rx_comp.spice, so the benches probe v(xdut.xcomp.tail) and v(xdut.xcomp.ptail) as before.
+
+Extraction finds 137 fF of wiring in the leaf (CELL.wiring_fF). The table gives each inner net's total, with the wire loads that the schematic carried before:
+
+| Net | Extracted (fF) | Former estimate (fF) |
+|---|---|---|
+| tail | 59.5 | 20 |
+| ptail | 39.2 | 10 |
+| da | 21.5 | 5 |
+| db | 21.6 | 5 |
+| pd | 11.7 | 5 |
+| OUT | 8.7 | 5 |
+
+About half of da's and db's is their coupling to tail between the pair's interleaved stripes (10.2 and 11.0 fF), which is part of the device.
+
+### slvs_rx_buffer
+
+One NMOS finger (3/0.13 um) in the lower row and one PMOS finger (4/0.13 um) above it, with IN and OUT on trunks on the right. Each row has 0.6 um of empty room on both sides of its device, so that the tap strip under it is long enough for a via well inside its Metal1.
+
+### Schematic changes
+
+The cparasitic wire loads of slvs_rx_term, slvs_loopback and slvs_rx_comp were removed. slvs_rx_buffer had none. Every w, l and ng is unchanged, and ng equals the fingers drawn.
+
+### Checks
+
+| Check | Command | Result |
+|---|---|---|
+| DRC and LVS | `signoff run signoff/slvs_rx.toml --only drc,lvs` | 5 of 5 pass each |
+| Whole configuration | `signoff run signoff/slvs_rx.toml` | SIGNOFF PASS, rx_offset_drawn at 14.9 mV |
+| Faults | `signoff run signoff/monlvs.toml --only faults` | 3 of 3 caught, term_rsil_narrow among them |
+
+The benches below ran on the extracted leaves at tt through `signoff sim signoff/monlvs.toml BENCH --corner tt`, and on the schematics without wire loads with `--schematic`:
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| rx_term term_ohm | 93.76 ohm | 93.76 ohm |
+| rx_term rsil_share_pct | 51.1 | 51.1 |
+| rx_cm ron_ohm | 4.81 ohm | 4.81 ohm |
+| rx_cm loopback_off_cap_ff | 245.1 fF | 197.9 fF |
+
+Extraction keeps the resistors' sizes exactly and extracts no wire resistance, so the termination and the on-resistance are unchanged. The off gates add 47 fF more to each receiver pin than on the schematic. Most of it is the 77 fF between the interleaved TXP and RXP stripes of each NMOS switch, which appears across the open switch.
+
+The comparator's benches ran on the extracted leaves with `signoff sim signoff/monlvs.toml BENCH --corner CORNER`, and on the schematics without wire loads with `--schematic`. The schematic's figures with its former wire loads are given where they were recorded.
+
+| Figure | Corner | Extracted | Schematic | Schematic with wire loads |
+|---|---|---|---|---|
+| rx_tran rx_delay_ps, rising and falling | tt | 321.5, 327.3 ps | 319.9, 327.8 ps | 338, 348 ps |
+| rx_tran rx_delay_skew_ps | tt | -3.9 ps | -5.1 ps | -7.0 ps |
+| rx_tran rx_comp_current_ua | tt | 467.0 uA | 466.5 uA | 467 uA |
+| rx_tran rx_delay_ps, rising and falling | ss_hot | 389.4, 411.1 ps | 382.3, 404.5 ps | 409, 434 ps |
+| rx_tran rx_delay_skew_ps | ss_hot | -18.2 ps | -17.7 ps | -21 ps |
+| rx_cm tail_margin_mv | ss_cold | 73.2 mV | 73.2 mV | 73.2 mV |
+| rx_cm cm_errors | ss_cold | 0 | 0 | 0 |
+| rx_offset offset_mv, mean plus three sigma of 50 samples | tt | 14.9 mV | 12.8 mV | 13.3 mV |
+
+The extracted devices carry pre_layout=0, under which the kit's model leaves out part of the overlap and fringe capacitance because extraction supplies it. That is why the drawn comparator with its wiring is as fast as the bare schematic. The delays stay above the 300 ps of the stretch row rx_delay, as on the schematic.
+
+The offset's samples draw their mismatch device by device in netlist order, and the extracted netlist holds its devices in another order with four dummies among them, so its 50 samples are not those of the schematic. Over 300 samples (`--samples 300`) the extracted leaves give 16.1 mV with a sigma of 4.22 mV and the schematics 14.3 mV with a sigma of 3.85 mV, both about half of the 30 mV limit.
+
+### Fault
+
+`tests/faults/term_rsil_narrow.patch` narrows both rsil sections to 5 um, in the schematic and through RSIL_WIDTH in the layout script, so the drawn leaf still passes DRC and LVS (checked with the patch applied). Its [[fault]] in signoff/monlvs.toml rebuilds the model, the layout and the extraction (`make model layout extracted`), then runs the swing check of benches/model.py, which takes the termination from a block run of the drawn leaf's extracted netlist (build/folded/slvs_rx_term.spice). The termination rises from 93.8 to 141.5 ohm at tt and the model link's settled level from 186 to 283 mV, so the check fails as intended.
+
 ## Failures met
 
 ### Tap placed on the device
@@ -109,3 +224,15 @@ slvs_tx_driver failed V1.a and slvs_tx_predriver V1.b where a gate riser of the 
 ### Extraction refused after a resize
 
 After the OTA's tail and mirror were resized, `make extracted` stopped at slvs_cmfb_ota with "build/folded/slvs_cmfb_ota.spice is not an extraction of this cell". It then extracted through signoff/slvs_tx.toml, which names the folded file as the leaf's extracted netlist, and `signoff extract` compares that file with the schematic before it extracts. It stops just the same when the file is missing, so a clean clone and a fault's copy with a resized leaf could not build at all. `make extracted` now extracts through layout/extract.toml, which lists the leaves' layouts and schematics without an extracted key, and folds the result into build/folded.
+
+### Tap too short under one finger
+
+The first slvs_rx_buffer failed V1.c1 at the tap vias of both rows. A row of one 0.13 um finger gets a tap strip under 1.2 um long, so its one via sat at the end of the tap's Metal1, where the endcap rule applies. The buffer's rows now have 0.6 um of empty room on each side of the device (the Space element of the receiver's script).
+
+### Delay lost on OUT and pd
+
+The first slvs_rx_comp passed DRC and LVS with the NMOS row and the pair centred under the PMOS row and OUT, pd, da and db on neighbouring tracks. Its delays at tt were 339.4 and 346.6 ps, against 319.9 and 327.8 ps on the bare schematic. Removing the leaf's capacitors net by net from that netlist at tt showed where the time went: without those of pd and OUT (22.7 fF) the delays were 293.7 and 295.2 ps, without those of da and db (45.7 fF) 313.2 and 320.2 ps, and without those of tail and ptail (92.5 fF) 335.7 and 341.7 ps. OUT swings rail to rail on the mirror currents, so each fF there costs about 2 ps, and OUT and pd swing in opposite directions, so their coupling counts twice. The NMOS row and the pair now stand against the right end next to the trunks, and quiet bias tracks separate pd, OUT, da and db. OUT fell from 11.3 to 8.7 fF, pd from 15.0 to 11.7 fF, the coupling of OUT to pd from 3.6 to 1.3 fF and that of da to db from 5.8 to 1.6 fF, and the delays at tt from 339.4 and 346.6 to 321.5 and 327.3 ps.
+
+### Receiver PCells placed at the origin
+
+The first slvs_rx_term had both rsil sections and both rhigh sections at the origin, mirrored, whatever the leg. The mirrored leg's transformation was handed to `Leaf.place` as an integer rotation code, and `db.DTrans(4, db.DVector(1, 2))` gives `m0 0,0`, so the shift was lost. The receiver's script now passes the rotation as a DTrans with no shift, as the transmitter's does.
