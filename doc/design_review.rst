@@ -107,6 +107,51 @@ The plan was reviewed before design work by reading and hand calculation against
      - minor
      - rx_term and rx_tran get stretch rows (rx_term, rx_delay, rx_delay_skew).
      - Their figures in the CI log.
+   * - DR20
+     - The receiver took 565 to 851 ps from pin to RXD with 139 ps of rising less falling delay at ss_hot, against 300 ps and 50 ps, and at 640 Mb/s one CLK_RX phase kept 0.059 ns of hold through the channel at ff_hot.
+     - major
+     - The comparator was redesigned: a tail biased at a quarter of the unit's current density lets an 80/0.2 um pair keep the tail 73 mV beyond saturation at ss_cold, and the pair's diode loads are copied to a rail-to-rail output with one inverter behind it. Pin to RXD is now 316 to 434 ps and the skew within 50 ps. The 300 ps budget is still missed after three recorded redesigns (``doc/notes-receiver.md``), so rx_delay stays a stretch row. CLK_RX was set again: 0.17 ns at 320 Mb/s in both modes, and at 640 Mb/s 0.06 ns through the channel and 0.57 ns in loopback.
+     - rx_tran at every corner (rows rx_delay_skew and rx_comp_current, stretch row rx_delay), and the rows link_margin, link_margin_loopback, link_margin_640 and link_margin_loopback_640 (at least 0.3 ns of setup and hold at every corner).
+   * - DR21
+     - TXD to the pins took 512 to 825 ps against the predriver's 150 ps, through a deliberately weak last stage.
+     - minor
+     - Left to the work on the transmitter's modes, which tapers the predriver and adds the tx_delay row.
+     - The work on the modes (tx_delay at every corner).
+   * - DR22
+     - The common mode follows IBIAS (0.262 V at ss_cold for 20 percent more), and the datasheet gave no IBIAS range.
+     - minor
+     - The datasheet states the range that holds both windows at every corner, 40 to 55 uA, and how a bandgap-over-rppd IBIAS cancels the rppd's spread in VREF.
+     - ``make ibias-sweep`` (tx_dc at 40 to 60 uA and four corners on the extracted transmitter), recorded in ``doc/ibias-sweep-runs.rst``.
+   * - DR23
+     - The transmitter's spread-out MIMs make it 41,617 um2, against 22,500 um2 for the reference readout ASIC's transmitter.
+     - minor
+     - Left to the work on the transmitter's modes, which places the MIMs over the devices and packs the leaves.
+     - The work on the modes (CELL.area_um2 of each drawn leaf).
+   * - DR24
+     - At DRV 3 and ss_hot the replica path needs more than VREF, and the loop cannot close.
+     - blocker
+     - Left to the work on the transmitter's modes: wider lower switches and an rsil and rhigh replica load.
+     - The work on the modes (cm_loop_pm_drv, cm_loop_gain_drv and sink_drain_drv).
+   * - DR25
+     - At DRV 0 and 1 the sink leaves triode and the phase margin falls to about 25 degrees at ff, wcs, 1.32 V, 0 C.
+     - blocker
+     - Left to the work on the transmitter's modes, which holds the sink's operating point at every setting.
+     - The work on the modes (the same rows, also at the two crossings).
+   * - DR26
+     - rx_cm read the comparator's tail devices by instance name, which extraction renumbers and folding merges.
+     - major
+     - rx_cm measures from nets: VDD less the tail net, less the saturation voltage of a tail finger pair that the bench holds on the tail's own bias with its drain forced to the tail's level. On the old comparator's schematic it gave the same figures as before within 4 uV at the four corners.
+     - rx_tail_margin at every corner with slvs_rx_comp extracted.
+   * - DR27
+     - At 640 Mb/s the long channel's loss is mostly a flat shelf, so pre-emphasis gains little there.
+     - major
+     - Left to the work on pre-emphasis, which judges its gain at 1.28 Gb/s.
+     - The work on the modes (long_1280_gain, long_640_errors and long_640_eye).
+   * - DR28
+     - A boost current dumped straight into the sink holds the boost bridge's top 0.3 V low, so each pulse starts 85 to 170 ps late.
+     - minor
+     - Left to the work on pre-emphasis, which dumps through a switched rppd.
+     - The work on the modes (pe_boost_db and the boost's lag).
 
 Check times
 -----------

@@ -71,7 +71,7 @@ signoff/pending, which CI prints, lists no open row: every row of the specificat
 
 During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current (doc/crossings.rst). RST_N of the self-test logic must be pulsed after LPBK changes.
 
-The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays by 0.56 ns at both 320 and 640 Mb/s, in loopback and through a channel alike. At 320 Mb/s that keeps the sampling instant at least 0.6 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes leave only 0.11 ns between them, so the same setting keeps 0.06 ns of hold margin through the channel at ff_hot, and 640 Mb/s stays a stretch goal.
+The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays. At 320 Mb/s one delay of 0.17 ns serves loopback and a channel alike, and keeps the sampling instant at least 0.7 ns clear of RXD's crossings at every corner. At 640 Mb/s the two modes' crossings overlap, so the delay is 0.06 ns through the channel model and 0.57 ns in loopback, each with at least 0.3 ns of setup and hold at every corner.
 
 ## Use
 
@@ -89,6 +89,7 @@ make flow             # slvs_bist through the stock OpenROAD flow into build/flo
 make model            # the Verilog-A model compiled by OpenVAF into build/model
 make misuse           # the loopback test misused on purpose, outside CI (doc/misuse-runs.rst)
 make datasheet        # the datasheet's curves and noise estimate, outside CI (installs matplotlib)
+make ibias-sweep      # tx_dc with IBIAS at 40 to 60 uA at the four corners, outside CI (doc/ibias-sweep-runs.rst)
 ```
 
 `make link` takes about four minutes and `make test` about nine minutes on 8 cores. CI runs `.ci/run`, which installs what it uses and calls `make test`.

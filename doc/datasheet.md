@@ -19,7 +19,7 @@ Monlvs is an SLVS transmitter and receiver pair for chip-to-chip links in IHP SG
 
 The transmitter is an NMOS H-bridge fed by a cascoded PMOS current source of 40 units of 50 uA, mirrored from IBIAS, that returns through an NMOS sink in triode. A 1/10 replica of the bridge and sink, loaded by 2 x 500 ohm of rsil, sets the common mode. A PMOS-input five-transistor OTA compares the replica's midpoint with VREF (one cascoded unit into 4 kohm of rppd) and drives the gates of both sinks. The source's gate line is held to VDD by 6.2 pF of MIM behind 100 kohm of rppd, so supply ripple reaches neither the source's gate-source voltage nor its drain.
 
-The receiver terminates each leg with 24 ohm of rsil in series with 22.9 ohm of rhigh, which keeps the termination's temperature coefficient low. A PMOS-input comparator with a mirror load, its input pair in its own n-well, feeds a CMOS buffer.
+The receiver terminates each leg with 24 ohm of rsil in series with 22.9 ohm of rhigh, which keeps the termination's temperature coefficient low. A PMOS-input comparator, its input pair in its own n-well, loads the pair with NMOS diodes and copies both currents to a rail-to-rail output, which one CMOS inverter buffers. Its tail is biased at a quarter of the unit's current density, so the pair can be small and still leave the tail in saturation at an input common mode of 0.35 V.
 
 ## Ports
 
@@ -51,15 +51,26 @@ The self-test logic slvs_bist has these ports:
 |---|---|---|---|---|
 | VDD | 1.08 | 1.2 | 1.32 | V |
 | Temperature | 0 | 27 | 100 | C |
-| IBIAS, drawn out of the pin | | 50 | | uA |
+| IBIAS, drawn out of the pin | 40 | 50 | 55 | uA |
 | IBIAS source resistance | 1 | | | Mohm |
 | Bit rate | | 320 | 640 (stretch) | Mb/s |
-| CLK_RX delay after CLK, 320 Mb/s | | 0.56 | | ns |
-| CLK_RX delay after CLK, 640 Mb/s | | 0.56 | | ns |
+| CLK_RX delay after CLK, 320 Mb/s, both modes | | 0.17 | | ns |
+| CLK_RX delay after CLK, 640 Mb/s, through a channel | | 0.06 | | ns |
+| CLK_RX delay after CLK, 640 Mb/s, loopback | | 0.57 | | ns |
 
 The benches feed VDD through 0.5 ohm and 1 nH with 100 pF of decoupling at the pins, and IBIAS from an NMOS mirror with 1 Mohm and 1.5 pF beside it. The channel model is a pad of 0.5 pF, a 1.5 nH bond wire and 0.3 pF of package at each end of a 15 cm, 50 ohm trace of 1 ns.
 
-The checker samples RXD on the rising edge of CLK_RX. With 0.56 ns, the sampling instant stays at least 0.6 ns clear of RXD's crossings at 320 Mb/s, in loopback and through the channel, at every corner. At 640 Mb/s the same setting leaves only 0.06 ns of hold margin through the channel at ff_hot, which is why 640 Mb/s is a stretch goal.
+The checker samples RXD on the rising edge of CLK_RX. At 320 Mb/s one setting, 0.17 ns, serves both modes and keeps the sampling instant at least 0.7 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes overlap, because the channel's flight time of about 1.1 ns moves them by most of a bit, so you must set CLK_RX to 0.06 ns through a channel like the model's and to 0.57 ns in loopback. Each setting keeps at least 0.3 ns of setup and hold at every corner (link_margin rows). For another channel, set CLK_RX so that the sampling instant falls 0.6 ns after the latest RXD crossing, because the checker's input flip-flop and the TXD output budget take about 0.57 ns of setup.
+
+VREF is one cascoded unit of IBIAS into 4 kohm of rppd, so the output common mode follows IBIAS, and Vod follows it as well because the bridge current is 40 units of IBIAS. Both stay in their windows at every corner for IBIAS from 40 to 55 uA. At 60 uA Vod exceeds 250 mV at ff_hot and the common mode exceeds 0.25 V at tt and ss_cold, and currents below 40 uA were not run. If you make IBIAS on the same die as a bandgap voltage across an rppd resistor, the resistor's spread cancels in VREF, which then follows the bandgap voltage alone. The figures below come from the `make ibias-sweep` run of 2026-12-23 on the extracted transmitter, recorded in doc/ibias-sweep-runs.rst.
+
+| IBIAS (uA) | Vod over the four corners (mV) | Common mode over the four corners (V) | Both windows at every corner |
+|---|---|---|---|
+| 40 | 162.7 to 176.2 | 0.153 to 0.177 | held |
+| 45 | 181.7 to 196.2 | 0.171 to 0.198 | held |
+| 50 | 200.6 to 216.2 | 0.188 to 0.218 | held |
+| 55 | 219.3 to 236.1 | 0.206 to 0.238 | held |
+| 60 | 236.2 to 255.9 | 0.229 to 0.262 | missed |
 
 ## Performance
 
@@ -182,7 +193,7 @@ A digital-only tester runs the test with these pin states:
 | LPBK | high |
 | TXD of the pair | driven by TXD of slvs_bist |
 | CLK | 320 MHz (or 640 MHz) |
-| CLK_RX | CLK delayed by 0.56 ns |
+| CLK_RX | CLK delayed by 0.17 ns at 320 Mb/s, or by 0.57 ns at 640 Mb/s |
 
 The link pins must stay off the probe card, because a 50 ohm tester line on each pin takes most of the transmitter's current and the looped-back level falls to about a quarter (see the crossings notes, section on the probed-pin loopback).
 
