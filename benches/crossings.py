@@ -327,7 +327,7 @@ def write_document(path, corners, results, rows, started, drawn=()):
     # failures
     text += ["Failures", "--------", ""]
     if misses:
-        text += ["A failure that is not mended is listed in ``signoff/pending``.", ""]
+        text += ["A failure of a gating row that is not mended is listed in ``signoff/pending``. A stretch row gates nothing, and CI prints its miss with its reason.", ""]
         text += [f"* {miss}" for miss in dict.fromkeys(misses)] + [""]
     else:
         text += ["Every row held at every crossing, and every run gave its figures.", ""]

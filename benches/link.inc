@@ -2,16 +2,16 @@
 * The deck sets ui and rx_phase, ties LPBK and loads the link pins.
 
 * CLK_RX phase after CLK, one tester setting for each rate and mode
-* With the faster receiver, RXD crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to
-* 2.59 ns through the channel over tt, ss_cold, ss_hot and ff_hot at 320 Mb/s, so 0.17 ns sits
+* With the receiver drawn, RXD crossed 0.87 to 1.50 ns after CLK in loopback and 1.94 to
+* 2.56 ns through the channel over tt, ss_cold, ss_hot and ff_hot at 320 Mb/s, so 0.15 ns sits
 * in the middle of the gap and keeps about 0.7 ns clear of both. At 640 Mb/s the two modes'
 * crossings overlap, so each mode has its own phase. Through the channel the crossings wrap
-* to 0.39 to 1.03 ns; 0.06 ns keeps the 0.57 ns of setup that the checker's flip-flop and the
-* TXD budget of the flow take and leaves about 0.33 ns of hold. In loopback the same rule
-* gives 0.57 ns.
-.param rx_phase_320=0.17n
-.param rx_phase_640=0.06n
-.param rx_phase_640_loopback=0.57n
+* to 0.37 to 1.00 ns; 0.04 ns keeps the 0.6 ns of setup that the checker's flip-flop and the
+* TXD budget of the flow take and leaves 0.33 ns of hold. In loopback (0.87 to 1.50 ns) the
+* same rule gives 0.54 ns.
+.param rx_phase_320=0.15n
+.param rx_phase_640=0.04n
+.param rx_phase_640_loopback=0.54n
 
 .include $ROOT/benches/supply.inc
 vsupply vdd_source 0 {vdd}

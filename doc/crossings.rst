@@ -5,6 +5,8 @@ The four corners of CI (tt, ss_cold, ss_hot and ff_hot) leave out some combinati
 
 Two crossings failed on the first run, both in the transmitter's replica common-mode loop: a phase margin of 39.5 degrees at ff, wcs, 1.32 V and 0 C, and a loop gain of 18.6 dB at ss, bcs, 1.08 V and 100 C. The OTA was mended (see the transmitter notes), and both cases are kept as rows in ``signoff/cm_loop_crossings.toml``, which CI runs. The receiver held every row at every crossing.
 
+The crossings were run again once the faster comparator was drawn, with rx_tran added to the receiver's benches. Every gating receiver row holds at every crossing: the tail margin is at least 73.0 mV (ss, bcs, 1.08 V, 0 C), the termination 75.9 to 114.0 ohm, and the rising less falling delay within 29 ps (sf, 1.08 V, 0 C). The pin to RXD delay misses its 300 ps stretch row at eight of the ten crossings, at 326 to 399 ps, as it does at the CI corners (see the receiver notes).
+
 Loopback with probed link pins
 ------------------------------
 
@@ -15,10 +17,10 @@ During loopback the four link pins must be off the probe card or disconnected by
 
    * - CLK_RX phase
      - Result
-   * - 0.56 ns (the tester setting)
-     - 173 bits, no mismatch, ERR_COUNT 0 and PASS high, but the measurement refuses the run because the differential at the receiver pins never settles before a run ends (22 of 22 runs). RXD arrives about 2 ns later than without the lines, and the setup margin falls from 2.28 ns to 0.20 ns.
-   * - 0.3 ns
-     - 108 errors (43 mismatches at a latency of 2 bits), PASS low, because the sampling instant falls on RXD's crossings.
+   * - 0.15 ns (the tester setting)
+     - 173 bits, no mismatch, ERR_COUNT 0 and PASS high, but the measurement refuses the run. RXD crosses 105 times for 87 TXD transitions, because the faster comparator follows the lines' reflections through zero, and the differential at the receiver pins never settles before a run ends (22 of 22 runs). The least setup margin is 0.22 ns.
+
+These runs are of the faster comparator, drawn. With the first comparator, a phase of 0.56 ns passed with the same refusal on settling, and 0.3 ns gave 108 errors and PASS low, because the sampling instant fell on RXD's crossings.
 
 A pass in loopback with probes on the link pins therefore depends on the phase and proves no amplitude. This is a limitation of wafer test, and the README states the pin states that loopback needs.
 

@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - DR20
      - The receiver took 565 to 851 ps from pin to RXD with 139 ps of rising less falling delay at ss_hot, against 300 ps and 50 ps, and at 640 Mb/s one CLK_RX phase kept 0.059 ns of hold through the channel at ff_hot.
      - major
-     - The comparator was redesigned: a tail biased at a quarter of the unit's current density lets an 80/0.2 um pair keep the tail 73 mV beyond saturation at ss_cold, and the pair's diode loads are copied to a rail-to-rail output with one inverter behind it. Pin to RXD is now 316 to 434 ps and the skew within 50 ps. The 300 ps budget is still missed after three recorded redesigns (``doc/notes-receiver.md``), so rx_delay stays a stretch row. CLK_RX was set again: 0.17 ns at 320 Mb/s in both modes, and at 640 Mb/s 0.06 ns through the channel and 0.57 ns in loopback.
+     - The comparator was redesigned: a tail biased at a quarter of the unit's current density lets an 80/0.2 um pair keep the tail 73 mV beyond saturation at ss_cold, and the pair's diode loads are copied to a rail-to-rail output with one inverter behind it. Pin to RXD is now 316 to 434 ps and the skew within 50 ps. The 300 ps budget is still missed after three recorded redesigns (``doc/notes-receiver.md``), so rx_delay stays a stretch row. CLK_RX was set again: 0.15 ns at 320 Mb/s in both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback.
      - rx_tran at every corner (rows rx_delay_skew and rx_comp_current, stretch row rx_delay), and the rows link_margin, link_margin_loopback, link_margin_640 and link_margin_loopback_640 (at least 0.3 ns of setup and hold at every corner).
    * - DR21
      - TXD to the pins took 512 to 825 ps against the predriver's 150 ps, through a deliberately weak last stage.

@@ -5,11 +5,11 @@ set clk_period 1.5625
 
 # Clocks
 # Both clocks run at the 640 Mb/s bit period, so the one netlist serves 320 Mb/s
-# too. CLK_RX is the tester's copy of CLK, 0.06 ns late at the pins through the
-# channel at 640 Mb/s (0.57 ns in loopback), modelled as a waveform offset. The
+# too. CLK_RX is the tester's copy of CLK, 0.04 ns late at the pins through the
+# channel at 640 Mb/s (0.54 ns in loopback), modelled as a waveform offset. The
 # two domains share no path inside the block, so any path found between them is
 # a design error and is left timed to show up.
-set rx_phase 0.06
+set rx_phase 0.04
 create_clock -name CLK -period $clk_period [get_ports CLK]
 create_clock -name CLK_RX -period $clk_period \
     -waveform [list $rx_phase [expr {$rx_phase + $clk_period / 2}]] [get_ports CLK_RX]
@@ -58,11 +58,12 @@ set_output_delay -min [expr {-$tx_out_min}] -clock CLK \
 
 # RXD sampling window
 # Margins of RXD around CLK_RX at the checker's input flip-flop, measured in the
-# link_640 and link_loopback_640 transistor benches at their own phases: 0.597 ns
-# of setup (link_640, ss_hot) and 0.318 ns of hold (link_loopback_640, ff_hot) at
-# the least. The 320 Mb/s benches have larger margins on both sides.
-set rx_setup_margin 0.597
-set rx_hold_margin 0.318
+# link_640 and link_loopback_640 transistor benches at their own phases, with the
+# whole pair extracted: 0.601 ns of setup (link_640, ss_hot) and 0.328 ns of hold
+# (link_loopback_640, ff_hot) at the least. The 320 Mb/s benches have larger
+# margins on both sides.
+set rx_setup_margin 0.601
+set rx_hold_margin 0.328
 
 # Bench TXD launch
 # The benches launched TXD from an ideal co-simulated flip-flop 85 ps after

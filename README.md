@@ -71,14 +71,14 @@ signoff/pending, which CI prints, lists no open row: every row of the specificat
 
 During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current (doc/crossings.rst). RST_N of the self-test logic must be pulsed after LPBK changes.
 
-The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays. At 320 Mb/s one delay of 0.17 ns serves loopback and a channel alike, and keeps the sampling instant at least 0.7 ns clear of RXD's crossings at every corner. At 640 Mb/s the two modes' crossings overlap, so the delay is 0.06 ns through the channel model and 0.57 ns in loopback, each with at least 0.3 ns of setup and hold at every corner.
+The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays. At 320 Mb/s one delay of 0.15 ns serves loopback and a channel alike, and keeps the sampling instant at least 0.7 ns clear of RXD's crossings at every corner. At 640 Mb/s the two modes' crossings overlap, so the delay is 0.04 ns through the channel model and 0.54 ns in loopback, each with at least 0.3 ns of setup and hold at every corner.
 
 ## Use
 
 On a machine with the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout with its Python module ($PYTHON_EXE), Magic, Netgen and signoff:
 
 ```
-make layout           # draw the transmitter leaves into build/gds
+make layout           # draw the transmitter's and the receiver's leaves into build/gds
 make extracted        # extract them and fold their fingers into build/folded
 make link             # the typical link through the channel: errors, bits, eye width and power
 make test             # pytest, then signoff run on each configuration in signoff/
@@ -101,7 +101,7 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 | Folder | Content |
 |---|---|
 | ip/ | one SPICE subcircuit a block, the parents slvs_tx, slvs_rx and monlvs only connect leaves |
-| layout/ | the klayout.db script that draws the transmitter's leaves, its render script and the finger folding |
+| layout/ | the two klayout.db scripts that draw the transmitter's and the receiver's leaves, their render script and the finger folding |
 | rtl/ | slvs_bist in SystemVerilog |
 | tb/ | the self-checking logic testbench and the reset test |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for slvs_bist |
@@ -110,5 +110,5 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 | benches/ | ngspice decks, the channel model and the co-simulation harness |
 | monlvs/ | the link measurement in Python |
 | tests/ | pytest tests, their cases in tests/cases, planted faults in tests/faults |
-| signoff/ | the configurations (monlvs, the drawn transmitter slvs_tx, the loop's crossings), the locked limits and the pending list |
+| signoff/ | the configurations (monlvs, the drawn transmitter slvs_tx, the drawn receiver slvs_rx, the loop's crossings), the locked limits and the pending list |
 | doc/ | the datasheet (doc/datasheet.md) and its curves, design review, design notes, recorded runs |

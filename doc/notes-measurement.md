@@ -143,11 +143,11 @@ The link decks sample at a CLK_RX phase of 0.56 ns after CLK at both rates. Thes
 
 These levels are from link_channel with the receiver termination of rsil and rhigh in series.
 
-At 320 Mb/s the phase sits in the middle of the eye that loopback and the channel leave together, and it keeps about 0.64 ns clear of RXD's crossings on both sides. At 640 Mb/s no phase serves both modes with room for the input flip-flop. Loopback, run once at ss_cold, ss_hot and ff_hot as link_loopback with `--at ui=1.5625n` (its post step then fails on the UI, and the crossings were read from its waveforms), crossed 1.20 to 2.07 ns after CLK, and the channel 0.62 to 1.55 ns after CLK modulo the UI. Only 0.11 ns is left between them. The setting sits in its middle, so link_640 keeps just 0.06 ns of hold margin at ff_hot. A phase of about 0.3 ns would centre link_640 alone, with about 0.3 ns on each side, but it would sample loopback at 640 Mb/s on its crossings at the ss corners.
+At 320 Mb/s the phase sits in the middle of the eye that loopback and the channel leave together, and it keeps about 0.7 ns clear of RXD's crossings on both sides. At 640 Mb/s no phase serves both modes, because loopback crosses 0.87 to 1.50 ns after CLK and the channel 0.37 to 1.00 ns after CLK modulo the UI, and the two ranges overlap. Each mode has its own bench at 640 Mb/s (link_640 and link_loopback_640) and its own phase. Each phase is placed 0.6 ns after the latest crossing of its mode, because the flow's RXD window needs about 0.58 ns of setup, and what is left of the gap, about 0.33 ns, is the hold margin.
 
 ### Phase moved with the extracted transmitter
 
-The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes. It was, when the faster comparator came in: RXD then crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to 2.59 ns through the channel, and at 0.56 ns link_640 sampled on the crossings at tt (49 errors). The settings are now 0.17 ns at 320 Mb/s for both modes, and at 640 Mb/s 0.06 ns through the channel and 0.57 ns in loopback, where the two modes' crossings overlap.
+The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes. It was, when the faster comparator came in: RXD then crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to 2.59 ns through the channel, and at 0.56 ns link_640 sampled on the crossings at tt (49 errors). The settings are now 0.15 ns at 320 Mb/s for both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback, where the two modes' crossings overlap. They were first set at 0.17, 0.06 and 0.57 ns on the schematic receiver, and moved once the drawn receiver, about 20 ps faster, left 0.298 ns of hold in loopback at 640 Mb/s and ff_hot.
 
 ## Reusing the eye
 
