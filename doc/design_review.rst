@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - DR12
      - CLK_RX equalled CLK, so RXD was sampled one UI after launch with about 0.66 ns to spare at ss_hot that no figure showed, and the measurement assumed a latency of exactly one bit.
      - major
-     - The measurement finds the latency as the alignment with the fewest mismatches over 0 to 10 bits, fails a best latency outside 1 to 7, and prints latency_bits, setup_margin_ns and hold_margin_ns. CLK_RX lags CLK by 0.56 ns at both rates, at every corner and in both modes.
+     - The measurement finds the latency as the alignment with the fewest mismatches over 0 to 10 bits, fails a best latency outside 1 to 7, and prints latency_bits, setup_margin_ns and hold_margin_ns. CLK_RX lags CLK by one setting for each rate and mode (0.15 ns at 320 Mb/s, 0.04 and 0.54 ns at 640 Mb/s through the channel and in loopback), the same at every corner.
      - ``tests/test_link.py`` (two bits late passes, eight bits late fails, margins known in both orders), and link_channel, link_loopback and link_640 printing latency and margins at every corner.
    * - DR13
      - The 2 x 50 ohm rsil termination is about 140 ohm at ss_hot, so the level at the receiver pins reaches 275 mV against the 250 mV top of the amplitude window.
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - DR20
      - The receiver took 565 to 851 ps from pin to RXD with 139 ps of rising less falling delay at ss_hot, against 300 ps and 50 ps, and at 640 Mb/s one CLK_RX phase kept 0.059 ns of hold through the channel at ff_hot.
      - major
-     - The comparator was redesigned: a tail biased at a quarter of the unit's current density lets an 80/0.2 um pair keep the tail 73 mV beyond saturation at ss_cold, and the pair's diode loads are copied to a rail-to-rail output with one inverter behind it. Pin to RXD is now 316 to 434 ps and the skew within 50 ps. The 300 ps budget is still missed after three recorded redesigns (``doc/notes-receiver.md``), so rx_delay stays a stretch row. CLK_RX was set again: 0.15 ns at 320 Mb/s in both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback.
+     - The comparator was redesigned: a tail biased at a quarter of the unit's current density lets an 80/0.2 um pair keep the tail 73 mV beyond saturation at ss_cold, and the pair's diode loads are copied to a rail-to-rail output with one inverter behind it. Drawn and extracted, pin to RXD is now 291 to 411 ps (mean edges) and the skew within 35 ps. The 300 ps budget is still missed after three recorded redesigns (``doc/notes-receiver.md``), so rx_delay stays a stretch row. CLK_RX was set again: 0.15 ns at 320 Mb/s in both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback.
      - rx_tran at every corner (rows rx_delay_skew and rx_comp_current, stretch row rx_delay), and the rows link_margin, link_margin_loopback, link_margin_640 and link_margin_loopback_640 (at least 0.3 ns of setup and hold at every corner).
    * - DR21
      - TXD to the pins took 512 to 825 ps against the predriver's 150 ps, through a deliberately weak last stage.
@@ -156,7 +156,7 @@ The plan was reviewed before design work by reading and hand calculation against
 Check times
 -----------
 
-Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preceded the README's results, with every link bench on the extracted transmitter. The whole run, with pytest, the layout, the extraction, the stock flow, the model's compilation and the three configurations, took 9 min 0 s and 57 CPU minutes.
+Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preceded the README's results, with every analog leaf drawn and every link bench on the extracted pair. The whole run, with pytest, the layout, the extraction, the stock flow, the model's compilation and the four configurations, took 9 min 24 s and 56 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -166,16 +166,19 @@ Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preced
      - Time
    * - make flow
      - slvs_bist through the stock flow and its DRC, 4 threads
-     - 74 s
+     - 69 s
    * - monlvs
-     - spec (every bench at four corners, 50 offset samples, the model bench at four corners, logic_bench and logic_flow once)
-     - 422 s
+     - spec (every bench at four corners, link_loopback_640 among them, 50 offset samples, the model bench at four corners, logic_bench and logic_flow once)
+     - 437 s
    * - monlvs
-     - faults (replica_load_scale rebuilt and run on tx_vcm, checker_tap on logic_failures, term_rsil_narrow by its own command)
-     - 11 s
+     - faults (replica_load_scale rebuilt and run on tx_vcm, checker_tap on logic_failures, term_rsil_narrow rebuilt with the layout and run by its own command)
+     - 12 s
    * - slvs_tx
      - drc, lvs, pex, spec, faults
      - 6 s, 2 s, 2 s, 4 s, 3 s
+   * - slvs_rx
+     - drc, lvs, pex, spec (rx_offset_drawn over 50 samples)
+     - 6 s, 1 s, 1 s, 10 s
    * - cm_loop_crossings
      - spec (tx_loop at two crossings)
      - 4 s

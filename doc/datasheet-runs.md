@@ -6,14 +6,14 @@ These figures come from the runs that drew the datasheet's curves, made by `make
 
 | Corner | Vod (mV) | Common mode (V) | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) | at (MHz) | Loop gain (dB) | Unity gain (MHz) | Phase margin (degree) | Comparator gain (dB) | Comparator bandwidth (MHz) | Input noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 209.3 to 209.3 | 0.212 to 0.212 | 28.01 | 15.93 | 1000 | 42.3 | 5.248 | 78.46 | 24.79 | 46.59 | 52.18 |
-| ss_cold | 200.6 to 200.6 | 0.218 to 0.218 | 26.79 | 13.74 | 1000 | 45.16 | 6.57 | 75.43 | 25.72 | 42.62 | 47.91 |
-| ss_hot | 201.7 to 201.7 | 0.188 to 0.188 | 25.68 | 13.1 | 1000 | 26.9 | 0.7126 | 90.71 | 23.89 | 45.5 | 63.45 |
-| ff_hot | 216.2 to 216.2 | 0.193 to 0.193 | 28.79 | 15.31 | 1000 | 30.18 | 1.394 | 88.32 | 22.3 | 60.35 | 68.33 |
+| tt | 209.3 to 209.3 | 0.212 to 0.212 | 28.01 | 15.93 | 1000 | 42.3 | 5.248 | 78.46 | 22.7 | 175.2 | 183.4 |
+| ss_cold | 200.6 to 200.6 | 0.218 to 0.218 | 26.79 | 13.74 | 1000 | 45.16 | 6.57 | 75.43 | 22.62 | 215 | 189.8 |
+| ss_hot | 201.7 to 201.7 | 0.188 to 0.188 | 25.68 | 13.1 | 1000 | 26.9 | 0.7126 | 90.71 | 21.61 | 167.6 | 229.1 |
+| ff_hot | 216.2 to 216.2 | 0.193 to 0.193 | 28.79 | 15.31 | 1000 | 30.18 | 1.394 | 88.32 | 22.33 | 184.7 | 206.2 |
 
 | Corner | Slope of RXP - RXN at its crossings (mV/ps) | Random jitter estimate (fs rms) |
 |---|---|---|
-| tt | 1.31 | 39.7 |
-| ss_hot | 1.39 | 45.6 |
+| tt | 1.35 | 136 |
+| ss_hot | 1.43 | 160 |
 
-Offset over 50 mismatch samples at tt: mean 3.69 mV, sigma 1.70 mV, mean + 3 sigma 8.80 mV.
+Offset over 50 mismatch samples at tt: mean 2.91 mV, sigma 4.01 mV, mean + 3 sigma 14.95 mV.

@@ -74,7 +74,7 @@ VREF is one cascoded unit of IBIAS into 4 kohm of rppd, so the output common mod
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on 8 cores that preceded this datasheet (SIGNOFF PASS for monlvs, slvs_tx and cm_loop_crossings), at the worst of the four corners unless the row says otherwise. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C, wcs) and ff_hot (ff, 1.32 V, 100 C, bcs). The transmitter's four leaves are simulated from their extracted layout with every wiring capacitance kept. The receiver, the loopback gates and the logic are schematics with estimated wire loads.
+Every figure below comes from the clean-clone run of `.ci/run` on 8 cores that preceded this datasheet (SIGNOFF PASS for monlvs, slvs_tx, slvs_rx and cm_loop_crossings), at the worst of the four corners unless the row says otherwise. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C, wcs) and ff_hot (ff, 1.32 V, 100 C, bcs). Every analog leaf is simulated from its extracted layout with every wiring capacitance kept. The logic comes from its RTL and from the stock flow's routed netlist.
 
 | Figure | Limit | Worst | Corner | Range over the corners | Source |
 |---|---|---|---|---|---|
@@ -84,54 +84,66 @@ Every figure below comes from the clean-clone run of `.ci/run` on 8 cores that p
 | Common-mode loop gain | at least 20 dB | 26.9 dB | ss_hot | 26.9 to 45.2 dB | extracted transmitter |
 | PSRR of Vod at 10 MHz | at least 20 dB | 25.7 dB | ss_hot | 25.7 to 28.8 dB | extracted transmitter |
 | Common mode after a supply ramp from zero | 0.15 to 0.25 V | 0.180 V | ss_hot | 0.180 to 0.210 V | extracted transmitter |
-| Receiver offset, mean + 3 sigma of 50 samples | within 30 mV | 8.8 mV | tt | -1.4 to 8.8 mV | schematic receiver |
-| Comparator tail beyond saturation, 0.15 to 0.35 V common mode | at least 50 mV | 59.3 mV | ss_cold | 59.3 to 422.8 mV | schematic receiver |
-| PRBS7 errors through the channel, 320 Mb/s | 0 | 0 | every corner | | extracted transmitter, schematic receiver |
-| PRBS7 bits compared through the channel | at least 150 | 173 | every corner | | extracted transmitter, schematic receiver |
-| PRBS7 errors in loopback, 320 Mb/s | 0 | 0 | every corner | | extracted transmitter, schematic receiver |
-| PRBS7 bits compared in loopback | at least 150 | 173 | every corner | | extracted transmitter, schematic receiver |
-| Eye width at RXD through the channel, 320 Mb/s | at least 0.6 UI | 0.932 UI | ss_hot | 0.932 to 0.992 UI | extracted transmitter, schematic receiver |
-| Settled level at the receiver pins through the channel | 150 to 250 mV | 227.0 mV | ss_hot | 176.4 to 227.0 mV | extracted transmitter, schematic receiver |
-| Power of the pair, 320 Mb/s | at most 8 mW | 3.39 mW | tt | | extracted transmitter, schematic receiver |
-| Model against transistors, eye width through the channel | within 0.1 UI | 0.026 UI | ss_hot | 0.002 to 0.026 UI | model and transistors |
-| PRBS7 errors through the channel, 640 Mb/s (stretch) | 0 | 0 | every corner | | extracted transmitter, schematic receiver |
-| Termination, 2 mA of either polarity (stretch) | 75 to 125 ohm | 81.0 ohm | ff_hot | 81.0 to 114.0 ohm | kit resistors, schematic |
-| Pin to RXD delay through the channel (stretch, missed) | at most 300 ps | 851 ps | ss_hot | 565 to 851 ps | schematic receiver |
-| Rising less falling pin to RXD delay (stretch, missed) | within 50 ps | 139 ps | ss_hot | 2 to 139 ps | schematic receiver |
+| Receiver offset, mean + 3 sigma of 50 samples | within 30 mV | 14.9 mV | tt | -9.1 to 14.9 mV | extracted receiver |
+| Comparator tail beyond saturation, 0.15 to 0.35 V common mode | at least 50 mV | 73.2 mV | ss_cold | 73.2 to 423.3 mV | extracted receiver |
+| PRBS7 errors through the channel, 320 Mb/s | 0 | 0 | every corner | | extracted pair |
+| PRBS7 bits compared through the channel | at least 150 | 173 | every corner | | extracted pair |
+| PRBS7 errors in loopback, 320 Mb/s | 0 | 0 | every corner | | extracted pair |
+| PRBS7 bits compared in loopback | at least 150 | 173 | every corner | | extracted pair |
+| Eye width at RXD through the channel, 320 Mb/s | at least 0.6 UI | 0.977 UI | ss_cold | 0.977 to 0.992 UI | extracted pair |
+| Settled level at the receiver pins through the channel | 150 to 250 mV | 226.8 mV | ss_hot | 176.5 to 226.8 mV | extracted pair |
+| Power of the pair, 320 Mb/s | at most 8 mW | 3.64 mW | tt | | extracted pair |
+| Model against transistors, eye width through the channel | within 0.1 UI | 0.007 UI | ff_hot | 0.001 to 0.007 UI | model and extracted pair |
+| PRBS7 errors through the channel, 640 Mb/s (stretch) | 0 | 0 | every corner | | extracted pair |
+| Least sampling margin, 320 Mb/s through the channel | at least 0.3 ns | 0.714 ns | ss_hot | 0.714 to 1.286 ns | extracted pair |
+| Least sampling margin, 320 Mb/s in loopback | at least 0.3 ns | 0.718 ns | ff_hot | 0.718 to 1.300 ns | extracted pair |
+| Least sampling margin, 640 Mb/s through the channel | at least 0.3 ns | 0.333 ns | ff_hot | 0.333 to 0.633 ns | extracted pair |
+| Least sampling margin, 640 Mb/s in loopback | at least 0.3 ns | 0.328 ns | ff_hot | 0.328 to 0.624 ns | extracted pair |
+| Termination, 2 mA of either polarity (stretch) | 75 to 125 ohm | 81.0 ohm | ff_hot | 81.0 to 114.0 ohm | extracted termination |
+| Pin to RXD delay through the channel (stretch, missed) | at most 300 ps | 411 ps | ss_hot | 298 to 411 ps | extracted receiver |
+| Rising less falling pin to RXD delay | within 50 ps | -34.8 ps | ss_cold | -34.8 to 31.3 ps | extracted receiver |
+| Comparator supply current, PRBS average | at most 0.5 mA | 0.467 mA | tt | | extracted receiver |
 | Common-mode loop phase margin at the crossings | at least 55 degrees | 63.9 degrees | ff, wcs, 1.32 V, 0 C | 63.9 to 92.8 degrees | extracted transmitter |
 | Common-mode loop gain at the crossings | at least 20 dB | 22.5 dB | ss, bcs, 1.08 V, 100 C | 22.5 to 49.8 dB | extracted transmitter |
 
-The two delay rows miss the architecture's timing budget for the receiver, not a limit of the specification. The comparator's delay is data dependent, and it is what sets the eye, so you must budget the receiver at 0.85 ns and its rise-fall skew at 0.14 ns at the slow corners.
+The pin to RXD delay misses the architecture's timing budget for the receiver, not a limit of the specification, so you must budget the receiver at 0.42 ns at the slow corners. The comparator's current row holds at tt. Over the corners the comparator draws 0.39 mA (ss_cold) to 0.56 mA (ff_hot), because its tail bias and its output stage draw more at 1.32 V.
 
-Latency and sampling margins of the link at each corner, as the link measurement found them. The setup margin is the time that RXD was settled before the CLK_RX edge at the checker's input flip-flop, and the hold margin the time that it stayed after.
-
-| Corner | Through the channel, 320 Mb/s: latency, setup, hold | Loopback, 320 Mb/s | Through the channel, 640 Mb/s |
+| Corner | Pin to RXD, mean rising and falling (ps) | Worst edge (ps) | Comparator current (mA) |
 |---|---|---|---|
-| tt | 1 bit, 1.256 ns, 1.844 ns | 1 bit, 2.276 ns, 0.804 ns | 2 bits, 1.204 ns, 0.279 ns |
-| ss_cold | 1 bit, 0.776 ns, 2.288 ns | 1 bit, 1.825 ns, 1.277 ns | 2 bits, 0.675 ns, 0.691 ns |
-| ss_hot | 1 bit, 0.644 ns, 2.268 ns | 1 bit, 1.700 ns, 1.251 ns | 2 bits, 0.588 ns, 0.675 ns |
-| ff_hot | 1 bit, 1.432 ns, 1.628 ns | 1 bit, 2.470 ns, 0.642 ns | 2 bits, 1.395 ns, 0.059 ns |
+| tt | 316, 320 | 327 | 0.467 |
+| ss_cold | 353, 388 | 397 | 0.390 |
+| ss_hot | 385, 403 | 411 | 0.410 |
+| ff_hot | 323, 291 | 328 | 0.559 |
+
+Latency and sampling margins of the link at each corner, as the link measurement found them at the CLK_RX settings above. The setup margin is the time that RXD was settled before the CLK_RX edge at the checker's input flip-flop, and the hold margin the time that it stayed after.
+
+| Corner | Through the channel, 320 Mb/s: latency, setup, hold | Loopback, 320 Mb/s | Through the channel, 640 Mb/s | Loopback, 640 Mb/s |
+|---|---|---|---|---|
+| tt | 1 bit, 1.147 ns, 1.952 ns | 1 bit, 2.215 ns, 0.886 ns | 2 bits, 1.037 ns, 0.499 ns | 1 bit, 1.043 ns, 0.496 ns |
+| ss_cold | 1 bit, 0.745 ns, 2.310 ns | 1 bit, 1.799 ns, 1.260 ns | 2 bits, 0.633 ns, 0.852 ns | 1 bit, 0.624 ns, 0.866 ns |
+| ss_hot | 1 bit, 0.714 ns, 2.368 ns | 1 bit, 1.779 ns, 1.300 ns | 2 bits, 0.603 ns, 0.914 ns | 1 bit, 0.607 ns, 0.911 ns |
+| ff_hot | 1 bit, 1.286 ns, 1.788 ns | 1 bit, 2.354 ns, 0.718 ns | 2 bits, 1.175 ns, 0.333 ns | 1 bit, 1.180 ns, 0.328 ns |
 
 ## Termination and levels at the receiver
 
 | Corner | Termination (ohm) | Settled level at the receiver pins (mV) | Common mode at the transmitter pins, peak to peak (mV) |
 |---|---|---|---|
-| tt | 93.8 | 196.0 and 196.6 | 52.6 |
-| ss_cold | 109.5 | 217.4 and 218.4 | 44.3 |
-| ss_hot | 114.0 | 226.2 and 227.0 | 70.2 |
-| ff_hot | 81.0 | 176.4 and 176.5 | 97.9 |
+| tt | 93.8 | 196.2 and 196.4 | 44.5 |
+| ss_cold | 109.5 | 217.6 and 217.8 | 39.6 |
+| ss_hot | 114.0 | 226.8 and 226.8 | 67.1 |
+| ff_hot | 81.0 | 176.5 and 176.6 | 90.3 |
 
 The two levels are those of the two polarities. The termination is rsil in series with rhigh, so its spread over the corners follows the kit's sheet resistances and rsil's +3100 ppm/K. At ss_cold rsil is 45.5 percent of it.
 
-The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches 238 mV at ff_hot, 253 mV at tt and ss_hot and 269 mV at ss_cold. The common mode at the transmitter pins moves with the data (the last column above) between 0.131 V (ff_hot) and 0.243 V (ss_cold), so its dynamic dip falls below the static 0.15 V window at ff_hot and ss_hot (0.147 V). A receiver that you connect to Monlvs must accept that dip. These peaks were read from the link_channel waveforms of the same CI run, from 8 UI after the release of RST_N to the end.
+The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches 244 mV at ff_hot, 260 mV at tt, 264 mV at ss_hot and 280 mV at ss_cold. The common mode at the transmitter pins moves with the data (the last column above) between 0.133 V (ff_hot) and 0.243 V (ss_cold), so its dynamic dip falls below the static 0.15 V window at ff_hot and reaches it at ss_hot (0.150 V). A receiver that you connect to Monlvs must accept that dip. These peaks were read from the link_channel waveforms of the same CI run, from 8 UI after the release of RST_N to the end.
 
 ## Curves
 
-The curves come from `make datasheet`, which runs the benches through `signoff sim` on the extracted transmitter and the schematic receiver. Its figures are in the datasheet runs table (datasheet-runs.md beside this file).
+The curves come from `make datasheet`, which runs the benches through `signoff sim` on the extracted pair. Its figures are in the datasheet runs table (datasheet-runs.md beside this file).
 
 ![Eye through the channel](plots/eye.png)
 
-The eye at the receiver pins and at RXD through the channel at 320 Mb/s, at tt and at ss_hot (the corner of the narrowest eye), folded over two UI after each CLK edge.
+The eye at the receiver pins and at RXD through the channel at 320 Mb/s, at tt and at ss_hot (the slowest corner for the receiver), folded over two UI after each CLK edge.
 
 ![Vod and common mode](plots/tx_levels.png)
 
@@ -153,22 +165,26 @@ Receiver input offset over 50 fixed-seed mismatch samples at tt.
 
 The drawn transmitter, from the left: slvs_tx_driver, slvs_cmfb_ota, slvs_bias and slvs_tx_predriver.
 
+![Drawn receiver](slvs_rx_layout.png)
+
+The drawn receiver, from the left: slvs_rx_term, slvs_loopback, slvs_rx_comp and slvs_rx_buffer.
+
 ## Noise
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the receiver's noise is an estimate. rx_noise biases the receiver at its trip point from a 2 x 50 ohm source, runs .noise at the comparator's output from 1 kHz to 100 GHz, and refers the integrated output noise to the pins by the comparator's low-frequency gain. The random jitter is that input noise divided by the slope of RXP - RXN at its crossings through the channel. The figures come from the same `make datasheet` run as the curves.
 
 | Corner | Input-referred noise (uV rms) | Comparator gain (dB) | Comparator bandwidth (MHz) |
 |---|---|---|---|
-| tt | 52.2 | 24.8 | 46.6 |
-| ss_cold | 47.9 | 25.7 | 42.6 |
-| ss_hot | 63.5 | 23.9 | 45.5 |
-| ff_hot | 68.3 | 22.3 | 60.4 |
+| tt | 183 | 22.7 | 175 |
+| ss_cold | 190 | 22.6 | 215 |
+| ss_hot | 229 | 21.6 | 168 |
+| ff_hot | 206 | 22.3 | 185 |
 
-Through the channel, RXP - RXN crosses zero at a median slope of 1.31 mV/ps at tt and 1.39 mV/ps at ss_hot, so the receiver's noise adds about 40 fs rms of random jitter at tt and 46 fs rms at ss_hot. That is four orders of magnitude below the UI, and the eye is set by the data-dependent delay of the comparator, not by noise. Note that these are estimates from small-signal noise at the trip point and say nothing about the supply noise of neighbouring logic.
+Through the channel, RXP - RXN crosses zero at a median slope of 1.35 mV/ps at tt and 1.43 mV/ps at ss_hot, so the receiver's noise adds about 136 fs rms of random jitter at tt and 160 fs rms at ss_hot. The faster comparator's small mirror devices and wider bandwidth raise its noise about fourfold over the first comparator's (48 to 68 uV rms), and it is still four orders of magnitude below the UI, and the eye is set by the data-dependent delay of the comparator, not by noise. Note that these are estimates from small-signal noise at the trip point and say nothing about the supply noise of neighbouring logic.
 
 ## Power and area
 
-The pair takes 3.39 mW at tt, 1.2 V and 320 Mb/s through the channel, from VDD alone and without the bench's clock and logic buffers. It takes 2.90 mW at ss_cold, 2.92 mW at ss_hot and 3.90 mW at ff_hot.
+The pair takes 3.64 mW at tt, 1.2 V and 320 Mb/s through the channel, from VDD alone and without the bench's clock and logic buffers. It takes 3.07 mW at ss_cold, 3.11 mW at ss_hot and 4.26 mW at ff_hot. The faster comparator accounts for about 0.25 mW more than the first one at tt.
 
 | Leaf | Area (um2) |
 |---|---|
@@ -177,9 +193,14 @@ The pair takes 3.39 mW at tt, 1.2 V and 320 Mb/s through the channel, from VDD a
 | slvs_bias | 19,933 |
 | slvs_tx_predriver | 1,427 |
 | Transmitter, drawn | 41,617 |
+| slvs_rx_term | 4,015 |
+| slvs_rx_comp | 2,463 |
+| slvs_rx_buffer | 121 |
+| Receiver, drawn | 6,599 |
+| slvs_loopback | 1,637 |
 | slvs_bist, placed and routed core | 4,326 |
 
-The areas of the drawn leaves are signoff's figures from the layout. The receiver and the loopback gates are not drawn, so their area is not given.
+The areas of the drawn leaves are signoff's figures (CELL.area_um2) from the layout. slvs_bias serves both ends and is counted with the transmitter.
 
 ## Loopback test
 
@@ -213,10 +234,10 @@ slvs_bist is synthesised and placed and routed by the stock OpenROAD flow on the
 | Failed checks of the logic bench (19 cases) | 0 | 0 |
 | Outputs unknown after reset | 0 | 0 |
 | Routing and DRC violations after the flow | 0 | 0 |
-| Setup slack, slow Liberty corner, 5 percent derate | at least 0 | 0.022 ns |
-| Hold slack, slow Liberty corner | at least 0 | 0.100 ns |
-| Setup slack, fast Liberty corner | at least 0 | 0.166 ns |
-| Hold slack, fast Liberty corner | at least 0 | 0.028 ns |
+| Setup slack, slow Liberty corner, 5 percent derate | at least 0 | 0.017 ns |
+| Hold slack, slow Liberty corner | at least 0 | 0.279 ns |
+| Setup slack, fast Liberty corner | at least 0 | 0.179 ns |
+| Hold slack, fast Liberty corner | at least 0 | 0.033 ns |
 
 The setup slack at the slow corner is small because RXD's input delay is taken from the link benches' measured margins at 640 Mb/s, and TXD's clock-to-output shares that budget. At 320 Mb/s the margins are larger on both sides.
 
@@ -228,9 +249,9 @@ The Verilog-A model of both ends (model/slvs_tx.va and model/slvs_rx.va, see mod
 
 | Corner | Eye of the model (UI) | Eye of the transistors (UI) | Difference (UI) |
 |---|---|---|---|
-| tt | 0.985 | 0.991 | 0.006 |
-| ss_cold | 0.973 | 0.976 | 0.003 |
-| ss_hot | 0.957 | 0.931 | 0.026 |
-| ff_hot | 0.977 | 0.979 | 0.002 |
+| tt | 0.990 | 0.993 | 0.003 |
+| ss_cold | 0.979 | 0.978 | 0.001 |
+| ss_hot | 0.985 | 0.987 | 0.003 |
+| ff_hot | 0.991 | 0.984 | 0.007 |
 
-Use the model for system runs that are too long for the transistors. Over PRBS15 at tt its eye is 0.971 UI at 320 Mb/s and 0.953 UI at 640 Mb/s, and over 7.5 to 45 cm of trace at 320 Mb/s it stays between 0.977 and 0.990 UI (model-records.rst beside this file). The model has no delay from TXD to the pins, so do not take a sampling phase from a model run.
+Use the model for system runs that are too long for the transistors. Over PRBS15 at tt its eye is 0.971 UI at 320 Mb/s and 0.953 UI at 640 Mb/s, and over 7.5 to 45 cm of trace at 320 Mb/s it stays between 0.977 and 0.990 UI (model-records.rst beside this file). Those records were made with the parameters of the first comparator and have not been run again with the faster one. The model has no delay from TXD to the pins, so do not take a sampling phase from a model run.

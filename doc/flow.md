@@ -56,25 +56,25 @@ The benches launched TXD from an ideal co-simulated flip-flop, 85 ps after their
 | RXD late | 1.5625 − 0.601 + 0.50 − 0.19 = 1.2715 ns |
 | RXD early | 0.328 + 0.15 − 0.135 = 0.343 ns |
 
-Both delays are given from the clock pins of the two flip-flops (-reference_pin), so that the clock trees drop out of the link's budget as they do on the die. An input delay from the ideal CLK_RX edge would instead count the CLK_RX tree (about 0.4 ns at the slow corner) on the capture side only, and a delay of 0 there once made the flow insert a 0.6 ns hold buffer on RXD. The constraints take the CLK tree to match the CLK_RX tree, as the benches' clock buffers matched. In the last run CLK_RX reached the input flip-flop 0.06 to 0.10 ns after CLK reached the TXD flip-flop at the slow corner and about 0.04 ns after at the fast corner. That difference adds to the RXD setup slack and takes the same from the RXD hold slack (0.093 ns at the fast corner). Check both latencies again after a change of floorplan.
+Both delays are given from the clock pins of the two flip-flops (-reference_pin), so that the clock trees drop out of the link's budget as they do on the die. An input delay from the ideal CLK_RX edge would instead count the CLK_RX tree (about 0.4 ns at the slow corner) on the capture side only, and a delay of 0 there once made the flow insert a 0.6 ns hold buffer on RXD. The constraints take the CLK tree to match the CLK_RX tree, as the benches' clock buffers matched. In an earlier run CLK_RX reached the input flip-flop 0.06 to 0.10 ns after CLK reached the TXD flip-flop at the slow corner and about 0.04 ns after at the fast corner. That difference adds to the RXD setup slack and takes the same from the RXD hold slack. Check both latencies again after a change of floorplan.
 
 The reference flip-flops are found by name (prbs_generator.state[6] and prbs_checker.received). The SDC stops the flow with an error if either is missing.
 
 ## Results
 
-The last run was made with `make flow FLOW_THREADS=3` on the RTL in the work tree, and took 65 s of wall time with 3 threads, DRC included. The design holds 171 cells after synthesis (3788 um²), and the final core area is 4326 um² at 35 percent utilisation.
+The last run is the one of the clean-clone CI run that preceded the README's results, after the RXD window was taken from the faster receiver. It took 69 s of wall time, DRC included. The design holds 171 cells after synthesis (3788 um²), and the final core area is 4326 um² at 35 percent utilisation.
 
-benches/logic_flow.py then printed these figures, and the clean-clone CI run that preceded the README's results printed the same:
+benches/logic_flow.py then printed these figures:
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 0.0224 |
-| hold_slack_slow_ns | 0.0998 |
-| setup_slack_fast_ns | 0.1659 |
-| hold_slack_fast_ns | 0.0284 |
+| setup_slack_slow_ns | 0.0173 |
+| hold_slack_slow_ns | 0.2785 |
+| setup_slack_fast_ns | 0.1787 |
+| hold_slack_fast_ns | 0.0328 |
 
-The slow setup slack is set by the TXD clock-to-output (0.477 ns against 0.50 ns) and by RXD at the input flip-flop (0.022 ns). Both share one budget, so a slower TXD launch can only be bought with RXD setup slack. The fast hold slack is set by the TXD clock-to-output at its lower bound (0.179 ns against 0.15 ns).
+The slow setup slack is set by the TXD clock-to-output (0.017 ns of slack against 0.50 ns) and by RXD at the input flip-flop (0.03 ns), read with report_checks on the same results. Both share one budget, so a slower TXD launch can only be bought with RXD setup slack. The fast hold slack is set by the TXD clock-to-output at its lower bound (0.179 ns against 0.15 ns).
 
 The KLayout DRC of the final GDS reports 15 items, all of them global density and coverage rules (Activ, GatPoly, Metal1 to Metal5 and both top metals). These are judged on the whole die after its fill, and a block without fill always breaks them, so they are not counted as violations. Every other rule of the platform's deck is clean, and the detailed router finished with no violation.
 

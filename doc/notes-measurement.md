@@ -117,29 +117,33 @@ A level is between the logic levels when it lies above 0.2 vdd and below 0.8 vdd
 
 ## Link runs
 
-The link decks sample at a CLK_RX phase of 0.56 ns after CLK at both rates. These figures come from `signoff sim signoff/monlvs.toml BENCH --corner CORNER` with the post steps of signoff/monlvs.toml, the transmitter leaves simulated from their folded extracted netlists and the rest from the schematic. Every run compared 173 bits (175 at 640 Mb/s) with zero errors and PASS high.
+The link decks sample at the CLK_RX phases of benches/link.inc: 0.15 ns after CLK at 320 Mb/s in both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback. These figures come from the clean-clone CI run that the README's results were taken from, with every analog leaf simulated from its folded extracted netlist. Every run compared 173 bits (175 at 640 Mb/s) with zero errors and PASS high.
 
 | Bench | Corner | latency_bits | setup_margin_ns | hold_margin_ns | eye_width_ui |
 |---|---|---|---|---|---|
-| link_channel | tt | 1 | 1.256 | 1.844 | 0.992 |
-| link_channel | ss_cold | 1 | 0.776 | 2.288 | 0.981 |
-| link_channel | ss_hot | 1 | 0.644 | 2.268 | 0.932 |
-| link_channel | ff_hot | 1 | 1.431 | 1.628 | 0.979 |
-| link_loopback | tt | 1 | 2.276 | 0.804 | 0.986 |
-| link_loopback | ss_cold | 1 | 1.825 | 1.277 | 0.993 |
-| link_loopback | ss_hot | 1 | 1.699 | 1.251 | 0.944 |
-| link_loopback | ff_hot | 1 | 2.470 | 0.642 | 0.996 |
-| link_640 | tt | 2 | 1.204 | 0.279 | 0.950 |
-| link_640 | ss_cold | 2 | 0.675 | 0.691 | 0.874 |
-| link_640 | ss_hot | 2 | 0.588 | 0.675 | 0.808 |
-| link_640 | ff_hot | 2 | 1.395 | 0.059 | 0.931 |
+| link_channel | tt | 1 | 1.147 | 1.952 | 0.992 |
+| link_channel | ss_cold | 1 | 0.745 | 2.310 | 0.977 |
+| link_channel | ss_hot | 1 | 0.714 | 2.368 | 0.986 |
+| link_channel | ff_hot | 1 | 1.286 | 1.788 | 0.984 |
+| link_loopback | tt | 1 | 2.215 | 0.886 | 0.992 |
+| link_loopback | ss_cold | 1 | 1.799 | 1.260 | 0.979 |
+| link_loopback | ss_hot | 1 | 1.779 | 1.300 | 0.985 |
+| link_loopback | ff_hot | 1 | 2.354 | 0.718 | 0.983 |
+| link_640 | tt | 2 | 1.037 | 0.499 | 0.983 |
+| link_640 | ss_cold | 2 | 0.633 | 0.852 | 0.950 |
+| link_640 | ss_hot | 2 | 0.603 | 0.914 | 0.970 |
+| link_640 | ff_hot | 2 | 1.175 | 0.333 | 0.965 |
+| link_loopback_640 | tt | 1 | 1.043 | 0.496 | 0.985 |
+| link_loopback_640 | ss_cold | 1 | 0.624 | 0.866 | 0.954 |
+| link_loopback_640 | ss_hot | 1 | 0.607 | 0.911 | 0.972 |
+| link_loopback_640 | ff_hot | 1 | 1.180 | 0.328 | 0.965 |
 
 | Corner | rx_swing_mv (high, low) | tx_cm_pp_mv |
 |---|---|---|
-| tt | 196.0, 196.6 | 52.6 |
-| ss_cold | 217.4, 218.4 | 44.3 |
-| ss_hot | 226.2, 227.0 | 70.2 |
-| ff_hot | 176.4, 176.5 | 97.9 |
+| tt | 196.2, 196.4 | 44.5 |
+| ss_cold | 217.6, 217.8 | 39.6 |
+| ss_hot | 226.8, 226.8 | 67.1 |
+| ff_hot | 176.6, 176.5 | 90.3 |
 
 These levels are from link_channel with the receiver termination of rsil and rhigh in series.
 

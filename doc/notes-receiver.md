@@ -32,14 +32,18 @@ term_ohm comes from `signoff sim signoff/monlvs.toml rx_term --corner NAME` and 
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| offset, mean + 3 sigma of 50 samples | 8.09 mV | 9.63 mV | 11.54 mV | 6.86 mV | rx_offset |
-| tail beyond saturation, 0.15 to 0.35 V common mode | 229 mV | 59 mV | 86 mV | 423 mV | rx_cm |
+| tail beyond saturation, 0.15 to 0.35 V common mode | 237 mV | 73 mV | 96 mV | 423 mV | rx_cm |
 | loopback gate on-resistance at 0.4 V | 4.8 ohm | 12.5 ohm | 10.6 ohm | 3.3 ohm | rx_cm |
-| pin to RXD delay, rising and falling (mean) | 618 ps, 616 ps | 773 ps, 735 ps | 848 ps, 709 ps | 574 ps, 552 ps | rx_tran |
-| rising less falling delay | 2 ps | 38 ps | 139 ps | 22 ps | rx_tran |
-| eye at RXD about the bit grid | 0.996 UI | 0.984 UI | 0.952 UI | 0.990 UI | rx_tran |
+| capacitance of the off loopback gates on a receiver pin | 245 fF | 247 fF | 249 fF | 244 fF | rx_cm |
+| pin to RXD delay, rising and falling (mean) | 316 ps, 320 ps | 353 ps, 388 ps | 385 ps, 403 ps | 323 ps, 291 ps | rx_tran |
+| worst edge | 327 ps | 397 ps | 411 ps | 328 ps | rx_tran |
+| rising less falling delay | -4 ps | -35 ps | -18 ps | 31 ps | rx_tran |
+| eye at RXD about the bit grid | 0.998 UI | 0.986 UI | 0.991 UI | 0.990 UI | rx_tran |
+| comparator supply current, PRBS average | 467 uA | 390 uA | 410 uA | 559 uA | rx_tran |
 
-Every figure comes from `signoff sim signoff/monlvs.toml BENCH --corner NAME` on the receiver's schematic with the termination above. signoff sim ran rx_offset with 50 mismatch samples at each of the four corners, and CI holds the row at tt.
+Every figure comes from the clean-clone CI run that the README's results were taken from, with every receiver leaf simulated from its extracted netlist. The offset of the drawn receiver over 50 fixed-seed samples at tt is 14.9 mV at mean plus three sigma (-9.1 to 14.9 mV, rows rx_offset and rx_offset_drawn). On the schematic without wire loads it was 12.8 mV, and over 300 samples the extracted leaves gave 16.1 mV with a sigma of 4.2 mV (doc/notes-layout.md). The offset is therefore at its 15 mV design target, not below it, and is dominated by the mismatch of the NMOS mirrors.
+
+The comparator's current row holds at tt, where the budget of 0.5 mA is set. At ff_hot and 1.32 V the comparator draws 559 uA. Its tail bias copies a quarter unit through an NMOS mirror whose sink sits about 0.3 V higher than its diode, so the tail runs about 25 percent above its nominal 200 uA, and the output stage draws more at the high supply. A cascoded or drain-matched bias mirror would bring the tail to 200 uA at the cost of some speed. Lengthening the mirror from 2 to 4 um was tried on the schematic and gave 531 uA at ff_hot and 442 ps at ss_hot, so it was not kept.
 
 ## Failures and fixes
 
@@ -51,7 +55,7 @@ The old comparator missed both timing budgets: rx_tran gave 565 to 851 ps from p
 2. The small pair with a mirror load and two inverters, the first ratioed to trip in the middle of the mirror load's swing. It gave 420 to 450 ps at ss_hot, and the rising less falling delay swung from -100 ps at the ss corners to +55 ps at ff_hot, because a mirror-load output rises only to the tail's level, which moves with the corner, and a first inverter that trips near 0.4 V has a weak pull-up. The rail-to-rail output stage of the first try fixed the skew (within 60 ps).
 3. The small pair with the rail-to-rail output stage and one inverter instead of two. With 1.6 um2 mirror devices it reached 384 ps at ss_hot and 308 ps at tt, but the offset over 50 samples at tt was 18.3 mV at mean plus three sigma, against the 15 mV target, because the mirrors' mismatch reaches the input almost undivided. Mirrors of 3.6 um2 (NMOS) and 2.4 um2 (PMOS) bring the offset to 13.3 mV and the worst delay to 434 ps at ss_hot.
 
-The comparator as built is the third try with the larger mirrors. It meets the skew budget (-39 to +31 ps) and misses the 300 ps delay at every corner (316 to 434 ps), so rx_delay stays a stretch row with that figure. What remains is the slewing of OUT at about 200 uA into its 40 fF and the one inverter at 1.08 V, which take about 150 ps each at ss_hot. A faster output needs more current, and the comparator already draws 467 uA of its 0.5 mA at tt, or smaller mirrors, which the offset target forbids.
+The comparator as built is the third try with the larger mirrors. On the schematic with estimated wire loads it met the skew budget (-39 to +31 ps) and missed the 300 ps delay at every corner (338 to 434 ps on the worst edge). Drawn and extracted it is about 20 ps faster, because the layout keeps the wires on pd and OUT short (doc/notes-layout.md): 327 to 411 ps on the worst edge, and -35 to +31 ps of skew. rx_delay stays a stretch row with 411 ps at ss_hot. What remains is the slewing of OUT at about 200 uA into its 40 fF and the one inverter at 1.08 V, which take about 150 ps each at ss_hot. A faster output needs more current, and the comparator already draws 467 uA of its 0.5 mA at tt, or smaller mirrors, which the offset target forbids.
 
 At the crossings of `make crossings` every receiver row holds (doc/crossings.rst). The least tail margin is 61 mV at ss, bcs, 1.08 V and 0 C, and the lowest termination is 75.9 ohm at bcs and 0 C.
 
