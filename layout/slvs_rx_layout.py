@@ -2,7 +2,7 @@
 
 import sys
 
-from slvs_tx_layout import METAL1, METAL2, METAL5, TOPMETAL1, Channel, Leaf, Mos, Row, db, unique_boxes
+from slvs_tx_layout import METAL1, METAL2, METAL5, TOPMETAL1, Channel, Leaf, Mos, Row, db, draw_leaves, unique_boxes
 
 POLYRES = (128, 0)
 
@@ -275,16 +275,7 @@ LEAVES = {
 
 
 def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: slvs_rx_layout.py OUTPUT_FOLDER [LEAF ...]")
-    folder = sys.argv[1]
-    names = sys.argv[2:] or list(LEAVES)
-    unknown = [name for name in names if name not in LEAVES]
-    if unknown:
-        sys.exit(f"slvs_rx_layout: unknown leaf {' '.join(unknown)}")
-    for name in names:
-        print(f"slvs_rx_layout: drawing {name}")
-        LEAVES[name]().write(folder)
+    draw_leaves("slvs_rx_layout", LEAVES, sys.argv[1:])
 
 
 if __name__ == "__main__":

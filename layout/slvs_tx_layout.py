@@ -688,17 +688,21 @@ LEAVES = {
 }
 
 
-def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: slvs_tx_layout.py OUTPUT_FOLDER [LEAF ...]")
-    folder = sys.argv[1]
-    names = sys.argv[2:] or list(LEAVES)
-    unknown = [name for name in names if name not in LEAVES]
+def draw_leaves(script, leaves, arguments):
+    if len(arguments) < 1:
+        sys.exit(f"usage: {script}.py OUTPUT_FOLDER [LEAF ...]")
+    folder = arguments[0]
+    names = arguments[1:] or list(leaves)
+    unknown = [name for name in names if name not in leaves]
     if unknown:
-        sys.exit(f"slvs_tx_layout: unknown leaf {' '.join(unknown)}")
+        sys.exit(f"{script}: unknown leaf {' '.join(unknown)}")
     for name in names:
-        print(f"slvs_tx_layout: drawing {name}")
-        LEAVES[name]().write(folder)
+        print(f"{script}: drawing {name}")
+        leaves[name]().write(folder)
+
+
+def main():
+    draw_leaves("slvs_tx_layout", LEAVES, sys.argv[1:])
 
 
 if __name__ == "__main__":
