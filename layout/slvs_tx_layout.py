@@ -548,10 +548,10 @@ def slvs_tx_driver():
     upper = Mos("nmos", 5.0, 0.13,
                 ["top" if k % 2 == 0 else ("TXP" if k < 24 else "TXN") for k in range(49)],
                 ["DP"] * 24 + ["DN"] * 24)
-    lower_p = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXP" for k in range(9)], ["DN"] * 8)
-    lower_n = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXN" for k in range(9)], ["DP"] * 8)
+    lower_p = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXP" for k in range(21)], ["DN"] * 20)
+    lower_n = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXN" for k in range(21)], ["DP"] * 20)
     replica_upper = Mos("nmos", 6.0, 0.13, ["rep_p", "rep_top", "rep_p"], ["VDD", "VDD"])
-    replica_lower = Mos("nmos", 4.0, 0.13, ["rep_n", "rep_sink"], ["VDD"])
+    replica_lower = Mos("nmos", 5.0, 0.13, ["rep_n", "rep_sink", "rep_n"], ["VDD", "VDD"])
 
     # source and cascode units: 40 main (A), 4 replica (B) spread evenly, a dummy (D) at each end
     plan = "D" + "".join("B" if k in (5, 16, 27, 38) else "A" for k in range(44)) + "D"
