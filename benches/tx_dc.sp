@@ -4,13 +4,17 @@ vsupply vdd_source 0 {vdd}
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ip/slvs_tx.sp
 
+* DRV[1:0], the specification's 2 unless a run sets drv
+.param drv=2 drive={drv}
+.include $ROOT/benches/drive.inc
+
 * TXD through a kit buffer, high for 20 ns and then low
 vtxd txd_source 0 pulse(0 {vdd} 0.5n 50p 50p 20n 80n)
 xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_4
 
 * DUT
 xbias vdd 0 ibias pbias pcas vref slvs_bias
-xtx vdd 0 txd pbias pcas vref txp txn slvs_tx
+xtx vdd 0 txd drv0 drv1 pbias pcas vref txp txn slvs_tx
 
 * pads and bench load
 cpad_p txp 0 0.5p
@@ -35,7 +39,7 @@ meas tran rep_sink_v avg v(xtx.xdriver.rep_sink) from=39n to=41n
 meas tran vcms_v avg v(xtx.vcms) from=39n to=41n
 meas tran pcas_v avg v(pcas) from=39n to=41n
 meas tran top_v avg v(xtx.xdriver.top) from=39n to=41n
-meas tran src_mid_v avg v(xtx.xdriver.src_mid) from=39n to=41n
+meas tran src_mid_v avg v(xtx.xdriver.src_a) from=39n to=41n
 meas tran ibias_v avg v(ibias) from=39n to=41n
 let vod1 = vod_high*1000
 let vod2 = vod_low*1000

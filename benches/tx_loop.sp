@@ -5,11 +5,13 @@ vsupply vdd_source 0 {vdd}
 
 * TXD held high through a kit buffer
 xtxd_buffer txd vdd_bench vdd_bench 0 sg13g2_buf_4
+.param drv=2 drive={drv}
+.include $ROOT/benches/drive.inc
 
 * transmitter leaves, loop broken at NGATE
 xbias vdd 0 ibias pbias pcas vref slvs_bias
 xpredriver vdd 0 txd dp dn slvs_tx_predriver
-xdriver vdd 0 pbias pcas dp dn ngate_sinks vcms txp txn slvs_tx_driver
+xdriver vdd 0 pbias pcas dp dn drv0 drv1 ngate_sinks vcms txp txn slvs_tx_driver
 xota vdd 0 pbias vcms vref ngate_ota slvs_cmfb_ota
 
 * The inductor closes the loop at DC only, and the 1 F injects the test signal on the sink side.
@@ -18,8 +20,8 @@ cinject ngate_sinks inject 1
 vinject inject 0 dc 0 ac 1
 
 * Copies of both sinks load the OTA side as the real gates do, so the dominant pole stays where it is.
-xdummy_sink 0 ngate_ota 0 0 sg13_lv_nmos w=800u l=0.3u ng=160 as=154p ad=152p ps=871u pd=861u
-xdummy_rep_sink 0 ngate_ota 0 0 sg13_lv_nmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+xdummy_sink 0 ngate_ota 0 0 sg13_lv_nmos w=1200u l=0.3u ng=240 as=230p ad=228p ps=1296u pd=1291u
+xdummy_rep_sink 0 ngate_ota 0 0 sg13_lv_nmos w=120u l=0.3u ng=24 as=23.8p ad=22.8p ps=135u pd=129u
 
 * pads and bench load
 cpad_p txp 0 0.5p

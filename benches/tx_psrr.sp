@@ -4,13 +4,17 @@ vsupply vdd_source 0 {vdd}
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ip/slvs_tx.sp
 
+* DRV[1:0], the specification's 2 unless a run sets drv
+.param drv=2 drive={drv}
+.include $ROOT/benches/drive.inc
+
 * TXD level through a kit buffer
 vtxd txd_level 0 {vdd}
 xtxd_buffer txd txd_level vdd_bench 0 sg13g2_buf_4
 
 * DUT
 xbias vdd 0 ibias pbias pcas vref slvs_bias
-xtx vdd 0 txd pbias pcas vref txp txn slvs_tx
+xtx vdd 0 txd drv0 drv1 pbias pcas vref txp txn slvs_tx
 
 * pads and bench load
 cpad_p txp 0 0.5p

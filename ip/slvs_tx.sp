@@ -1,6 +1,6 @@
 * slvs_tx
-.subckt slvs_tx VDD VSS TXD PBIAS PCAS VREF TXP TXN
+.subckt slvs_tx VDD VSS TXD DRV0 DRV1 PBIAS PCAS VREF TXP TXN
 xpredriver VDD VSS TXD dp dn slvs_tx_predriver
-xdriver VDD VSS PBIAS PCAS dp dn ngate vcms TXP TXN slvs_tx_driver
+xdriver VDD VSS PBIAS PCAS dp dn DRV0 DRV1 ngate vcms TXP TXN slvs_tx_driver
 xota VDD VSS PBIAS vcms VREF ngate slvs_cmfb_ota
 .ends
