@@ -19,6 +19,7 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
@@ -86,6 +87,7 @@ class Leaf:
         self.top = self.layout.create_cell(name)
         self.stack = []
         self.trunk_x = {}
+        self.trunk_span = {}
 
     def rect(self, layer, x1, y1, x2, y2):
         box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
@@ -226,6 +228,7 @@ class Leaf:
                 raise RuntimeError(f"{self.name}: trunk {net} meets no track")
             width = self.trunk_width(net)
             ys = spans[net]
+            self.trunk_span[net] = (min(ys) - reach[net], max(ys) + reach[net])
             self.rect(METAL3, x - width / 2, min(ys) - reach[net], x + width / 2, max(ys) + reach[net])
             if net in self.wide:
                 for y in ys:
@@ -237,6 +240,20 @@ class Leaf:
             for y in ys:
                 for k in range(count):
                     self.via2(x + (k - (count - 1) / 2) * 0.45, y)
+
+    def reach(self, net, y1, y2):
+        # lengthen a trunk to cover y1 to y2
+        low, high = self.trunk_span[net]
+        low, high = min(low, y1), max(high, y2)
+        half = self.trunk_width(net) / 2
+        self.rect(METAL3, self.trunk_x[net] - half, low, self.trunk_x[net] + half, high)
+        self.trunk_span[net] = (low, high)
+
+    def via_stack(self, bottom, top, x, y):
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2}
+        if top == "TopMetal1":
+            params.update({"vt1_columns": 1, "vt1_rows": 1})
+        self.place(self.pcell("via_stack", params), x, y)
 
     def draw_labels(self):
         for port in self.ports:
@@ -489,39 +506,54 @@ class Resistor:
         self.risers = []
 
 
-# A MIM capacitor. The bottom plate (Metal5) comes down on the left and the top plate (TopMetal1)
-# on the right, each through a via stack to Metal3 under the capacitor.
-class Mim:
-    TOWER = 3.0
+# A MIM laid over rows already drawn, its lower left corner at x, y. The kit's MIM rules (MIM.a to MIM.h)
+# set nothing on Activ, GatPoly or Metal1 to Metal4 under a MIM, but MIM.c keeps 0.6 um of Metal5 around it,
+# so no other Metal5 may pass under the plate. The bottom plate is put on a supply, where it shields
+# the wiring below it (up to Metal3) from the top plate.
+class Canopy:
+    EDGE = 0.6      # Metal5 around the MIM (MIM.c)
+    OVERHANG = 0.04  # the PCell's TopMetal1 beyond the MIM
 
-    def __init__(self, size, top_net, bottom_net):
+    def __init__(self, size, top_net, bottom_net, x, y):
         self.size = size
         self.top_net = top_net
         self.bottom_net = bottom_net
+        self.x = snap(x)
+        self.y = snap(y)
 
-    def prepare(self, leaf):
-        self.cell = leaf.pcell("cmim", {"w": f"{self.size:.3f}u", "l": f"{self.size:.3f}u"})
-        self.lower = leaf.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
-        self.upper = leaf.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
-                                              "vt1_columns": 1, "vt1_rows": 1})
-        self.width = self.size + 1.2
-        self.height = self.TOWER + self.size + 0.6
-        self.bottom = 0.0
-        self.top = self.height
+    def box(self, margin):
+        return db.DBox(self.x - margin, self.y - margin, self.x + self.size + margin, self.y + self.size + margin)
 
-    def draw(self, leaf, x, y):
-        left = x + 0.6
-        base = y + self.TOWER
-        leaf.place(self.cell, left, base)
-        tower_y = y + 1.0
-        bottom_x = left + 2.0
-        top_x = left + self.size - 2.0
-        leaf.place(self.lower, bottom_x, tower_y)
-        leaf.rect(METAL5, bottom_x - 0.6, tower_y - 0.31, bottom_x + 0.6, base - 0.5)
-        leaf.place(self.upper, top_x, tower_y)
-        leaf.rect(TOPMETAL1, top_x - 0.82, tower_y - 0.82, top_x + 0.82, base + 1.5)
-        self.drops = [(bottom_x - x, 1.0, self.bottom_net, "metal3"), (top_x - x, 1.0, self.top_net, "metal3")]
-        self.risers = []
+    def plate(self):
+        return self.box(self.EDGE)
+
+    def top_plate(self):
+        return self.box(self.OVERHANG)
+
+    def draw(self, leaf):
+        leaf.place(leaf.pcell("cmim", {"w": f"{self.size:.3f}u", "l": f"{self.size:.3f}u"}), self.x, self.y)
+        print(f"{leaf.name}: MIM {self.size:g} um, top plate {self.top_net}, bottom plate {self.bottom_net}")
+
+
+# towers from a trunk to a plate: TopMetal1 of two nets keeps 1.64 um apart (TM1.b), and the tower's
+# Metal5 island (0.7 x 0.62 um) keeps 0.4 um off a plate
+TOP_SPACE = 1.64
+PLATE_SPACE = 0.6
+TOWER_PAD = 0.82
+ISLAND = 0.31
+ISLAND_SPACE = 0.4
+
+
+def tower(leaf, net, y):
+    # via stack from the net's trunk up to TopMetal1
+    x = leaf.trunk_x[net]
+    leaf.reach(net, y - ISLAND, y + ISLAND)
+    leaf.via_stack("Metal3", "TopMetal1", x, y)
+    return x
+
+
+def track_ys(leaf, net):
+    return sorted(y for channel in leaf.channels() for name, y in channel.track_nets() if name == net)
 
 
 def units(kind, width, length, plan, nets):
@@ -587,25 +619,41 @@ def slvs_cmfb_ota():
     load = Mos("nmos", 6.0, 4.0, ["mirror", "VSS", "NGATE"], ["mirror", "mirror"])
     nmos_dummies = [Mos("nmos", 6.0, 4.0, ["VSS", "VSS"], ["VSS"], ties=(side,)) for side in (0, 1)]
 
-    # input pair: two-finger units in ABBA order on one diffusion, sources shared
-    stripes = ["tail"]
-    gates = []
-    for letter in "ABBAABBAABBAABBA":
-        drain, gate = {"A": ("mirror", "VCMS"), "B": ("NGATE", "VREF")}[letter]
-        stripes += [drain, "tail"]
-        gates += [gate, gate]
-    pair = Mos("pmos", 4.0, 2.0, stripes, gates)
-    pmos_dummies = [Mos("pmos", 4.0, 2.0, ["VDD"] * 3, ["VDD"] * 2, ties=(0, 2)) for _ in range(2)]
+    # input pair: two rows of two-finger units, ABBA ABBA below and BAAB BAAB above, sources shared
+    pairs = []
+    for plan in ("ABBAABBA", "BAABBAAB"):
+        stripes = ["tail"]
+        gates = []
+        for letter in plan:
+            drain, gate = {"A": ("mirror", "VCMS"), "B": ("NGATE", "VREF")}[letter]
+            stripes += [drain, "tail"]
+            gates += [gate, gate]
+        pairs.append(Mos("pmos", 4.0, 2.0, stripes, gates))
+    pmos_dummies = [Mos("pmos", 4.0, 2.0, ["VDD"] * 3, ["VDD"] * 2, ties=(0, 2)) for _ in range(4)]
     tail = Mos("pmos", 3.0, 0.5, ["VDD", "tail"], ["PBIAS"])
 
     leaf.build([
         Channel(["mirror", "NGATE"]),
         Row("nmos", [nmos_dummies[0], load, nmos_dummies[1]]),
         Channel(["mirror", "tail", "NGATE"]),
-        Row("pmos", [tail, pmos_dummies[0], pair, pmos_dummies[1]]),
-        Channel(["PBIAS", "VCMS", "VREF", "NGATE", "VSS"]),
-        Row(None, [Mim(72.0, "NGATE", "VSS")]),
-    ], trunks=["VSS", "VDD", "mirror", "NGATE", "PBIAS", "VCMS", "VREF"])
+        Row("pmos", [tail, pmos_dummies[0], pairs[0], pmos_dummies[1]]),
+        Channel(["PBIAS", "VCMS", "VREF", "tail", "mirror", "NGATE"]),
+        Row("pmos", [pmos_dummies[2], pairs[1], pmos_dummies[3]]),
+        Channel(["VCMS", "VREF"]),
+    ], trunks=["VSS", "VDD", "mirror", "NGATE", "tail", "PBIAS", "VCMS", "VREF"])
+
+    # 7.8 pF over the rows, its bottom plate dropped to the VSS trunk
+    rows = leaf.top.dbbox()
+    mim = Canopy(72.0, "NGATE", "VSS", rows.left + Canopy.EDGE, rows.bottom + Canopy.EDGE)
+    mim.draw(leaf)
+    for y in track_ys(leaf, "VSS"):
+        leaf.via_stack("Metal3", "Metal5", leaf.trunk_x["VSS"], y)
+
+    # top plate to NGATE through a tower just below the plate, next to the lowest NGATE track
+    tower_y = mim.plate().bottom - ISLAND_SPACE - ISLAND
+    x = tower(leaf, "NGATE", tower_y)
+    leaf.rect(TOPMETAL1, x - TOWER_PAD, tower_y - TOWER_PAD, x + TOWER_PAD, mim.top_plate().bottom + 1.0)
+    print(f"slvs_cmfb_ota: rows {rows.width():.2f} x {rows.height():.2f} um under the MIM")
     return leaf
 
 
@@ -627,23 +675,56 @@ def slvs_bias():
                                               "R": ("vref_mid", "PCAS", "VREF")})
     weak_diode = Mos("pmos", 2.0, 0.5, ["VDD", "PCAS"], ["PCAS"])
 
-    # filter and reference resistors, then the three MIMs
+    # filter and reference resistors
     filter_resistor = Resistor("rppd", {"w": "0.5u", "l": f"{FILTER_SEGMENT}u", "b": "2"}, ["IBIAS", "PBIAS"])
     reference_resistor = Resistor("rppd", {"w": "1u", "l": "15.5u", "b": "0"}, ["VREF", "VSS"])
-    capacitors = [Mim(64.0, "PBIAS", "VDD"), Mim(26.0, "PCAS", "VDD"), Mim(52.0, "VREF", "VSS")]
 
     leaf.build([
+        Channel(["VREF", "VSS"]),
+        Row(None, [reference_resistor]),
         Channel(["pcas_ref", "PCAS"]),
         Row("nmos", [dummies[0], sink, dummies[1]]),
         Channel(["pcas_ref", "diode_mid", "vref_mid", "PCAS"]),
         Row("pmos", source + [weak_diode], pitch=2.7),
         Channel(["IBIAS", "PBIAS", "PCAS", "diode_mid", "vref_mid", "VREF"]),
         Row("pmos", cascode, pitch=2.7),
-        Channel(["PCAS", "IBIAS", "PBIAS", "VREF", "VSS"]),
-        Row(None, [filter_resistor, reference_resistor], gap=3.0),
-        Channel(["PBIAS", "PCAS", "VREF", "VDD", "VSS"]),
-        Row(None, capacitors, gap=1.0),
+        Channel(["PCAS", "IBIAS", "PBIAS"]),
+        Row(None, [filter_resistor]),
     ], trunks=["VSS", "VDD", "pcas_ref", "diode_mid", "vref_mid", "IBIAS", "PBIAS", "PCAS", "VREF"])
+
+    # the three MIMs side by side over the rows: PBIAS's and PCAS's share one VDD plate, VREF's has its own on VSS
+    rows = leaf.top.dbbox()
+    x, y = rows.left + Canopy.EDGE, rows.bottom + Canopy.EDGE
+    pbias = Canopy(64.0, "PBIAS", "VDD", x, y)
+    pcas = Canopy(26.0, "PCAS", "VDD", pbias.top_plate().right + TOP_SPACE + Canopy.OVERHANG, y)
+    vref = Canopy(52.0, "VREF", "VSS", pcas.plate().right + PLATE_SPACE + Canopy.EDGE, y)
+    for mim in (pbias, pcas, vref):
+        mim.draw(leaf)
+    leaf.rect(METAL5, pbias.plate().right - 0.1, pcas.plate().bottom, pcas.plate().left + 0.1, pcas.plate().top)
+
+    # VDD drops onto the shared plate where it reaches the trunk, VSS runs in Metal4 to the VREF plate
+    vdd_y = track_ys(leaf, "VDD")[0]
+    if vdd_y + ISLAND > pcas.plate().top:
+        raise RuntimeError("slvs_bias: the VDD track is clear of its plate")
+    leaf.via_stack("Metal3", "Metal5", leaf.trunk_x["VDD"], vdd_y)
+    vss_y = track_ys(leaf, "VSS")[0]
+    plate_x = vref.plate().left + 1.5
+    leaf.via_stack("Metal3", "Metal4", leaf.trunk_x["VSS"], vss_y)
+    leaf.rect(METAL4, leaf.trunk_x["VSS"] - 0.35, vss_y - 0.3, plate_x + 0.35, vss_y + 0.3)
+    leaf.via_stack("Metal4", "Metal5", plate_x, vss_y)
+
+    # The top plates reach their trunks in the room above PCAS's MIM, one tower above the other,
+    # so that no two TopMetal1 nets come within 1.64 um.
+    pcas_y = pcas.plate().top + ISLAND_SPACE + ISLAND
+    pbias_y = pcas_y + 2 * TOWER_PAD + TOP_SPACE
+    vref_y = pbias_y + 2 * TOWER_PAD + TOP_SPACE
+    x = tower(leaf, "PCAS", pcas_y)
+    leaf.rect(TOPMETAL1, x - TOWER_PAD, pcas.top_plate().top - 1.0, x + TOWER_PAD, pcas_y + TOWER_PAD)
+    x = tower(leaf, "PBIAS", pbias_y)
+    leaf.rect(TOPMETAL1, pbias.top_plate().right - 1.0, pbias_y - TOWER_PAD, x + TOWER_PAD, pbias_y + TOWER_PAD)
+    x = tower(leaf, "VREF", vref_y)
+    leaf.rect(TOPMETAL1, x - TOWER_PAD, vref_y - TOWER_PAD, vref.top_plate().left + 1.0, vref_y + TOWER_PAD)
+    print(f"slvs_bias: rows {rows.width():.2f} x {rows.height():.2f} um under the MIMs")
     return leaf
 
 
