@@ -14,18 +14,30 @@ Every leaf is a stack of horizontal rows, with a routing channel under each row:
 - A gate bar of poly, contacted to Metal1, joins the gates of one net above the fingers. A Metal1 riser takes it up to the channel above.
 - Each source and drain stripe drops on Metal3 to the channel below, where it lands on a horizontal Metal2 track of its net. The tap strip carries its own supply track.
 - A net that reaches more than one channel, and every port but TXP and TXN, has a vertical Metal3 trunk on the right of the leaf. VDD and VSS trunks are 1.2 um wide and the others 0.6 um.
-- Resistors lie along x in a row of their own, and MIM capacitors sit in the top row with both plates brought down to Metal3 under the capacitor.
+- Resistors lie along x in a row of their own.
+- A MIM capacitor is laid over the rows after they are drawn (Canopy in the script). Its bottom plate (Metal5) is on a supply and comes down to that supply's trunk through a via stack under the plate. Its top plate (TopMetal1) reaches its trunk through a via stack beside the plate.
+
+The kit allows a MIM over devices and their wiring. The MIM rules of the layout rules document (section 6.11) and of the DRC deck (MIM.a to MIM.h) limit only the MIM itself, the Metal5 around it (0.6 um, MIM.c), the TopVia1 in it and the space from other TopMetal1 (0.6 um, MIM.e). Activ, GatPoly and Metal1 to Metal4 may therefore run under a plate, while no other Metal5 may. The leaves' wiring stops at Metal3, except for one Metal4 strap in slvs_bias.
+
+| Leaf | MIM | Top plate (TopMetal1) | Bottom plate (Metal5) | Under the plate |
+|---|---|---|---|---|
+| slvs_cmfb_ota | 72 x 72 um, 7.8 pF | NGATE | VSS | the pair, the tail and the mirror with their channels |
+| slvs_bias | 64 x 64 um, 6.2 pF | PBIAS | VDD | every transistor row, both rppd and their channels |
+| slvs_bias | 26 x 26 um, 1 pF | PCAS | VDD | the lower ends of the trunks |
+| slvs_bias | 52 x 52 um, 4 pF | VREF | VSS | the end of the VSS strap |
+
+A plate couples to the wiring under it, so every bottom plate is on VDD or VSS, where it shields that wiring from the top plate.
 
 Port labels are text on the metal's own layer with datatype 25, on the port's trunk (Metal3, 30/25) or on its track (Metal2, 10/25).
 
 | Leaf | Size (um) | Area (um2) | Devices | Fingers drawn | Dummy fingers |
 |---|---|---|---|---|---|
 | slvs_tx_driver | 167.9 x 59.5 | 9993 | 12 MOS, 2 rsil | 429 | 10 |
-| slvs_cmfb_ota | 100.9 x 101.8 | 10264 | 5 MOS, 1 MIM | 41 | 6 |
-| slvs_bias | 161.0 x 123.8 | 19933 | 8 MOS, 2 rppd, 3 MIM | 31 | 12 |
+| slvs_cmfb_ota | 73.2 x 74.7 | 5470 | 5 MOS, 1 MIM | 45 | 10 |
+| slvs_bias | 146.7 x 65.2 | 9566 | 8 MOS, 2 rppd, 3 MIM | 31 | 12 |
 | slvs_tx_predriver | 34.4 x 41.5 | 1427 | 18 MOS | 20 | 0 |
 
-The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_tx.toml --only drc,lvs`. In slvs_bias the three MIMs take 7,500 um2 and set the width. In slvs_cmfb_ota the 7.8 pF MIM takes 5,200 um2 and sets the height. It grew from 45 to 72 um on a side when the common-mode loop was mended, and the leaf from 7809 to 10264 um2 (see the transmitter design notes).
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_tx.toml --only drc,lvs`. In slvs_bias and slvs_cmfb_ota the plates set the outline, because the rows fit under them. slvs_bias is its three plates side by side, which is the smallest arrangement of the three squares once their spacings are counted, and slvs_cmfb_ota is its plate with the top plate's via stack below it. With the MIMs beside the rows the two leaves took 19,933 and 10,264 um2.
 
 ### slvs_tx_driver
 
@@ -41,11 +53,31 @@ In rows 3 and 4 the replica's four units sit at positions 6, 17, 28 and 39 of th
 
 ### slvs_cmfb_ota
 
-The input pair is one pmos PCell of 32 fingers (4/2 um) with the sources shared. Its two-finger units run ABBA ABBA ABBA ABBA, where A is the VCMS side and B the VREF side, so both halves have the same centroid. A dummy unit stands at each end of the pair, and the tail (one 3/0.5 um finger) beside it. The NMOS mirror is one two-finger PCell of 6/4 um fingers (mirror, VSS, NGATE) with a dummy finger of the same size at each end, in the row below. The 7.8 pF MIM is on top.
+The input pair is split over two PMOS rows, one pmos PCell of 16 fingers (4/2 um) in each, with the sources shared. The two-finger units run ABBA ABBA in the lower row and BAAB BAAB in the upper one, where A is the VCMS side and B the VREF side, so both halves have the same centroid along x and along y. A dummy unit stands at each end of each row, and the tail (one 3/0.5 um finger) at the left end of the lower row. The NMOS mirror is one two-finger PCell of 6/4 um fingers (mirror, VSS, NGATE) with a dummy finger of the same size at each end, in the row below.
+
+The three rows and their trunks take 64.0 x 35.5 um, and the 7.8 pF MIM is laid over them from the lower left corner. Its bottom plate is on VSS, through a via stack on the VSS trunk. Its top plate comes down to the NGATE trunk through a via stack just below the plate, which adds 1.5 um to the height of the leaf.
 
 ### slvs_bias
 
-The NMOS PCAS sink and its diode share one diffusion as two-finger units in ABBA order, with a dummy at each end. The PMOS unit copies (the IBIAS diode, the PCAS source and the VREF source) are the bridge's two-finger units at the same pitch and orientation, with the weak PCAS diode at the end of the row. Their cascodes stand above them, with a dummy unit where a copy has no cascode and at each end. The 100 kohm rppd is bent twice (three segments of 65.18 um), the 4 kohm rppd is straight, and the 6.2 pF, 1 pF and 4 pF MIMs stand side by side on top.
+The NMOS PCAS sink and its diode share one diffusion as two-finger units in ABBA order, with a dummy at each end. The PMOS unit copies (the IBIAS diode, the PCAS source and the VREF source) are the bridge's two-finger units at the same pitch and orientation, with the weak PCAS diode at the end of the row. Their cascodes stand above them, with a dummy unit where a copy has no cascode and at each end. The 4 kohm rppd (straight) is in a row of its own at the bottom, and the 100 kohm rppd (bent twice, three segments of 65.18 um) at the top.
+
+The 6.2 pF MIM is laid over the rows, with the 1 pF and 4 pF MIMs beside it on the right. The PBIAS and PCAS MIMs share one Metal5 plate on VDD, which the VDD trunk reaches through a via stack under the PCAS MIM. The VREF MIM has a plate of its own on VSS, reached by a Metal4 strap from the VSS trunk under the shared plate. The three top plates come down to their trunks through via stacks in the room above the PCAS MIM, placed one above the other so that their TopMetal1 keeps 1.64 um apart (TM1.b).
+
+The wiring capacitance of the nets that the MIMs hold, and of the OTA's inner nodes, comes from `signoff extract layout/extract.toml slvs_bias slvs_cmfb_ota`. The table compares it with the drawing that had the MIMs beside the rows.
+
+| Leaf | Net | MIMs beside the rows (fF) | MIMs over the rows (fF) |
+|---|---|---|---|
+| slvs_cmfb_ota | NGATE | 51.7 | 52.6 |
+| slvs_cmfb_ota | mirror | 36.1 | 44.9 |
+| slvs_cmfb_ota | tail | 32.1 | 45.6 |
+| slvs_cmfb_ota | VCMS | 46.4 | 49.7 |
+| slvs_cmfb_ota | all wiring | 167.4 | 201.2 |
+| slvs_bias | PBIAS | 61.3 | 33.2 |
+| slvs_bias | PCAS | 83.4 | 50.5 |
+| slvs_bias | VREF | 43.9 | 35.5 |
+| slvs_bias | all wiring | 327.1 | 241.9 |
+
+NGATE carries 7.8 pF of MIM, so its 0.9 fF more is of no account. Most of the OTA's increase (26 of 34 fF) is coupling to the VSS plate above the rows.
 
 ### slvs_tx_predriver
 
