@@ -23,6 +23,8 @@ UI = 3.125e-9
 RESET_RELEASE = 14e-9
 SETTLE_UI = 8
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+CORNER_VDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32}
+PSRR_DRIVES = [0, 3]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 
 
@@ -30,17 +32,20 @@ def log(message):
     print(f"datasheet: {message}", file=sys.stderr, flush=True)
 
 
-def simulate(bench, corner, out, samples=None):
-    """Run one bench at one corner through signoff sim; return its run folders."""
-    folder = out / f"{bench}_{corner}"
+def simulate(bench, corner, out, samples=None, drive=None):
+    """Run one bench at one corner, at DRV 2 or the drive given, through signoff sim; return its run folders."""
+    name = f"{bench}_{corner}" if drive is None else f"{bench}_{corner}_drv{drive}"
+    folder = out / name
     command = ["signoff", "sim", CONFIGURATION, bench, "--corner", corner, "--out", str(folder)]
     if samples:
         command += ["--samples", str(samples)]
+    if drive is not None:
+        command += ["--at", f"drv={drive}"]
     log(" ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    (out / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"{bench} at {corner} failed, see {out}/{bench}_{corner}.log")
+        raise RuntimeError(f"{bench} at {corner} failed, see {out}/{name}.log")
     runs = sorted((folder / "spec" / bench).glob(f"{corner}*"))
     if not runs:
         raise RuntimeError(f"{bench} at {corner} left no run folder under {folder}")
@@ -134,6 +139,30 @@ def plot_levels(plt, levels, path):
     plt.close(figure)
 
 
+def plot_drive(plt, drive, path):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    settings = np.arange(4)
+    for corner in CORNERS:
+        vod = [np.mean(drive[corner]["vod"][setting]) for setting in settings]
+        vcm = [np.mean(drive[corner]["vcm"][setting]) for setting in settings]
+        axes[0].plot(settings, vod, "o-", color=COLOURS[corner], label=corner)
+        axes[1].plot(settings, vcm, "o-", color=COLOURS[corner], label=corner)
+    nominal = (2 + settings) * 50
+    axes[0].fill_between(settings, 0.75 * nominal, 1.25 * nominal, color="tab:green", alpha=0.08)
+    axes[0].plot(settings, nominal, "k--", lw=0.6, label="(2 + DRV) x 50 mV")
+    axes[1].axhspan(0.15, 0.25, color="tab:green", alpha=0.08)
+    axes[0].set_ylabel("Vod into 100 ohm (mV)")
+    axes[1].set_ylabel("common mode (V)")
+    for axis in axes:
+        axis.set_xticks(settings)
+        axis.set_xlabel("DRV[1:0]")
+        axis.grid(True, lw=0.3)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def plot_psrr(plt, sweeps, path):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
@@ -198,6 +227,7 @@ def main(argv=None):
 
     # Run the benches
     jobs = [("tx_dc", corner, None) for corner in CORNERS]
+    jobs += [("tx_drive", corner, None) for corner in CORNERS]
     jobs += [("tx_psrr_sweep", corner, None) for corner in CORNERS]
     jobs += [("tx_loop", corner, None) for corner in CORNERS]
     jobs += [("rx_noise", corner, None) for corner in CORNERS]
@@ -206,6 +236,8 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {(bench, corner): pool.submit(simulate, bench, corner, out, samples)
                    for bench, corner, samples in jobs}
+        futures |= {("tx_psrr_sweep", "tt", drive): pool.submit(simulate, "tx_psrr_sweep", "tt", out, None, drive)
+                    for drive in PSRR_DRIVES}
         runs = {key: future.result() for key, future in futures.items()}
 
     # Collect the figures
@@ -239,6 +271,18 @@ def main(argv=None):
                      max(levels[corner][1]), psrr_10, psrr_min, worst_at / 1e6, loop_gain, unity, margin,
                      gain, bandwidth, noise[corner]))
 
+    drive = {}
+    for corner in CORNERS:
+        run = runs["tx_drive", corner][0]
+        values = figures(run)
+        drive[corner] = {quantity: [needed(values, f"{quantity}_{unit}_drv{setting}", run) for setting in range(4)]
+                         for quantity, unit in (("vod", "mv"), ("vcm", "v"), ("supply", "ma"))}
+    psrr_drive = {}
+    for setting in PSRR_DRIVES:
+        run = runs["tx_psrr_sweep", "tt", setting][0]
+        values = figures(run)
+        psrr_drive[setting] = (needed(values, "psrr_10mhz_db", run)[0], needed(values, "psrr_min_db", run)[0])
+
     offsets = []
     for run in runs["rx_offset", "tt"]:
         offsets += needed(figures(run), "offset_mv", run)
@@ -250,6 +294,7 @@ def main(argv=None):
     # Draw the curves
     plot_eyes(plt, eyes, plots / "eye.png")
     plot_levels(plt, levels, plots / "tx_levels.png")
+    plot_drive(plt, drive, plots / "tx_drive.png")
     plot_psrr(plt, sweeps, plots / "tx_psrr.png")
     plot_loop(plt, loops, plots / "cm_loop.png")
     plot_offset(plt, offsets, plots / "rx_offset.png")
@@ -280,6 +325,17 @@ def main(argv=None):
         slope = eyes[corner][1]
         jitter = noise[corner] * 1e-6 / slope
         lines.append(f"| {corner} | {slope * 1e-9:.3g} | {jitter * 1e15:.3g} |")
+    lines += ["", "| Corner | DRV | Vod (mV) | Common mode (V) | Supply current, TXD static (mA) | Power (mW) |",
+              "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        vdd = CORNER_VDD[corner]
+        for setting in range(4):
+            vod, vcm, supply = (drive[corner][quantity][setting] for quantity in ("vod", "vcm", "supply"))
+            lines.append(f"| {corner} | {setting} | {min(vod):.1f} to {max(vod):.1f} | {min(vcm):.3f} to {max(vcm):.3f}"
+                         f" | {supply[0]:.3f} | {supply[0] * vdd:.3f} |")
+    lines += ["", "| DRV at tt | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) |", "|---|---|---|"]
+    for setting in PSRR_DRIVES:
+        lines.append(f"| {setting} | {psrr_drive[setting][0]:.4g} | {psrr_drive[setting][1]:.4g} |")
     offsets = np.array(offsets)
     lines += ["", f"Offset over {offsets.size} mismatch samples at tt: mean {offsets.mean():.2f} mV,"
               f" sigma {offsets.std(ddof=1):.2f} mV, mean + 3 sigma {offsets.mean() + 3 * offsets.std(ddof=1):.2f} mV.",

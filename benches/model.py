@@ -51,6 +51,9 @@ FIXED_RX = {"cctap": 2e-12, "gain_stage": 100.0, "gain": 50.0, "rout": 400.0}
 SWING = (150.0, 250.0)
 DESIGN_CURRENT = 2e-3
 
+# DRV settings whose bridge current a run of their own gives; DRV 2 comes from the block run
+DRIVE_SETTINGS = (0, 1, 3)
+
 # records: streams and rates, and channel lengths in sections of 1.5 cm
 RECORD_STREAMS = [("PRBS7, 20 periods", "prbs7", 20 * 127), ("PRBS15", "prbs15", 32767)]
 RECORD_RATES = [320e6, 640e6]
@@ -114,7 +117,7 @@ def transmitter_parameters(corner):
     cout = 2 * m.capacitance(admittance["tx_susceptance"], FREQUENCY) - PAD
     if not cout > 0:
         raise MeasurementError(f"tx_block: an output capacitance of {cout:.4g} F is not positive")
-    parameters = {name: levels[name] for name in ("current", "vcm", "rcm")} | {"cout": cout}
+    parameters = {"current2": levels["current"], "vcm": levels["vcm"], "rcm": levels["rcm"], "cout": cout}
     figures = {"edge": float(np.mean(edges)), "delay": float(np.mean(np.concatenate((rise, fall))))}
     log(f"transmitter {levels['current'] * 1e3:.4g} mA, common mode {levels['vcm']:.4g} V"
         f" through {levels['rcm']:.4g} ohm, {cout * 1e15:.4g} fF a pin at {FREQUENCY / 1e6:.0f} MHz,"
@@ -150,6 +153,27 @@ def transmitter_parameters(corner):
     log(f"transmitter edge fitted with two poles of {parameters['tau_edge'] * 1e12:.4g} ps,"
         f" {figures['fit_rms'] * 1e3:.3g} mV rms off")
     return parameters | FIXED_TX, figures
+
+
+def drive_currents(corner):
+    """Bridge current at DRV 0, 1 and 3 from the levels into 100 ohm, TXD high and then low."""
+    currents = {}
+    stop = TX_HIGH + TX_LOW
+    for drive in DRIVE_SETTINGS:
+        name = f"tx_level_drv{drive}"
+        corner.run("tx_level.sp", name, drive=drive, high_end=TX_HIGH, fall_end=TX_HIGH + 50e-12,
+                   stop=stop, waveforms=f"{name}.txt")
+        wave = corner.waveform(f"{name}.txt", ["txd", "txp", "txn"])
+        settle = 2e-9
+        vod = wave["txp"] - wave["txn"]
+        vod_high = m.window_mean(wave.time, vod, TX_HIGH - settle, TX_HIGH)
+        vod_low = m.window_mean(wave.time, vod, stop - settle, stop)
+        if not vod_high > 0 > vod_low:
+            raise MeasurementError(f"{name}: the pins do not follow TXD ({vod_high * 1e3:.4g} mV high,"
+                                   f" {vod_low * 1e3:.4g} mV low)")
+        currents[f"current{drive}"] = (vod_high - vod_low) / 2 / 100
+        log(f"transmitter at DRV {drive}: {currents[f'current{drive}'] * 1e3:.4g} mA")
+    return currents
 
 
 # Receiver
@@ -264,6 +288,7 @@ def bench():
 
     # Take the model's parameters from the blocks
     tx, tx_figures = transmitter_parameters(corner)
+    tx |= drive_currents(corner)
     rterm = termination(corner)
     rx, rx_figures = receiver_parameters(corner, rterm)
     (corner.folder / "model_parameters.json").write_text(
@@ -281,7 +306,9 @@ def bench():
     print(f"eye_model_ui = {model.width_ui:.6f}")
     print(f"eye_transistor_ui = {transistor.width_ui:.6f}")
     print(f"eye_delta_ui = {delta:.6f}")
-    print(f"model_tx_current_ma = {tx['current'] * 1e3:.6f}")
+    print(f"model_tx_current_ma = {tx['current2'] * 1e3:.6f}")
+    for drive in range(4):
+        print(f"model_tx_current_drv{drive}_ma = {tx[f'current{drive}'] * 1e3:.6f}")
     print(f"model_tx_vcm_v = {tx['vcm']:.6f}")
     print(f"model_tx_rcm_ohm = {tx['rcm']:.6f}")
     print(f"model_tx_cout_ff = {tx['cout'] * 1e15:.6f}")
@@ -334,7 +361,7 @@ def swing_check(folder):
     stop = LINK_START + (LINK_BITS + 2) * UI
     eye, wave = link_eye(corner, "link_record.sp", "link_swing", bits, UI, LINK_START, stop,
                          channel=m.channel_netlist((ROOT / "benches" / "channel.sp").read_text()),
-                         tx_parameters=spice_parameters({"current": DESIGN_CURRENT}),
+                         tx_parameters=spice_parameters({"current2": DESIGN_CURRENT}),
                          rx_parameters=spice_parameters({"rterm": rterm}))
     swing = settled_swing(wave.time, wave["rxp"] - wave["rxn"], UI,
                           LINK_START + LINK_SKIP * UI, stop)

@@ -31,6 +31,7 @@ let vod = 1000*(v(txp)-v(txn))
 let vcm = (v(txp)+v(txn))/2
 let sink = 1000*v(xtx.xdriver.sink)
 let replica_sink = 1000*v(xtx.xdriver.rep_sink)
+let supply = -1000*i(vsupply)
 
 * levels over the last 50 ns of each half window, a vector entry for each setting
 let vod_high = vector(4)
@@ -39,6 +40,7 @@ let vcm_high = vector(4)
 let vcm_low = vector(4)
 let sink_high = vector(4)
 let replica_high = vector(4)
+let supply_high = vector(4)
 let k = 0
 while k < 4
   let high_from = k*2.5u + 2.15u
@@ -63,6 +65,9 @@ while k < 4
   meas tran level avg replica_sink from=$&high_from to=$&high_to
   let replica_high[k] = level
   unlet level
+  meas tran level avg supply from=$&high_from to=$&high_to
+  let supply_high[k] = level
+  unlet level
   let k = k + 1
 end
 
@@ -80,7 +85,13 @@ while k < 4
   let cl = vcm_low[k]
   let sh = sink_high[k]
   let rh = replica_high[k]
-  echo "drv $&k: vod $&vh $&vl mV, vcm $&ch $&cl V, sink drains $&sh $&rh mV"
+  let ih = supply_high[k]
+  echo "drv $&k: vod $&vh $&vl mV, vcm $&ch $&cl V, sink drains $&sh $&rh mV, supply $&ih mA"
+  echo "vod_mv_drv$&k = $&vh"
+  echo "vod_mv_drv$&k = $&vl"
+  echo "vcm_v_drv$&k = $&ch"
+  echo "vcm_v_drv$&k = $&cl"
+  echo "supply_ma_drv$&k = $&ih"
   if k <> 2
     echo "vod_drv_error_pct = $&error_high"
     echo "vod_drv_error_pct = $&error_low"

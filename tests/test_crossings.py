@@ -249,3 +249,40 @@ def test_run_that_cannot_start_fails(tmp_path):
                                progress(), 1)
     print(result)
     assert result["error"].startswith("signoff sim did not start")
+
+
+# runs at DRV 0 and 3
+LOOP = {"name": "cm_loop_pm_drv", "figure": "tx_loop.phase_margin_deg", "min": 55,
+        "at": {"drv": [0, 1, 2, 3]}}
+
+
+def test_drive_rows_scale_the_amplitude_window():
+    rows = crossings.drive_rows([LOOP, WINDOW], 0)
+    windows = {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+    print(windows)
+    assert windows["cm_loop_pm_drv"] == (55, None)
+    assert windows["tx_vod_drv"] == pytest.approx((75.0, 125.0))
+    assert windows["tx_vcm_drv"] == pytest.approx((0.15, 0.25))
+    assert "rx_term" not in windows
+
+
+def test_command_sets_the_drive():
+    arguments = crossings.command("tx_dc", "ff_cold", 3)
+    assert arguments[arguments.index("--at") + 1] == "drv=3"
+    assert arguments[-1].endswith("ff_cold-tx_dc-drv3")
+    assert "--at" not in crossings.command("tx_dc", "ff_cold")
+
+
+def test_document_flags_a_miss_at_a_drive(tmp_path):
+    corners = {name: {"name": name, "process": "ff", "vdd": 1.32, "temp": 0}
+               for name, _, _ in crossings.CROSSINGS}
+    results = [{"bench": "tx_dc", "corner": "ff_wcs_cold", "drive": 3, "command": "", "missed": [],
+                "figures": {"vod_mv": [160.0, 161.0], "vcm_v": [0.21]}},
+               {"bench": "tx_loop", "corner": "ff_wcs_cold", "drive": 0, "command": "",
+                "error": "signoff sim exited with 2"}]
+    misses = crossings.write_document(tmp_path / "crossings.rst", corners, results, [LOOP],
+                                      "today")
+    print(misses)
+    assert any(miss.startswith("tx_vod_drv at ff_wcs_cold, DRV 3: 160") for miss in misses)
+    assert any("tx_loop at ff_wcs_cold, DRV 0 did not run" in miss for miss in misses)
+    assert not any(miss.startswith("tx_vcm_drv") for miss in misses)

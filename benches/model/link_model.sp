@@ -5,13 +5,17 @@ vsupply vdd_source 0 {vdd}
 .include @pdk_root@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include @root@/benches/channel.sp
 
+* DRV[1:0] tied by kit tie cells
+.param drive=@drive@
+.include @root@/benches/drive.inc
+
 * PRBS7 on TXD through a kit buffer
 vtxd txd_source 0 pwl(
 @txd@)
 xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_2
 
 * model pair, its pins joined by the channel
-ntx vdd 0 txd txp txn tx_model @tx_parameters@
+ntx vdd 0 txd drv0 drv1 txp txn tx_model @tx_parameters@
 .model tx_model slvs_tx
 xchannel txp txn rxp rxn 0 channel
 nrx vdd 0 rxp rxn rxd rx_model @rx_parameters@

@@ -1,6 +1,10 @@
 * model records: model pair through the channel
 vsupply vdd 0 @vdd@
 
+* DRV[1:0] at 2
+vdrv0 drv0 0 0
+vdrv1 drv1 0 @vdd@
+
 * bit stream on TXD from a 50 ps source through 50 ohm
 vtxd txd_source 0 pwl(
 @txd@)
@@ -8,7 +12,7 @@ rtxd txd_source txd 50
 ctxd txd 0 5f
 
 * model pair, its pins joined by the channel
-ntx vdd 0 txd txp txn tx_model @tx_parameters@
+ntx vdd 0 txd drv0 drv1 txp txn tx_model @tx_parameters@
 .model tx_model slvs_tx
 xchannel txp txn rxp rxn 0 channel
 nrx vdd 0 rxp rxn rxd rx_model @rx_parameters@

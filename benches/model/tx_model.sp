@@ -5,8 +5,12 @@ vsupply vdd 0 @vdd@
 vtxd txd 0 pwl(
 @txd@)
 
+* DRV[1:0] at 2
+vdrv0 drv0 0 0
+vdrv1 drv1 0 @vdd@
+
 * model
-ntx vdd 0 txd txp txn tx_model @tx_parameters@
+ntx vdd 0 txd drv0 drv1 txp txn tx_model @tx_parameters@
 .model tx_model slvs_tx
 
 * pads and a 100 ohm load
