@@ -70,6 +70,7 @@ signoff/pending, which CI prints, lists no open row: every row of the specificat
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | the only supply |
 | IBIAS | input | 50 uA drawn out of the pin, pin near VDD - 0.6 V | reference current |
 | TXD | input | CMOS | bit to send |
+| DRV0, DRV1 | input | CMOS, static | drive setting DRV[1:0]: the bridge current is (2 + DRV) x 0.5 mA, and DRV = 2 (DRV1 high, DRV0 low) gives the specification's 2 mA |
 | LPBK | input | CMOS | 1 connects TXP to RXP and TXN to RXN |
 | TXP, TXN | output | SLVS | transmitter pins |
 | RXP, RXN | input | SLVS | receiver pins, 94 ohm on die at typical (81 to 114 ohm over the corners) |

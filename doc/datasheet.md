@@ -28,6 +28,7 @@ The receiver terminates each leg with 24 ohm of rsil in series with 22.9 ohm of 
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | the only supply |
 | IBIAS | input | 50 uA drawn out of the pin, pin near VDD - 0.6 V | reference current |
 | TXD | input | CMOS | bit to send |
+| DRV0, DRV1 | input | CMOS, static | drive setting DRV[1:0]: the bridge current is (2 + DRV) x 0.5 mA, and DRV = 2 (DRV1 high, DRV0 low) gives the specification's 2 mA |
 | LPBK | input | CMOS | 1 connects TXP to RXP and TXN to RXN |
 | TXP, TXN | output | SLVS | transmitter pins |
 | RXP, RXN | input | SLVS | receiver pins, terminated on die |
@@ -53,6 +54,7 @@ The self-test logic slvs_bist has these ports:
 | Temperature | 0 | 27 | 100 | C |
 | IBIAS, drawn out of the pin | 40 | 50 | 55 | uA |
 | IBIAS source resistance | 1 | | | Mohm |
+| DRV[1:0], static | 0 | 2 | 3 | |
 | Bit rate | | 320 | 640 (stretch) | Mb/s |
 | CLK_RX delay after CLK, 320 Mb/s, both modes | | 0.15 | | ns |
 | CLK_RX delay after CLK, 640 Mb/s, through a channel | | 0.04 | | ns |

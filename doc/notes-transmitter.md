@@ -76,3 +76,19 @@ At the four CI corners after the change (`signoff sim signoff/monlvs.toml BENCH 
 The slower loop does not slow the start-up, which the PBIAS filter sets. At 4 us the common mode reads 0.208 V at tt and 0.180 V at ss_hot, against 0.205 V and 0.176 V with the former OTA in copies of the tx_startup run folders. NGATE stays at least 0.15 V below VREF + |Vtp| at ss_hot, ff_hot, ss_bcs_hot and ff_lowv_hot. The lower tail current leaves the VREF-side PMOS 52 mV beyond its Vdsat at ss_bcs_hot, where it had 88 mV. Both margins are taken from the operating points of the sweep.
 
 The two crossings are held as rows by `signoff run signoff/cm_loop_crossings.toml`, which runs tx_loop on the drawn leaves at ff_wcs_cold and ss_bcs_hot. `make crossings` then met every row at every crossing.
+
+## Programmable drive at the ends of its range
+
+DRV[1:0] sets the bridge current to (2 + DRV) x 0.5 mA. The source is split into segments of 50 uA units (20 always on, 10 for DRV[0], 20 for DRV[1]), each segment switched at its cascode gate: a 1 um NMOS passes PCAS to the gate and a 1 um PMOS parks it at VDD, so the PBIAS line and its filter never see the switching. The replica's source is split the same way at a tenth (2, 1 and 2 units). Three failures were met on the way, all in scratch runs of tx_loop and tx_dc on the schematic leaves before the drawn driver existed.
+
+### Replica path too long at DRV 3
+
+With the bridge simply scaled, the replica at DRV 3 and ss_hot needed 0.234 V across its load and lower switch for 0.25 mA, more than VREF, so NGATE went to its rail and the loop gain to -19.6 dB. The lower bridge switches and their replica were widened 2.5 times (100 um and 10 um, about 6 ohm and 60 ohm), and the replica load became an rsil piece in series with an rhigh piece on each side, as in the receiver's termination. The rhigh's falling resistance with temperature offsets rsil's rise, so the replica path stays near 470 ohm a side over the corners. With the former rsil-only load the common mode moved 40 mV between DRV 0 and 3 at ss_hot, because the replica's drop and the bridge's drop scaled differently.
+
+### Sink out of triode at DRV 0
+
+The low pin sits at about 0.15 V at DRV 0, so with nothing above the sink its drain rose to 0.17 V at ff, wcs, 1.32 V, 0 C, and the sink saturated. The replica's gain rose by about 8 dB and the phase margin fell to 25 degrees. A degeneration network now sits between the lower switches and the sink: 90 ohm of rppd always, with 60 ohm switched in parallel by DRV[0] and two NMOS switches for DRV[1] and DRV 3, which gives about 90, 40, 11 and 3 ohm at DRV 0 to 3. The sink's drain then stays near 60 to 75 mV at every setting. The replica carries the same network at ten times the resistance.
+
+### Sink sized for the pre-emphasis to come
+
+With pre-emphasis the sink will carry up to 4 mA at DRV 3. An 800 um sink left the OTA's output 36 mV below the top of its window at that current, so the sink is now 1200/0.3 um (120 um in the replica), which leaves 78 mV. The sink's overdrive at DRV 2 falls with it, and the phase margin at ff, wcs, 1.32 V, 0 C stays above 65 degrees at every setting.
