@@ -2,27 +2,22 @@
 .subckt slvs_tx_predriver VDD VSS TXD DP DN
 
 * input inverter
-xin_p a TXD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one kit-buffer load
-xin_n a TXD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin_p txd_b TXD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 6 um of gate on TXD: with 3 um, TXD to the pins takes about 305 ps at ss
+xin_n txd_b TXD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ fanout of four into the first stage of each chain
 
-* DP path: always-on pass gate, then three inverters
-* The pass gate stands in for the fourth inverter of the DN path, so both paths have equal delay.
-xpass_n a VDD p0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matched to one inverter delay
-xpass_p a VSS p0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1_p p1 p0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1_n p1 p0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2_p p2 p1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ fanout of three
-xp2_n p2 p1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp3_p DP p2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u  $ strong rise
-xp3_n DP p2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ weak fall lifts the DP and DN crossing
+* DP chain
+* DP has one inverter more than DN, so its stages taper by about 2.5 where DN's taper by about 5.
+* The two chains then have the same delay, and they track over the corners because both are plain inverters.
+xdp1_p dp1 txd_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ as xdn1, so txd_b sees both chains alike
+xdp1_n dp1 txd_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdp2_p dp2 dp1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ fanout of 2.7 into the last stage
+xdp2_n dp2 dp1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xdp3_p DP dp2 VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  $ 3:1, DP rises faster than it falls, so DP and DN cross near 0.68 VDD
+xdp3_n DP dp2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ no weak device: the fall lags the rise by 20 to 30 ps into the 0.3 pF of bridge gates
 
-* DN path: four inverters
-xn1_p n1 a VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1_n n1 a VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2_p n2 n1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn2_n n2 n1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn3_p n3 n2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xn3_n n3 n2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn4_p DN n3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
-xn4_n DN n3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* DN chain, its last stage a copy of DP's
+xdn1_p dn1 txd_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ fanout of five into the last stage, one inverter's delay behind xdp1 and xdp2
+xdn1_n dn1 txd_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdn2_p DN dn1 VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xdn2_n DN dn1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 .ends
