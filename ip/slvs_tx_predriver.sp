@@ -8,7 +8,7 @@ xin_n txd_b TXD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36
 * DP chain
 * DP has one inverter more than DN, so its stages taper by about 2.5 where DN's taper by about 5.
 * The two chains then have the same delay, and they track over the corners because both are plain inverters.
-xdp1_p dp1 txd_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ as xdn1, so txd_b sees both chains alike
+xdp1_p dp1 txd_b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u  $ 10 um against xdn1's 8 um: the wiring of dp1 and dp2 as drawn slows DP's rising edge by 10 ps
 xdp1_n dp1 txd_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xdp2_p dp2 dp1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ fanout of 2.7 into the last stage
 xdp2_n dp2 dp1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u

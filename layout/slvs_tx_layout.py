@@ -650,33 +650,31 @@ def slvs_bias():
 def slvs_tx_predriver():
     leaf = Leaf("slvs_tx_predriver", ["VDD", "VSS", "TXD", "DP", "DN"])
 
-    # pass gate first, then the inverters in signal order: output, input, PMOS and NMOS finger widths
+    # inverters from the left: DP's last stage, its chain, the input, DN's chain, DN's last stage
+    # Each entry is output, input, then finger width and fingers of the PMOS and of the NMOS.
     stages = [
-        ("a", "TXD", 2.0, 1.0),
-        ("p1", "p0", 2.0, 1.0),
-        ("p2", "p1", 4.0, 2.0),
-        ("DP", "p2", 6.0, 2.0),
-        ("n1", "a", 2.0, 1.0),
-        ("n2", "n1", 2.0, 1.0),
-        ("n3", "n2", 4.0, 2.0),
-        ("DN", "n3", 6.0, 2.0),
+        ("DP", "dp2", 4.0, 12, 2.0, 8),
+        ("dp2", "dp1", 4.0, 4, 2.0, 4),
+        ("dp1", "txd_b", 2.5, 4, 2.0, 2),
+        ("txd_b", "TXD", 2.0, 2, 1.0, 2),
+        ("dn1", "txd_b", 4.0, 2, 2.0, 2),
+        ("DN", "dn1", 4.0, 12, 2.0, 8),
     ]
-    pmos = [Mos("pmos", 2.0, 0.13, ["a", "p0"], ["VSS"])]
-    nmos = [Mos("nmos", 1.0, 0.13, ["a", "p0"], ["VDD"])]
-    for output, gate, p_width, n_width in stages:
-        if p_width == 6.0:
-            pmos.append(Mos("pmos", p_width, 0.13, ["VDD", output, "VDD"], [gate, gate]))
-        else:
-            pmos.append(Mos("pmos", p_width, 0.13, ["VDD", output], [gate]))
-        nmos.append(Mos("nmos", n_width, 0.13, ["VSS", output], [gate]))
+    pmos, nmos = [], []
+    for output, gate, p_width, p_fingers, n_width, n_fingers in stages:
+        pmos.append(Mos("pmos", p_width, 0.13, ["VDD", output] * (p_fingers // 2) + ["VDD"], [gate] * p_fingers))
+        nmos.append(Mos("nmos", n_width, 0.13, ["VSS", output] * (n_fingers // 2) + ["VSS"], [gate] * n_fingers))
 
+    # DP's nets have their trunks on the left and DN's on the right, so the two chains are mirror images.
+    # Nets of the two sides share a track end to end.
+    # TXD runs beside dn1, which follows it, and never beside txd_b, which its coupling would slow.
     leaf.build([
-        Channel(["a", "p0", "p1", "p2", "DP", "n1", "n2", "n3", "DN"]),
-        Row("nmos", nmos, pitch=2.0),
-        Channel(["TXD", "a", "p0", "p1", "p2", "n1", "n2", "n3", "DP", "DN"]),
-        Row("pmos", pmos, pitch=2.0),
-        Channel(["TXD", "VSS", "a", "p0", "p1", "p2", "n1", "n2", "n3"]),
-    ], trunks=["VSS", "VDD", "TXD", "a", "p0", "p1", "p2", "n1", "n2", "n3", "DP", "DN"])
+        Channel(["DP|DN", "dp2|dn1", "dp1|txd_b"]),
+        Row("nmos", nmos),
+        Channel(["DP|DN", "txd_b", "dp2|dn1", "dp1|TXD"]),
+        Row("pmos", pmos),
+        Channel(["txd_b", "dp2|dn1", "dp1|TXD"]),
+    ], trunks=["DN", "txd_b", "dn1", "TXD"], left=["DP", "dp2", "dp1"])
     return leaf
 
 
