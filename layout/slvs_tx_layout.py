@@ -665,9 +665,9 @@ def slvs_tx_predriver():
         pmos.append(Mos("pmos", p_width, 0.13, ["VDD", output] * (p_fingers // 2) + ["VDD"], [gate] * p_fingers))
         nmos.append(Mos("nmos", n_width, 0.13, ["VSS", output] * (n_fingers // 2) + ["VSS"], [gate] * n_fingers))
 
-    # DP's nets have their trunks on the left and DN's on the right, so the two chains are mirror images.
-    # Nets of the two sides share a track end to end.
-    # TXD runs beside dn1, which follows it, and never beside txd_b, which its coupling would slow.
+    # DP's chain has its trunks on the left and DN's on the right, so the last stages and their outputs are
+    # mirror images, and nets of the two sides share a track end to end.
+    # TXD is kept off the tracks and trunk next to txd_b, because the two swing at once in opposite directions.
     leaf.build([
         Channel(["DP|DN", "dp2|dn1", "dp1|txd_b"]),
         Row("nmos", nmos),

@@ -23,7 +23,7 @@ Port labels are text on the metal's own layer with datatype 25, on the port's tr
 | slvs_tx_driver | 167.9 x 59.5 | 9993 | 12 MOS, 2 rsil | 429 | 10 |
 | slvs_cmfb_ota | 100.9 x 101.8 | 10264 | 5 MOS, 1 MIM | 41 | 6 |
 | slvs_bias | 161.0 x 123.8 | 19933 | 8 MOS, 2 rppd, 3 MIM | 31 | 12 |
-| slvs_tx_predriver | 34.4 x 41.5 | 1427 | 18 MOS | 20 | 0 |
+| slvs_tx_predriver | 34.4 x 21.5 | 738.7 | 12 MOS | 62 | 0 |
 
 The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_tx.toml --only drc,lvs`. In slvs_bias the three MIMs take 7,500 um2 and set the width. In slvs_cmfb_ota the 7.8 pF MIM takes 5,200 um2 and sets the height. It grew from 45 to 72 um on a side when the common-mode loop was mended, and the leaf from 7809 to 10264 um2 (see the transmitter design notes).
 
@@ -49,7 +49,19 @@ The NMOS PCAS sink and its diode share one diffusion as two-finger units in ABBA
 
 ### slvs_tx_predriver
 
-Two rows of single PCells, NMOS below and PMOS above, in signal order: the pass gate, the input inverter, the DP chain and the DN chain. Each inverter's PMOS stands over its NMOS.
+Two rows, NMOS below and PMOS above, with each inverter's PMOS over its NMOS. From the left they hold DP's last stage, the two inner stages of the DP chain, the input inverter, the inner stage of the DN chain and DN's last stage. Every device has an even number of fingers, with its output on the inner stripes. The DP chain's nets have their trunks on the left, and the DN chain's nets, txd_b and TXD theirs on the right. DP and DN therefore leave the leaf as mirror images, and most tracks are shared end to end by one net of each side, so each channel has three or four tracks.
+
+TXD's track and trunk are kept away from txd_b, which swings the other way at the same moment. Beside each other their coupling was 3.9 fF, and apart it is 0.8 fF. Extraction finds 103 fF of wiring in the leaf, and the inner nets carry the following:
+
+| Net | Wiring (fF) | Gates it drives (um) |
+|---|---|---|
+| txd_b | 15.3 | 26 |
+| dp1 | 16.8 | 24 |
+| dp2 | 20.8 | 64 |
+| dn1 | 18.7 | 64 |
+| TXD | 7.7 | 6 |
+
+The DP chain has two inner nets to the DN chain's one. With equal first stages, tx_delay run with the leaf's folded netlist in place of its schematic (the other leaves as schematics) put DP's rising edge 11 ps behind DN's at tt and 17 to 19 ps behind at the ss corners, against the 20 ps allowed. The first PMOS of the DP chain (xdp1_p) is therefore 10 um against 8 um in the DN chain, drawn as four fingers of 2.5 um so that the PMOS row stays 4 um high. The same run then gives a DP and DN skew of 3.5 to 7.7 ps over the four corners.
 
 ## Dummies
 
