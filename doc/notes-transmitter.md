@@ -92,3 +92,9 @@ The low pin sits at about 0.15 V at DRV 0, so with nothing above the sink its dr
 ### Sink sized for the pre-emphasis to come
 
 With pre-emphasis the sink will carry up to 4 mA at DRV 3. An 800 um sink left the OTA's output 36 mV below the top of its window at that current, so the sink is now 1200/0.3 um (120 um in the replica), which leaves 78 mV. The sink's overdrive at DRV 2 falls with it, and the phase margin at ff, wcs, 1.32 V, 0 C stays above 65 degrees at every setting.
+
+## Predriver slower than its budget
+
+TXD to the pins took 301 ps at tt and 454 ps at ss_cold in tx_delay on the schematic, against the 300 ps of the row tx_delay. DP's and DN's last stages pulled each bridge gate (about 0.3 pF) down through a 2 um NMOS, weak on purpose to lift the DP and DN crossing above 0.6 VDD, so the fall took about 190 ps longer than the rise. The chains before it were 1 to 3 um inverters with fanouts up to seven.
+
+The predriver is now an input inverter and two chains of plain inverters. DP's chain has three stages and DN's two, so DP's inner stages taper by about two and DN's by five, and the two chains have the same delay at every corner. The last stages are identical, 48/16 um, and their 3:1 ratio alone sets the crossing near 0.69 VDD. The input inverter grew from 3 to 6 um of gate, because with 3 um the best sizing found took 304 ps at ss_cold. DP's first PMOS is 10 um against 8 um in the DN chain, because the drawn DP chain carries one inner net more and its rising edge lagged DN's by up to 19 ps. On the schematic tx_delay then read 187 ps at tt, 285 ps at ss_cold, 284 ps at ss_hot and 137 ps at ff_hot (`signoff sim signoff/monlvs.toml tx_delay --corner CORNER --schematic`), with the rising less falling delay within 7.2 ps and the DP and DN skew within 6.3 ps.
