@@ -367,6 +367,9 @@ class Row:
             element.draw(leaf, element.x, self.y)
             self.drops += [(element.x + x, y, net, level) for x, y, net, level in element.drops]
             self.risers += [(element.x + x, y, net) for x, y, net in element.risers]
+        self.draw_tap(leaf)
+
+    def draw_tap(self, leaf):
         if not self.tap:
             return
 
@@ -534,49 +537,523 @@ def units(kind, width, length, plan, nets):
     return elements
 
 
+# Packed leaf: Metal2 lines run over the rows themselves and each stripe meets its line through
+# Via1, while vertical Metal3 links join the lines and tracks of a net wherever Metal3 is free.
+LINE = 0.4
+LINK = 0.29
+WIDE_LINK = 1.0
+SPACE = 0.25
+VIA_STEP = 0.45
+EDGE = 0.145
+
+# 4 mA in Metal2 and Metal3, the link current at the top drive setting with pre-emphasis
+DRIVER_WIDE = 2.0
+
+
+def overlaps(a, b, space):
+    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
+
+
+def rule_space(a, b):
+    # Metal2 and Metal3 want 0.24 um beside a line wider than 0.39 um over a run of more than 1 um
+    wide = max(min(a[2] - a[0], a[3] - a[1]), min(b[2] - b[0], b[3] - b[1])) > 0.39
+    run = max(min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1]))
+    return 0.24 if wide and run > 1.0 else 0.21
+
+
+def spots(low, high, step=VIA_STEP, limit=None):
+    # via centres spread evenly between low and high
+    count = max(1, int((high - low) / step + 1e-6) + 1)
+    if limit is not None:
+        count = min(count, limit)
+    if count == 1:
+        return [(low + high) / 2]
+    pitch = (high - low) / (count - 1)
+    return [low + k * pitch for k in range(count)]
+
+
+# A poly resistor with its terminals listed along the current, turned to lie along x or left as
+# drawn by the kit (terminals at the bottom and top).
+class Bar(Resistor):
+    def __init__(self, kind, params, nets, turn=True):
+        super().__init__(kind, params, nets)
+        self.rotation = db.DTrans.R270 if turn else db.DTrans.R0
+        self.turn = turn
+
+    def prepare(self, leaf):
+        super().prepare(leaf)
+        key = (lambda box: box.left) if self.turn else (lambda box: box.bottom)
+        self.terminals = sorted(self.terminals, key=key)
+        self.risers = []
+
+    def pins(self, x, y):
+        return [(net, box.moved(db.DVector(x, y))) for box, net in zip(self.terminals, self.nets)]
+
+
+# Elements stacked upwards or side by side, drawn as one element of the row
+class Group:
+    def __init__(self, elements, gap=0.6, vertical=False):
+        self.elements = elements
+        self.gap = gap
+        self.vertical = vertical
+
+    def prepare(self, leaf):
+        offset = 0.0
+        for element in self.elements:
+            element.prepare(leaf)
+            element.ox, element.oy = (0.0, offset - element.bottom) if self.vertical else (offset, 0.0)
+            offset += (element.top - element.bottom if self.vertical else element.width) + self.gap
+        self.width = max(element.ox + element.width for element in self.elements)
+        self.bottom = 0.0
+        self.top = max(element.oy + element.top for element in self.elements)
+        self.height = self.top
+
+    def draw(self, leaf, x, y):
+        self.risers = []
+        for element in self.elements:
+            element.draw(leaf, x + element.ox, y + element.oy)
+            self.risers += [(element.ox + rx, element.oy + ry, net) for rx, ry, net in element.risers]
+
+    def pins(self, x, y):
+        return [pin for element in self.elements for pin in element_pins(element, x + element.ox, y + element.oy)]
+
+
+def element_pins(element, x, y):
+    if isinstance(element, Mos):
+        return [(net, box.moved(db.DVector(x, y))) for box, net in zip(element.stripe_boxes, element.stripes)
+                if net is not None]
+    return element.pins(x, y)
+
+
+# A row with Metal2 lines over it, given as (height above Activ, "net|net") from the bottom. A
+# stripe whose line crosses it is tied to it by Via1; "^net" sends a stripe up to the channel above,
+# and a stripe with no line drops to the channel below. An element may sit dy above the row, and
+# scope keeps a line of (height, net) to the pins of one element.
+class LineRow(Row):
+    def __init__(self, well, elements, lines=(), gap=ROW_GAP, tap_net=None, align=0.0, scope=None):
+        super().__init__(well, elements, gap=gap, tap_net=tap_net)
+        self.lines = [(y, entry.split("|")) for y, entry in lines]
+        self.align = align
+        self.scope = scope or {}
+
+    def prepare(self, leaf):
+        super().prepare(leaf)
+        self.top = max(getattr(element, "dy", 0.0) + element.top for element in self.elements)
+
+    def draw(self, leaf):
+        for element in self.elements:
+            dy = getattr(element, "dy", 0.0)
+            element.draw(leaf, element.x, self.y + dy)
+            self.risers += [(element.x + x, dy + y, net) for x, y, net in element.risers]
+            for net, box in element_pins(element, element.x, self.y + dy):
+                leaf.attach(self, net, box, element)
+        self.draw_tap(leaf)
+
+
+class TightChannel(Channel):
+    def __init__(self, tracks, space=0.36, margin=0.45):
+        super().__init__(tracks)
+        self.space = space
+        self.margin = margin
+
+    def place(self, y, track_width):
+        self.bottom = y
+        self.y = {}
+        self.width = {}
+        edge = y + self.margin
+        for nets in self.tracks:
+            width = max(track_width(net) for net in nets)
+            for net in nets:
+                self.y[net] = edge + width / 2
+                self.width[net] = width
+            edge += width + self.space
+        self.top = edge - self.space + self.margin if self.tracks else y
+        if isinstance(self.above, Row) and self.above.tap:
+            self.tap_net = self.above.tap_net
+
+
+class PackedLeaf(Leaf):
+    def __init__(self, name, ports, wide=(), links=None):
+        super().__init__(name, ports, wide)
+        self.link_count = links or {}
+        self.metal = {METAL2: [], METAL3: []}
+        self.line_points = {}
+        self.landings = {}
+
+    def track_width(self, net):
+        return DRIVER_WIDE if net in self.wide else LINE
+
+    def wire(self, layer, x1, y1, x2, y2, net):
+        self.rect(layer, x1, y1, x2, y2)
+        self.metal[layer].append(((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
+
+    def build(self, stack):
+        self.stack = stack
+        for row in self.rows():
+            row.prepare(self)
+        self.place_rows([], ())
+        for row in self.rows():
+            row.shift(snap(row.align - row.x_start))
+        for row in self.rows():
+            row.draw(self)
+        for index, row in enumerate(self.stack):
+            if isinstance(row, Row):
+                above = self.stack[index + 1]
+                for x, y, net in row.risers:
+                    self.riser(x, row.y + y, above.track_y(net, x), net == above.tap_net)
+        self.link_all()
+        self.draw_lines()
+        for channel in self.channels():
+            channel.draw(self)
+            for net, y in channel.track_nets():
+                x1, x2 = channel.extent[net]
+                half = channel.width.get(net, TRACK) / 2
+                self.metal[METAL2].append(((x1, y - half, x2, y + half), net))
+        self.fill_notches()
+        self.check()
+        self.draw_labels()
+
+    # pins
+
+    def attach(self, row, net, box, element):
+        index = self.stack.index(row)
+        up = net.startswith("^")
+        net = net.lstrip("^")
+        if not up:
+            for y, nets in row.lines:
+                if net not in nets or row.scope.get((y, net), element) is not element:
+                    continue
+                line_y = row.y + y
+                half = self.track_width(net) / 2
+                low, high = max(box.bottom, line_y - half) + EDGE, min(box.top, line_y + half) - EDGE
+                if low > high + 1e-6:
+                    continue
+                self.via_field(box, low, high, net)
+                self.line_points.setdefault((index, y, net), []).extend([box.left, box.right])
+                return
+            if any(net in nets for _, nets in row.lines):
+                raise RuntimeError(f"{self.name}: no line of {net} crosses its pin at {box}")
+        x = snap(box.center().x)
+        if up:
+            channel = self.stack[index + 1]
+            y = box.top - 0.35
+            track_y = channel.track_y(net, x)
+            self.stack_via(x, y, net)
+            self.wire(METAL3, x - PAD / 2, y - PAD / 2, x + PAD / 2, track_y + PAD / 2, net)
+        else:
+            channel = self.stack[index - 1]
+            y = box.bottom + DROP_Y if box.height() > 0.8 else box.center().y
+            track_y = channel.track_y(net, x)
+            self.stack_via(x, y, net)
+            self.wire(METAL3, x - PAD / 2, track_y - PAD / 2, x + PAD / 2, y + PAD / 2, net)
+
+        # Stripes from above and below may land side by side on one track; the nearer one shares
+        # the other's via, and the notch between their Metal3 is filled later.
+        landed = self.landings.setdefault(round(track_y, 3), [])
+        if all(abs(x - other) > VIA + 0.22 for other in landed):
+            self.via2(x, track_y)
+            landed.append(x)
+
+    def stack_via(self, x, y, net):
+        self.square(METAL1, x, y, PAD)
+        self.via1(x, y)
+        self.wire(METAL2, x - PAD / 2, y - 0.3, x + PAD / 2, y + 0.3, net)
+        self.via2(x, y)
+
+    def via_field(self, box, low, high, net):
+        # Via1 between the pin's Metal1 and its line, with a pad where the pin is narrower than a via
+        if box.width() > 1.0:
+            xs = spots(box.left + EDGE, box.right - EDGE)
+        else:
+            xs = [box.center().x]
+        ys = spots(low, high, limit=4)
+        for x in xs:
+            for y in ys:
+                self.via1(x, y)
+        if box.width() < PAD:
+            x = snap(box.center().x)
+            self.rect(METAL1, x - PAD / 2, min(ys) - EDGE, x + PAD / 2, max(ys) + EDGE)
+
+    # links between the lines and tracks of one net
+
+    def anchors(self, net):
+        found = []
+        for (index, y, name), points in self.line_points.items():
+            if name == net:
+                row = self.stack[index]
+                others = [other for (other_index, other_y, other), _ in self.line_points.items()
+                          if (other_index, other_y) == (index, y) and other != net]
+                others = [self.line_points[(index, y, other)] for other in others]
+                found.append({"y": row.y + y, "width": self.track_width(net), "points": points, "others": others})
+        for channel in self.channels():
+            for name, y in channel.track_nets():
+                if name != net:
+                    continue
+                points = channel.points.setdefault(net, [])
+                if net == channel.tap_net:
+                    span = [channel.above.x_start, channel.above.x_end]
+                    found.append({"y": y, "width": TRACK, "points": points, "span": span, "others": []})
+                else:
+                    track = next(nets for nets in channel.tracks if net in nets)
+                    others = [channel.points.setdefault(other, []) for other in track if other != net]
+                    found.append({"y": y, "width": channel.width[net], "points": points, "others": others})
+        return sorted(found, key=lambda anchor: anchor["y"])
+
+    def extent(self, anchor):
+        xs = anchor["points"] + anchor.get("span", [])
+        return min(xs), max(xs)
+
+    def link_all(self):
+        nets = sorted({net for (_, _, net) in self.line_points} |
+                      {net for channel in self.channels() for net, _ in channel.track_nets()})
+        pairs = []
+        for net in nets:
+            anchors = self.anchors(net)
+            for lower, upper in zip(anchors, anchors[1:]):
+                if not (lower["points"] or lower.get("span")) or not (upper["points"] or upper.get("span")):
+                    continue
+                (a1, a2), (b1, b2) = self.extent(lower), self.extent(upper)
+                room = min(a2, b2) - max(a1, b1)
+                pairs.append((room if room > -0.5 else 100.0 - room, net, lower, upper))
+
+        # the links with the least room go first, and those that must stretch a line last
+        for _, net, lower, upper in sorted(pairs, key=lambda pair: (pair[0], pair[1])):
+            self.link(net, lower, upper)
+
+    def link(self, net, lower, upper):
+        wide = net in self.wide
+        width = WIDE_LINK if wide else LINK
+        count = self.link_count.get(net, 4 if wide else 1)
+        (a1, a2), (b1, b2) = self.extent(lower), self.extent(upper)
+        low, high = max(a1, b1), min(a2, b2)
+        if low > high:
+            low, high = high, low
+        else:
+            low, high = low + width / 2, high - width / 2
+            if low > high:
+                low = high = (low + high) / 2
+        y1 = lower["y"] - lower["width"] / 2
+        y2 = upper["y"] + upper["width"] / 2
+        placed = []
+        for k in range(count):
+            target = low + (k + 0.5) * (high - low) / count
+            x = self.free_column(net, target, low, high, width, y1, y2, (lower, upper))
+
+            # failing that, anywhere under both anchors and the lines stretch to it
+            if x is None:
+                x = self.free_column(net, target, min(a1, b1) - 2.0, max(a2, b2) + 2.0, width, y1, y2,
+                                     (lower, upper))
+            if x is None:
+                raise RuntimeError(f"{self.name}: no room for a link of {net} near x = {target:.2f} "
+                                   f"from y = {lower['y']:.2f} to {upper['y']:.2f}")
+            placed.append(x)
+            self.wire(METAL3, x - width / 2, y1, x + width / 2, y2, net)
+            columns = spots(x - width / 2 + EDGE, x + width / 2 - EDGE)
+            for anchor in (lower, upper):
+                half = anchor["width"] / 2
+                for cx in columns:
+                    for cy in spots(anchor["y"] - half + EDGE, anchor["y"] + half - EDGE, limit=4):
+                        self.via2(cx, cy)
+                anchor["points"].extend([x - width / 2, x + width / 2])
+        return placed
+
+    def stretch_clear(self, net, anchor, x1, x2):
+        # a line may stretch to a link only where no other net shares its height
+        start, end = self.extent(anchor)
+        start, end = min(start, x1) - 0.1, max(end, x2) + 0.1
+        if any(points and max(points) + 0.1 + 0.3 > start and min(points) - 0.1 - 0.3 < end
+               for points in anchor["others"]):
+            return False
+        half = anchor["width"] / 2
+        box = (start, anchor["y"] - half, end, anchor["y"] + half)
+        return not any(other != net and overlaps(box, shape, SPACE) for shape, other in self.metal[METAL2])
+
+    def free_column(self, net, target, low, high, width, y1, y2, anchors):
+        step = 0.05
+        for k in range(0, 2000):
+            for x in (target + k * step, target - k * step):
+                if x < low - 1e-6 or x > high + 1e-6:
+                    continue
+                x = snap(x)
+                box = (x - width / 2, y1, x + width / 2, y2)
+                if any(overlaps(box, shape, SPACE) for shape, _ in self.metal[METAL3]):
+                    continue
+                if all(self.stretch_clear(net, anchor, x - width / 2, x + width / 2) for anchor in anchors):
+                    return x
+            if target + k * step > high and target - k * step < low:
+                return None
+        return None
+
+    def draw_lines(self):
+        for (index, y, net), points in self.line_points.items():
+            row = self.stack[index]
+            half = self.track_width(net) / 2
+            x1, x2 = min(points) - 0.1, max(points) + 0.1
+            self.wire(METAL2, x1, row.y + y - half, x2, row.y + y + half, net)
+
+    def fill_notches(self):
+        # close the gaps narrower than the spacing rule between shapes of one net
+        for layer in (METAL2, METAL3):
+            shapes = sorted(self.metal[layer], key=lambda item: item[0][0])
+            fills = []
+            for i, (box, net) in enumerate(shapes):
+                for other, other_net in shapes[i + 1:]:
+                    if other[0] > box[2] + SPACE:
+                        break
+                    if net != other_net or not overlaps(box, other, SPACE) or overlaps(box, other, 0.0):
+                        continue
+                    if box[0] < other[2] and other[0] < box[2]:
+                        fill = (max(box[0], other[0]), min(box[3], other[3]), min(box[2], other[2]), max(box[1], other[1]))
+                    elif box[1] < other[3] and other[1] < box[3]:
+                        fill = (min(box[2], other[2]), max(box[1], other[1]), max(box[0], other[0]), min(box[3], other[3]))
+                    else:
+                        fill = (min(box[0], other[0]), min(box[1], other[1]), max(box[2], other[2]), max(box[3], other[3]))
+                    fills.append((fill, net))
+            for fill, net in fills:
+                self.wire(layer, *fill, net)
+
+    def check(self):
+        # different nets on one metal must keep the spacing rule
+        for layer, shapes in self.metal.items():
+            ordered = sorted(shapes, key=lambda item: item[0][0])
+            for i, (box, net) in enumerate(ordered):
+                for other, other_net in ordered[i + 1:]:
+                    if other[0] > box[2] + SPACE:
+                        break
+                    if net != other_net and overlaps(box, other, rule_space(box, other) - 0.001):
+                        raise RuntimeError(f"{self.name}: {net} and {other_net} too close on layer {layer}: "
+                                           f"{[round(v, 3) for v in box]} {[round(v, 3) for v in other]}")
+
+    def draw_labels(self):
+        for port in self.ports:
+            candidates = [(self.stack[index].y + y, points) for (index, y, net), points in self.line_points.items()
+                          if net == port]
+            for channel in self.channels():
+                for net, y in channel.track_nets():
+                    if net == port and net != channel.tap_net:
+                        candidates.append((y, list(channel.extent[net])))
+            if not candidates:
+                raise RuntimeError(f"{self.name}: port {port} has no line or track")
+            y, points = candidates[0]
+            self.label(METAL2, port, (min(points) + max(points)) / 2, y)
+
+
+def drive_plan():
+    # 55 cascoded units, mirrored about the replica's DRV0 unit B: main units a, b and c of the
+    # three segments spread evenly, the replica's units A and C next to each other in each half
+    counts = {"a": 10, "c": 10, "b": 5}
+    done = dict.fromkeys(counts, 0)
+    half = []
+    for _ in range(sum(counts.values())):
+        letter = min(counts, key=lambda segment: ((done[segment] + 0.5) / counts[segment], "acb".index(segment)))
+        done[letter] += 1
+        half.append(letter)
+    half[12:12] = ["C", "A"]
+    return half + ["B"] + half[::-1]
+
+
+MID = {"a": "src_a", "b": "src_b", "c": "src_c", "A": "rep_a", "B": "rep_b", "C": "rep_c"}
+CASCODE_GATE = {"a": "PCAS", "b": "cas0", "c": "cas1", "A": "PCAS", "B": "cas0", "C": "cas1"}
+
+
 def slvs_tx_driver():
-    leaf = Leaf("slvs_tx_driver", ["VDD", "VSS", "PBIAS", "PCAS", "DP", "DN", "NGATE", "VCMS", "TXP", "TXN"])
+    leaf = PackedLeaf("slvs_tx_driver",
+                      ["VDD", "VSS", "PBIAS", "PCAS", "DP", "DN", "DRV0", "DRV1", "NGATE", "VCMS", "TXP", "TXN"],
+                      wide=["top", "TXP", "TXN", "low", "sink", "VDD", "VSS"],
+                      links={"low": 2, "VDD": 3, "VSS": 3})
+    plan = drive_plan()
 
-    # sink: 160 main fingers, the replica's 16 as a slice in the middle, a dummy finger at each end
+    # sink: 60 main fingers of 20 um, the replica's 6 as a slice in the middle, a dummy at each end
     stripes = ["VSS", "VSS"]
-    for drain in range(88):
-        stripes += ["rep_sink" if 40 <= drain < 48 else "sink", "VSS"]
+    for drain in range(33):
+        stripes += ["rep_sink" if 15 <= drain <= 17 else "sink", "VSS"]
     stripes.append("VSS")
-    sink = Mos("nmos", 5.0, 0.3, stripes, ["VSS"] + ["NGATE"] * 176 + ["VSS"], ties=(0, 178))
+    sink = Mos("nmos", 20.0, 0.3, stripes, ["VSS"] + ["NGATE"] * 66 + ["VSS"], ties=(0, 68))
 
-    # H-bridge: upper switches share the top node in the middle, TXP to the left and TXN to the right
+    # sink degeneration between low and sink, then the replica's load and degeneration
+    rppd = {"w": "20u", "b": "0"}
+    degeneration = [Bar("rppd", dict(rppd, l="4.35u"), ["deg1", "low"]), Bar("rppd", dict(rppd, l="6.65u"), ["low", "sink"])]
+    rsil = {"w": "1u", "l": "33u", "b": "0"}
+    rhigh = {"w": "6.4u", "l": "0.96u", "b": "0"}
+    replica_rppd = {"w": "2u", "b": "0"}
+    load = Group([
+        Bar("rsil", rsil, ["rep_nm", "rep_n"]),
+        Bar("rsil", rsil, ["rep_pm", "rep_p"]),
+        Group([Bar("rhigh", rhigh, ["rep_pm", "VCMS"]),
+               Bar("rhigh", rhigh, ["VCMS", "rep_nm"]),
+               Bar("rppd", dict(replica_rppd, l="6.65u"), ["rep_sink", "rep_low"]),
+               Bar("rppd", dict(replica_rppd, l="4.35u"), ["rep_low", "rep_deg1"])]),
+    ], vertical=True)
+
+    # H-bridge: upper switches share the top node, lower switches mirrored outside them
+    lower_p = Mos("nmos", 5.0, 0.13, ["low" if k % 2 == 0 else "TXP" for k in range(21)], ["DN"] * 20)
     upper = Mos("nmos", 5.0, 0.13,
-                ["top" if k % 2 == 0 else ("TXP" if k < 24 else "TXN") for k in range(49)],
+                ["^top" if k % 2 == 0 else ("TXP" if k < 24 else "TXN") for k in range(49)],
                 ["DP"] * 24 + ["DN"] * 24)
-    lower_p = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXP" for k in range(21)], ["DN"] * 20)
-    lower_n = Mos("nmos", 5.0, 0.13, ["sink" if k % 2 == 0 else "TXN" for k in range(21)], ["DP"] * 20)
+    lower_n = Mos("nmos", 5.0, 0.13, ["low" if k % 2 == 0 else "TXN" for k in range(21)], ["DP"] * 20)
+
+    # degeneration switches on one diffusion: DRV0 to deg1, then DRV1 and drv3 straight to low
+    stripes = ["deg1" if k % 2 else "sink" for k in range(11)] + ["low" if k % 2 else "sink" for k in range(1, 41)]
+    switches = Mos("nmos", 5.0, 0.13, stripes, ["DRV0"] * 10 + ["DRV1"] * 10 + ["drv3"] * 30)
+
+    # replica switches and degeneration switches
     replica_upper = Mos("nmos", 6.0, 0.13, ["rep_p", "rep_top", "rep_p"], ["VDD", "VDD"])
-    replica_lower = Mos("nmos", 5.0, 0.13, ["rep_n", "rep_sink", "rep_n"], ["VDD", "VDD"])
+    replica_lower = Mos("nmos", 5.0, 0.13, ["rep_n", "rep_low", "rep_n"], ["VDD", "VDD"])
+    replica_switches = Mos("nmos", 5.0, 0.13, ["rep_deg1", "rep_sink", "rep_low", "rep_sink", "rep_low", "rep_sink"],
+                           ["DRV0", "DRV1", "drv3", "drv3", "drv3"])
 
-    # source and cascode units: 40 main (A), 4 replica (B) spread evenly, a dummy (D) at each end
-    plan = "D" + "".join("B" if k in (5, 16, 27, 38) else "A" for k in range(44)) + "D"
-    source = units("pmos", 6.0, 0.5, plan, {"A": ("VDD", "PBIAS", "src_mid"), "B": ("VDD", "PBIAS", "rep_mid"),
-                                           "D": ("VDD", "VDD", "VDD")})
-    cascode = units("pmos", 6.0, 0.3, plan, {"A": ("src_mid", "PCAS", "top"), "B": ("rep_mid", "PCAS", "rep_top"),
-                                            "D": ("VDD", "VDD", "VDD")})
+    # segment select and DRV 3 decode
+    select_n = Mos("nmos", 1.0, 0.13, ["^cas0", "^PCAS", "^cas1"], ["DRV0", "DRV1"])
+    decode_n = Mos("nmos", 1.0, 0.13, ["^and_n", None, "VSS", "^drv3"], ["DRV0", "DRV1", "and_n"])
+    select_p = Mos("pmos", 1.0, 0.13, ["^cas0", "VDD", "^cas1"], ["DRV0", "DRV1"])
+    decode_p = Mos("pmos", 1.0, 0.13, ["^and_n", "VDD", "^and_n"], ["DRV0", "DRV1"])
+    inverter_p = Mos("pmos", 2.0, 0.13, ["VDD", "^drv3"], ["and_n"])
 
-    # replica load: two rsil bars end to end, VCMS between them
-    load = {"w": "1u", "l": f"{REPLICA_LOAD_LENGTH}u"}
-    loads = [Resistor("rsil", load, ["rep_p", "VCMS"]), Resistor("rsil", load, ["VCMS", "rep_n"])]
+    # cascodes: runs of main units share their top stripes, replica units stand apart
+    dummy = Mos("pmos", 6.0, 0.3, ["VDD"] * 3, ["VDD"] * 2, ties=(0, 2))
+    cascodes = [dummy]
+    start = 0
+    for index in range(1, len(plan) + 1):
+        if index < len(plan) and plan[index].islower() == plan[start].islower():
+            continue
+        group = plan[start:index]
+        drain = "top" if group[0].islower() else "rep_top"
+        stripes = [drain]
+        gates = []
+        for letter in group:
+            stripes += [MID[letter], drain]
+            gates += [CASCODE_GATE[letter]] * 2
+        cascodes.append(Mos("pmos", 6.0, 0.3, stripes, gates))
+        start = index
+    cascodes.append(Mos("pmos", 6.0, 0.3, ["VDD"] * 3, ["VDD"] * 2, ties=(0, 2)))
 
+    # sources: every unit on one diffusion between shared VDD stripes, a dummy finger at each end
+    stripes = ["VDD", "VDD"]
+    for letter in plan:
+        stripes += [MID[letter], "VDD"]
+    stripes.append("VDD")
+    source = Mos("pmos", 6.0, 0.5, stripes, ["VDD"] + ["PBIAS"] * 110 + ["VDD"], ties=(0, 112))
+
+    mids = ["src_a", "src_b", "src_c", "rep_a", "rep_b", "rep_c"]
     leaf.build([
-        Channel(["sink", "rep_sink"]),
-        Row("nmos", [sink]),
-        Channel(["NGATE", "sink", "rep_sink", "rep_n", "rep_p", "rep_top", "top", "TXP|TXN"]),
-        Row("nmos", [replica_upper, lower_p, upper, lower_n, replica_lower]),
-        Channel(["DP", "DN", "top", "rep_top", "src_mid", "rep_mid"]),
-        Row("pmos", cascode, pitch=2.7),
-        Channel(["PCAS", "src_mid", "rep_mid"]),
-        Row("pmos", source, pitch=2.7),
-        Channel(["PBIAS", "rep_p", "VCMS", "rep_n"]),
-        Row(None, loads, gap=1.0),
-    ], trunks=["VSS", "VDD", "NGATE", "sink", "rep_sink", "rep_n", "rep_p", "rep_top", "top", "DP", "DN",
-               "src_mid", "rep_mid", "PCAS", "PBIAS", "VCMS"])
+        TightChannel([]),
+        LineRow("nmos", [sink] + degeneration + [load], lines=[
+            (0.68, "rep_nm|rep_n"), (2.64, "rep_pm|rep_p"),
+            (5.0, "VSS|rep_pm|VCMS|rep_nm|rep_sink|rep_low|rep_deg1"),
+            (8.0, "low"), (10.5, "rep_sink"), (12.5, "deg1"), (15.5, "sink")],
+            scope={(5.0, "rep_sink"): load}),
+        TightChannel(["NGATE"]),
+        LineRow("nmos", [lower_p, upper, lower_n, switches, replica_lower, replica_switches, replica_upper,
+                         select_n, decode_n], lines=[
+            (0.55, "TXP|TXN|sink|rep_low|rep_p"), (2.85, "low|rep_n|rep_sink"), (4.5, "deg1|rep_deg1|rep_top")],
+            align=5.3),
+        TightChannel(["top", "rep_top", "DP|DRV1", "DN|DRV0", "drv3", "and_n", "cas0", "cas1", "PCAS"]),
+        LineRow("pmos", cascodes + [select_p, decode_p, inverter_p],
+                lines=[(0.95 + 0.65 * k, net) for k, net in enumerate(mids)]),
+        TightChannel(["PCAS", "cas0", "cas1", "DRV0", "DRV1", "and_n", "drv3"]),
+        LineRow("pmos", [source], lines=[(0.22 + 0.65 * k, net) for k, net in enumerate(mids)] + [(5.2, "VDD")]),
+        TightChannel(["PBIAS"]),
+    ])
     return leaf
 
 
