@@ -539,7 +539,7 @@ def units(kind, width, length, plan, nets):
 
 # Packed leaf: Metal2 lines run over the rows themselves and each stripe meets its line through
 # Via1, while vertical Metal3 links join the lines and tracks of a net wherever Metal3 is free.
-LINE = 0.4
+LINE = 0.3
 LINK = 0.29
 WIDE_LINK = 1.0
 SPACE = 0.25
@@ -651,7 +651,7 @@ class LineRow(Row):
 
 
 class TightChannel(Channel):
-    def __init__(self, tracks, space=0.36, margin=0.45):
+    def __init__(self, tracks, space=0.3, margin=0.45):
         super().__init__(tracks)
         self.space = space
         self.margin = margin
@@ -671,6 +671,17 @@ class TightChannel(Channel):
         if isinstance(self.above, Row) and self.above.tap:
             self.tap_net = self.above.tap_net
 
+    def draw(self, leaf):
+        # the tap's track ends with its row, so it adds nothing to the leaf's width
+        if self.tap_net is None:
+            super().draw(leaf)
+            return
+        row = self.above
+        ends = row.x_start, row.x_end
+        row.x_start, row.x_end = ends[0] + 0.3, ends[1] - 0.3
+        super().draw(leaf)
+        row.x_start, row.x_end = ends
+
 
 class PackedLeaf(Leaf):
     def __init__(self, name, ports, wide=(), links=None):
@@ -678,7 +689,7 @@ class PackedLeaf(Leaf):
         self.link_count = links or {}
         self.metal = {METAL2: [], METAL3: []}
         self.line_points = {}
-        self.landings = {}
+        self.via2_spots = []
 
     def track_width(self, net):
         return DRIVER_WIDE if net in self.wide else LINE
@@ -747,18 +758,22 @@ class PackedLeaf(Leaf):
             self.stack_via(x, y, net)
             self.wire(METAL3, x - PAD / 2, track_y - PAD / 2, x + PAD / 2, y + PAD / 2, net)
 
-        # Stripes from above and below may land side by side on one track; the nearer one shares
+        # Stripes from above and below may land side by side on one track; the later one shares
         # the other's via, and the notch between their Metal3 is filled later.
-        landed = self.landings.setdefault(round(track_y, 3), [])
-        if all(abs(x - other) > VIA + 0.22 for other in landed):
-            self.via2(x, track_y)
-            landed.append(x)
+        self.via2_once(x, track_y)
+
+    def via2_once(self, x, y):
+        # a Via2 where another of the same net already stands nearby is left out
+        x, y = snap(x), snap(y)
+        if all(abs(x - other_x) > VIA + 0.22 or abs(y - other_y) > VIA + 0.22 for other_x, other_y in self.via2_spots):
+            self.via2(x, y)
+            self.via2_spots.append((x, y))
 
     def stack_via(self, x, y, net):
         self.square(METAL1, x, y, PAD)
         self.via1(x, y)
         self.wire(METAL2, x - PAD / 2, y - 0.3, x + PAD / 2, y + 0.3, net)
-        self.via2(x, y)
+        self.via2_once(x, y)
 
     def via_field(self, box, low, high, net):
         # Via1 between the pin's Metal1 and its line, with a pad where the pin is narrower than a via
@@ -853,7 +868,7 @@ class PackedLeaf(Leaf):
                 half = anchor["width"] / 2
                 for cx in columns:
                     for cy in spots(anchor["y"] - half + EDGE, anchor["y"] + half - EDGE, limit=4):
-                        self.via2(cx, cy)
+                        self.via2_once(cx, cy)
                 anchor["points"].extend([x - width / 2, x + width / 2])
         return placed
 
@@ -876,7 +891,7 @@ class PackedLeaf(Leaf):
                     continue
                 x = snap(x)
                 box = (x - width / 2, y1, x + width / 2, y2)
-                if any(overlaps(box, shape, SPACE) for shape, _ in self.metal[METAL3]):
+                if any(other != net and overlaps(box, shape, SPACE) for shape, other in self.metal[METAL3]):
                     continue
                 if all(self.stretch_clear(net, anchor, x - width / 2, x + width / 2) for anchor in anchors):
                     return x
@@ -960,7 +975,7 @@ def slvs_tx_driver():
     leaf = PackedLeaf("slvs_tx_driver",
                       ["VDD", "VSS", "PBIAS", "PCAS", "DP", "DN", "DRV0", "DRV1", "NGATE", "VCMS", "TXP", "TXN"],
                       wide=["top", "TXP", "TXN", "low", "sink", "VDD", "VSS"],
-                      links={"low": 2, "VDD": 3, "VSS": 3})
+                      links={"low": 2, "VDD": 3, "VSS": 3, "src_a": 3, "src_b": 3, "src_c": 3})
     plan = drive_plan()
 
     # sink: 60 main fingers of 20 um, the replica's 6 as a slice in the middle, a dummy at each end
