@@ -551,7 +551,10 @@ DRIVER_WIDE = 2.0
 
 
 def overlaps(a, b, space):
-    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
+    # closer than space, measured corner to corner as the spacing rules are
+    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    return dx * dx + dy * dy < space * space or (dx == 0.0 and dy == 0.0)
 
 
 def rule_space(a, b):
@@ -618,6 +621,23 @@ class Group:
         return [pin for element in self.elements for pin in element_pins(element, x + element.ox, y + element.oy)]
 
 
+# Empty room in a row, kept free for links
+class Gap:
+    def __init__(self, width):
+        self.width = width
+        self.height = self.bottom = self.top = 0.0
+        self.risers = []
+
+    def prepare(self, leaf):
+        pass
+
+    def draw(self, leaf, x, y):
+        pass
+
+    def pins(self, x, y):
+        return []
+
+
 def element_pins(element, x, y):
     if isinstance(element, Mos):
         return [(net, box.moved(db.DVector(x, y))) for box, net in zip(element.stripe_boxes, element.stripes)
@@ -644,7 +664,17 @@ class LineRow(Row):
         for element in self.elements:
             dy = getattr(element, "dy", 0.0)
             element.draw(leaf, element.x, self.y + dy)
-            self.risers += [(element.x + x, dy + y, net) for x, y, net in element.risers]
+            for x, y, net in element.risers:
+                # a gate bar under a line of its net meets it through Via1 instead of rising
+                x, y = element.x + x, dy + y
+                bar = y - (BAR_METAL[1] - BAR_METAL[0]) / 2
+                line = next((height for height, nets in self.lines if net in nets and abs(height - bar) < 0.06), None)
+                if line is None:
+                    self.risers.append((x, y, net))
+                    continue
+                leaf.via1(x, self.y + bar)
+                leaf.rect(METAL1, x - 0.18, self.y + y - (BAR_METAL[1] - BAR_METAL[0]), x + 0.18, self.y + y)
+                leaf.line_points.setdefault((leaf.stack.index(self), line, net), []).extend([x - 0.15, x + 0.15])
             for net, box in element_pins(element, element.x, self.y + dy):
                 leaf.attach(self, net, box, element)
         self.draw_tap(leaf)
@@ -881,7 +911,8 @@ class PackedLeaf(Leaf):
             return False
         half = anchor["width"] / 2
         box = (start, anchor["y"] - half, end, anchor["y"] + half)
-        return not any(other != net and overlaps(box, shape, SPACE) for shape, other in self.metal[METAL2])
+        return not any(other != net and overlaps(box, shape, rule_space(box, shape) + 0.01)
+                       for shape, other in self.metal[METAL2])
 
     def free_column(self, net, target, low, high, width, y1, y2, anchors):
         step = 0.05
@@ -891,7 +922,8 @@ class PackedLeaf(Leaf):
                     continue
                 x = snap(x)
                 box = (x - width / 2, y1, x + width / 2, y2)
-                if any(other != net and overlaps(box, shape, SPACE) for shape, other in self.metal[METAL3]):
+                if any(other != net and overlaps(box, shape, rule_space(box, shape) + 0.01)
+                       for shape, other in self.metal[METAL3]):
                     continue
                 if all(self.stretch_clear(net, anchor, x - width / 2, x + width / 2) for anchor in anchors):
                     return x
@@ -1020,9 +1052,9 @@ def slvs_tx_driver():
     # segment select and DRV 3 decode
     select_n = Mos("nmos", 1.0, 0.13, ["^cas0", "^PCAS", "^cas1"], ["DRV0", "DRV1"])
     decode_n = Mos("nmos", 1.0, 0.13, ["^and_n", None, "VSS", "^drv3"], ["DRV0", "DRV1", "and_n"])
-    select_p = Mos("pmos", 1.0, 0.13, ["^cas0", "VDD", "^cas1"], ["DRV0", "DRV1"])
-    decode_p = Mos("pmos", 1.0, 0.13, ["^and_n", "VDD", "^and_n"], ["DRV0", "DRV1"])
-    inverter_p = Mos("pmos", 2.0, 0.13, ["VDD", "^drv3"], ["and_n"])
+    logic_p = [Mos("pmos", 1.0, 0.13, ["cas0", "VDD", "and_n"], ["DRV0", "DRV0"]),
+               Mos("pmos", 1.0, 0.13, ["and_n", "VDD", "cas1"], ["DRV1", "DRV1"]),
+               Mos("pmos", 2.0, 0.13, ["VDD", "drv3"], ["and_n"])]
 
     # cascodes: runs of main units share their top stripes, replica units stand apart
     dummy = Mos("pmos", 6.0, 0.3, ["VDD"] * 3, ["VDD"] * 2, ties=(0, 2))
@@ -1063,9 +1095,10 @@ def slvs_tx_driver():
             (0.55, "TXP|TXN|sink|rep_low|rep_p"), (2.85, "low|rep_n|rep_sink"), (4.5, "deg1|rep_deg1|rep_top")],
             align=5.3),
         TightChannel(["top", "rep_top", "DP|DRV1", "DN|DRV0", "drv3", "and_n", "cas0", "cas1", "PCAS"]),
-        LineRow("pmos", cascodes + [select_p, decode_p, inverter_p],
-                lines=[(0.95 + 0.65 * k, net) for k, net in enumerate(mids)]),
-        TightChannel(["PCAS", "cas0", "cas1", "DRV0", "DRV1", "and_n", "drv3"]),
+        LineRow("pmos", cascodes + [Gap(1.0), logic_p[0], Gap(0.6), logic_p[1], Gap(0.6), logic_p[2]],
+                lines=[(0.95 + 0.65 * k, net) for k, net in enumerate(mids)] +
+                      [(0.8, "cas0|and_n|cas1|drv3"), (1.41, "DRV0|DRV1"), (2.41, "and_n")]),
+        TightChannel(["PCAS", "cas0", "cas1"]),
         LineRow("pmos", [source], lines=[(0.22 + 0.65 * k, net) for k, net in enumerate(mids)] + [(5.2, "VDD")]),
         TightChannel(["PBIAS"]),
     ])
