@@ -25,8 +25,10 @@ NWELL = (31, 0)
 PSD = (14, 0)
 LABEL_DATATYPE = 25
 
-# replica load: each rsil bar is 1 um wide and this long, 500 ohm
-REPLICA_LOAD_LENGTH = 71.5
+# replica load on each side: an rsil bar 1 um wide and this long, and an rhigh 0.96 um long and
+# this wide, ten times a leg of the receiver's termination
+REPLICA_RSIL_LENGTH = 33.0
+REPLICA_RHIGH_WIDTH = 6.4
 
 # PBIAS filter: rppd bent twice, each segment this long, as long as 197 um straight
 FILTER_SEGMENT = 65.18
@@ -1020,8 +1022,8 @@ def slvs_tx_driver():
     # sink degeneration between low and sink, then the replica's load and degeneration
     rppd = {"w": "20u", "b": "0"}
     degeneration = [Bar("rppd", dict(rppd, l="4.35u"), ["deg1", "low"]), Bar("rppd", dict(rppd, l="6.65u"), ["low", "sink"])]
-    rsil = {"w": "1u", "l": "33u", "b": "0"}
-    rhigh = {"w": "6.4u", "l": "0.96u", "b": "0"}
+    rsil = {"w": "1u", "l": f"{REPLICA_RSIL_LENGTH}u", "b": "0"}
+    rhigh = {"w": f"{REPLICA_RHIGH_WIDTH}u", "l": "0.96u", "b": "0"}
     replica_rppd = {"w": "2u", "b": "0"}
     load = Group([
         Bar("rsil", rsil, ["rep_nm", "rep_n"]),
