@@ -25,9 +25,9 @@ NWELL = (31, 0)
 PSD = (14, 0)
 LABEL_DATATYPE = 25
 
-# replica load on each side: an rsil bar 1 um wide and this long, and an rhigh 0.96 um long and
+# replica load on each side: an rsil bar 33 um long and this wide, and an rhigh 0.96 um long and
 # this wide, ten times a leg of the receiver's termination
-REPLICA_RSIL_LENGTH = 33.0
+REPLICA_RSIL_WIDTH = 1.0
 REPLICA_RHIGH_WIDTH = 6.4
 
 # PBIAS filter: rppd bent twice, each segment this long, as long as 197 um straight
@@ -647,20 +647,21 @@ def element_pins(element, x, y):
     return element.pins(x, y)
 
 
-# A row with Metal2 lines over it, given as (height above Activ, "net|net") from the bottom. A
-# stripe whose line crosses it is tied to it by Via1; "^net" sends a stripe up to the channel above,
-# and a stripe with no line drops to the channel below. An element may sit dy above the row, and
-# scope keeps a line of (height, net) to the pins of one element.
+# A row with Metal2 lines over it, given as (height above Activ, "net|net") from the bottom, or with
+# a third item, the one element whose pins the line takes. A height may be a function, called once
+# the elements are sized. A stripe whose line crosses it is tied to it by Via1; "^net" sends a
+# stripe up to the channel above, and a stripe with no line drops to the channel below. An element
+# may sit dy above the row.
 class LineRow(Row):
-    def __init__(self, well, elements, lines=(), gap=ROW_GAP, tap_net=None, align=0.0, scope=None):
+    def __init__(self, well, elements, lines=(), gap=ROW_GAP, tap_net=None, align=0.0):
         super().__init__(well, elements, gap=gap, tap_net=tap_net)
-        self.lines = [(y, entry.split("|")) for y, entry in lines]
+        self.lines = [(line[0], line[1].split("|"), line[2] if len(line) > 2 else None) for line in lines]
         self.align = align
-        self.scope = scope or {}
 
     def prepare(self, leaf):
         super().prepare(leaf)
         self.top = max(getattr(element, "dy", 0.0) + element.top for element in self.elements)
+        self.lines = [(y() if callable(y) else y, nets, owner) for y, nets, owner in self.lines]
 
     def draw(self, leaf):
         for element in self.elements:
@@ -670,7 +671,7 @@ class LineRow(Row):
                 # a gate bar under a line of its net meets it through Via1 instead of rising
                 x, y = element.x + x, dy + y
                 bar = y - (BAR_METAL[1] - BAR_METAL[0]) / 2
-                line = next((height for height, nets in self.lines if net in nets and abs(height - bar) < 0.06), None)
+                line = next((height for height, nets, _ in self.lines if net in nets and abs(height - bar) < 0.06), None)
                 if line is None:
                     self.risers.append((x, y, net))
                     continue
@@ -763,8 +764,8 @@ class PackedLeaf(Leaf):
         up = net.startswith("^")
         net = net.lstrip("^")
         if not up:
-            for y, nets in row.lines:
-                if net not in nets or row.scope.get((y, net), element) is not element:
+            for y, nets, owner in row.lines:
+                if net not in nets or owner not in (None, element):
                     continue
                 line_y = row.y + y
                 half = self.track_width(net) / 2
@@ -774,7 +775,7 @@ class PackedLeaf(Leaf):
                 self.via_field(box, low, high, net)
                 self.line_points.setdefault((index, y, net), []).extend([box.left, box.right])
                 return
-            if any(net in nets for _, nets in row.lines):
+            if any(net in nets for _, nets, _ in row.lines):
                 raise RuntimeError(f"{self.name}: no line of {net} crosses its pin at {box}")
         x = snap(box.center().x)
         if up:
@@ -1005,6 +1006,14 @@ MID = {"a": "src_a", "b": "src_b", "c": "src_c", "A": "rep_a", "B": "rep_b", "C"
 CASCODE_GATE = {"a": "PCAS", "b": "cas0", "c": "cas1", "A": "PCAS", "B": "cas0", "C": "cas1"}
 
 
+def level(group, index):
+    # height of a line through the terminals of one level of a stacked group; in a level of several
+    # resistors the last, which has the shortest terminals, sets it
+    element = group.elements[index]
+    first = element.elements[-1] if isinstance(element, Group) else element
+    return element.oy + first.terminals[0].center().y
+
+
 def slvs_tx_driver():
     leaf = PackedLeaf("slvs_tx_driver",
                       ["VDD", "VSS", "PBIAS", "PCAS", "DP", "DN", "DRV0", "DRV1", "NGATE", "VCMS", "TXP", "TXN"],
@@ -1022,7 +1031,7 @@ def slvs_tx_driver():
     # sink degeneration between low and sink, then the replica's load and degeneration
     rppd = {"w": "20u", "b": "0"}
     degeneration = [Bar("rppd", dict(rppd, l="4.35u"), ["deg1", "low"]), Bar("rppd", dict(rppd, l="6.65u"), ["low", "sink"])]
-    rsil = {"w": "1u", "l": f"{REPLICA_RSIL_LENGTH}u", "b": "0"}
+    rsil = {"w": f"{REPLICA_RSIL_WIDTH}u", "l": "33u", "b": "0"}
     rhigh = {"w": f"{REPLICA_RHIGH_WIDTH}u", "l": "0.96u", "b": "0"}
     replica_rppd = {"w": "2u", "b": "0"}
     load = Group([
@@ -1087,10 +1096,9 @@ def slvs_tx_driver():
     leaf.build([
         TightChannel([]),
         LineRow("nmos", [sink] + degeneration + [load], lines=[
-            (0.68, "rep_nm|rep_n"), (2.64, "rep_pm|rep_p"),
-            (5.0, "VSS|rep_pm|VCMS|rep_nm|rep_sink|rep_low|rep_deg1"),
-            (8.0, "low"), (10.5, "rep_sink"), (12.5, "deg1"), (15.5, "sink")],
-            scope={(5.0, "rep_sink"): load}),
+            (lambda: level(load, 0), "rep_nm|rep_n", load), (lambda: level(load, 1), "rep_pm|rep_p", load),
+            (lambda: level(load, 2), "rep_pm|VCMS|rep_nm|rep_sink|rep_low|rep_deg1", load),
+            (5.0, "VSS"), (8.0, "low"), (10.5, "rep_sink"), (12.5, "deg1"), (15.5, "sink")]),
         TightChannel(["NGATE"]),
         LineRow("nmos", [lower_p, upper, lower_n, switches, replica_lower, replica_switches, replica_upper,
                          select_n, decode_n], lines=[
