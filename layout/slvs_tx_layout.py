@@ -854,21 +854,50 @@ class PackedLeaf(Leaf):
     def link_all(self):
         nets = sorted({net for (_, _, net) in self.line_points} |
                       {net for channel in self.channels() for net, _ in channel.track_nets()})
+        found = {}
         pairs = []
         for net in nets:
-            anchors = self.anchors(net)
-            for lower, upper in zip(anchors, anchors[1:]):
-                if not (lower["points"] or lower.get("span")) or not (upper["points"] or upper.get("span")):
-                    continue
+            found[net] = [anchor for anchor in self.anchors(net) if anchor["points"] or anchor.get("span")]
+            for lower, upper in zip(found[net], found[net][1:]):
                 (a1, a2), (b1, b2) = self.extent(lower), self.extent(upper)
                 room = min(a2, b2) - max(a1, b1)
                 pairs.append((room if room > -0.5 else 100.0 - room, net, lower, upper))
 
         # the links with the least room go first, and those that must stretch a line last
+        group = {}
+
+        def root(anchor):
+            key = id(anchor)
+            while group.get(key, key) != key:
+                key = group[key]
+            return key
+
         for _, net, lower, upper in sorted(pairs, key=lambda pair: (pair[0], pair[1])):
-            self.link(net, lower, upper)
+            if self.link(net, lower, upper):
+                group[root(upper)] = root(lower)
+
+        # join what is still apart, the nearest pair that has room first
+        for net in nets:
+            anchors = found[net]
+            while len({root(anchor) for anchor in anchors}) > 1:
+                options = []
+                for i, first in enumerate(anchors):
+                    for second in anchors[i + 1:]:
+                        if root(first) == root(second):
+                            continue
+                        (a1, a2), (b1, b2) = self.extent(first), self.extent(second)
+                        gap = max(0.0, max(a1, b1) - min(a2, b2))
+                        options.append((abs(first["y"] - second["y"]) + gap, first, second))
+                for _, first, second in sorted(options, key=lambda option: option[0]):
+                    lower, upper = sorted((first, second), key=lambda anchor: anchor["y"])
+                    if self.link(net, lower, upper):
+                        group[root(upper)] = root(lower)
+                        break
+                else:
+                    raise RuntimeError(f"{self.name}: no room to join the lines and tracks of {net}")
 
     def link(self, net, lower, upper):
+        # place every link of the pair, or none
         wide = net in self.wide
         width = WIDE_LINK if wide else LINK
         count = self.link_count.get(net, 4 if wide else 1)
@@ -882,6 +911,7 @@ class PackedLeaf(Leaf):
                 low = high = (low + high) / 2
         y1 = lower["y"] - lower["width"] / 2
         y2 = upper["y"] + upper["width"] / 2
+        saved = list(lower["points"]), list(upper["points"])
         placed = []
         for k in range(count):
             target = low + (k + 0.5) * (high - low) / count
@@ -892,9 +922,12 @@ class PackedLeaf(Leaf):
                 x = self.free_column(net, target, min(a1, b1) - 2.0, max(a2, b2) + 2.0, width, y1, y2,
                                      (lower, upper))
             if x is None:
-                raise RuntimeError(f"{self.name}: no room for a link of {net} near x = {target:.2f} "
-                                   f"from y = {lower['y']:.2f} to {upper['y']:.2f}")
+                lower["points"][:], upper["points"][:] = saved
+                return False
             placed.append(x)
+            for anchor in (lower, upper):
+                anchor["points"].extend([x - width / 2, x + width / 2])
+        for x in placed:
             self.wire(METAL3, x - width / 2, y1, x + width / 2, y2, net)
             columns = spots(x - width / 2 + EDGE, x + width / 2 - EDGE)
             for anchor in (lower, upper):
@@ -902,8 +935,7 @@ class PackedLeaf(Leaf):
                 for cx in columns:
                     for cy in spots(anchor["y"] - half + EDGE, anchor["y"] + half - EDGE, limit=4):
                         self.via2_once(cx, cy)
-                anchor["points"].extend([x - width / 2, x + width / 2])
-        return placed
+        return True
 
     def stretch_clear(self, net, anchor, x1, x2):
         # a line may stretch to a link only where no other net shares its height
