@@ -1122,7 +1122,8 @@ def slvs_tx_driver():
     for letter in plan:
         stripes += [MID[letter], "VDD"]
     stripes.append("VDD")
-    source = Mos("pmos", 6.0, 0.5, stripes, ["VDD"] + ["PBIAS"] * 110 + ["VDD"], ties=(0, 112))
+    fingers = 2 * len(plan)
+    source = Mos("pmos", 6.0, 0.5, stripes, ["VDD"] + ["PBIAS"] * fingers + ["VDD"], ties=(0, fingers + 2))
 
     mids = ["src_a", "src_b", "src_c", "rep_a", "rep_b", "rep_c"]
     leaf.build([
