@@ -650,8 +650,7 @@ def element_pins(element, x, y):
 # A row with Metal2 lines over it, given as (height above Activ, "net|net") from the bottom, or with
 # a third item, the one element whose pins the line takes. A height may be a function, called once
 # the elements are sized. A stripe whose line crosses it is tied to it by Via1; "^net" sends a
-# stripe up to the channel above, and a stripe with no line drops to the channel below. An element
-# may sit dy above the row.
+# stripe up to the channel above, and a stripe with no line drops to the channel below.
 class LineRow(Row):
     def __init__(self, well, elements, lines=(), gap=ROW_GAP, tap_net=None, align=0.0):
         super().__init__(well, elements, gap=gap, tap_net=tap_net)
@@ -660,16 +659,14 @@ class LineRow(Row):
 
     def prepare(self, leaf):
         super().prepare(leaf)
-        self.top = max(getattr(element, "dy", 0.0) + element.top for element in self.elements)
         self.lines = [(y() if callable(y) else y, nets, owner) for y, nets, owner in self.lines]
 
     def draw(self, leaf):
         for element in self.elements:
-            dy = getattr(element, "dy", 0.0)
-            element.draw(leaf, element.x, self.y + dy)
+            element.draw(leaf, element.x, self.y)
             for x, y, net in element.risers:
                 # a gate bar under a line of its net meets it through Via1 instead of rising
-                x, y = element.x + x, dy + y
+                x = element.x + x
                 bar = y - (BAR_METAL[1] - BAR_METAL[0]) / 2
                 line = next((height for height, nets, _ in self.lines if net in nets and abs(height - bar) < 0.06), None)
                 if line is None:
@@ -678,7 +675,7 @@ class LineRow(Row):
                 leaf.via1(x, self.y + bar)
                 leaf.rect(METAL1, x - 0.18, self.y + y - (BAR_METAL[1] - BAR_METAL[0]), x + 0.18, self.y + y)
                 leaf.line_points.setdefault((leaf.stack.index(self), line, net), []).extend([x - 0.15, x + 0.15])
-            for net, box in element_pins(element, element.x, self.y + dy):
+            for net, box in element_pins(element, element.x, self.y):
                 leaf.attach(self, net, box, element)
         self.draw_tap(leaf)
 

@@ -16,11 +16,11 @@ Every leaf is a stack of horizontal rows, with a routing channel under each row:
 - A net that reaches more than one channel, and every port but TXP and TXN, has a vertical Metal3 trunk on the right of the leaf. VDD and VSS trunks are 1.2 um wide and the others 0.6 um.
 - Resistors lie along x in a row of their own, and MIM capacitors sit in the top row with both plates brought down to Metal3 under the capacitor.
 
-Port labels are text on the metal's own layer with datatype 25, on the port's trunk (Metal3, 30/25) or on its track (Metal2, 10/25).
+Port labels are text on the metal's own layer with datatype 25, on the port's trunk (Metal3, 30/25) or on its track (Metal2, 10/25). slvs_tx_driver keeps the rows and the gate bars but routes its stripes over the rows and has no trunks (see below).
 
 | Leaf | Size (um) | Area (um2) | Devices | Fingers drawn | Dummy fingers |
 |---|---|---|---|---|---|
-| slvs_tx_driver | 167.9 x 59.5 | 9993 | 12 MOS, 2 rsil | 429 | 10 |
+| slvs_tx_driver | 99.5 x 58.9 | 5857 | 36 MOS, 4 rppd, 2 rsil, 2 rhigh | 451 | 8 |
 | slvs_cmfb_ota | 100.9 x 101.8 | 10264 | 5 MOS, 1 MIM | 41 | 6 |
 | slvs_bias | 161.0 x 123.8 | 19933 | 8 MOS, 2 rppd, 3 MIM | 31 | 12 |
 | slvs_tx_predriver | 34.4 x 41.5 | 1427 | 18 MOS | 20 | 0 |
@@ -29,15 +29,16 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_tx.
 
 ### slvs_tx_driver
 
+The driver is packed more tightly than the other leaves. Its Metal2 runs mostly over the rows themselves: each row carries horizontal lines at fixed heights, several nets end to end at one height, and a stripe, a resistor terminal or a gate bar meets the line of its net through Via1 where the line crosses it. Vertical Metal3 links join the lines and tracks of one net, and the script places each link where Metal3 is free, stretching a line to it when nothing else shares its height. The channels hold only the gate bars that rise into them and the few stripes that drop or rise to a track, so there are no trunks. The nets that carry the link current (top, TXP, TXN, low, sink, VDD and VSS) have 2 um lines and tracks, 4 mA in Metal2, and up to four links of 1 um. Every port is labelled on its line or track (Metal2, 10/25). The script checks the spacing of Metal2 and Metal3 between nets as it draws.
+
 From the bottom, the rows are:
 
-1. The sink, one nmos PCell of 178 fingers (5/0.3 um each) on one diffusion. Eight drain stripes in the middle belong to the replica sink (16 fingers), the other 80 to the main sink (160 fingers), and the end fingers are dummies.
-2. The H-bridge on 5 um fingers. The two upper switches share one diffusion with the top node on every other stripe, TXP on the left half and TXN on the right half. The lower switches stand outside them, mirrored, so TXP and TXN run as mirror images on one shared track. The replica's switches stand at the two ends of the row.
-3. The cascodes, 46 two-finger units at a pitch of 2.7 um.
-4. The bridge source, 46 two-finger units at the same pitch, each under its cascode.
-5. The replica load, two rsil bars end to end with VCMS between them. Their length comes from `REPLICA_LOAD_LENGTH` in the script.
+1. The sink row. The sink is one nmos PCell of 68 fingers (20/0.3 um), whose three middle drain stripes are the replica sink (6 fingers) and whose end fingers are dummies. Beside it lie the two degeneration rppd (20 um wide, turned so that their terminals stand upright), then a stack of the two replica rsil bars (1/33 um) under the two rhigh (6.4/0.96 um) and the replica's two degeneration rppd. The sizes of the replica load come from `REPLICA_RSIL_WIDTH` and `REPLICA_RHIGH_WIDTH` in the script, and the heights of its lines follow from them.
+2. The bridge row on 5 um fingers. The two upper switches share one diffusion with the top node on every other stripe, TXP on the left half and TXN on the right half, and their top stripes rise to the 2 um top track above. The lower switches stand outside them, mirrored, so TXP and TXN share one line. Then come the degeneration switches on one diffusion (DRV0 to deg1, then DRV1 and drv3 straight to low), the replica's lower switch, degeneration switches and upper switch, and the NMOS of the segment select and of the DRV 3 decode.
+3. The cascode row (6/0.3 um fingers). Main units of one run share their top stripes, each replica unit group stands on a diffusion of its own with rep_top on its outer stripes, and a dummy unit stands at each end. The decode PMOS stand at the right end, where their stripes and gates meet Metal2 lines over the row.
+4. The source row, one pmos PCell of 112 fingers (6/0.5 um). Every unit has its mid stripe between two VDD stripes that it shares with its neighbours, and the end fingers are dummies. The VDD line over this row feeds the sources.
 
-In rows 3 and 4 the replica's four units sit at positions 6, 17, 28 and 39 of the 44 active units, so that their centroid is the row's centre, with a dummy unit at each end.
+The 55 cascoded units stand in the same order in rows 3 and 4. The order is mirrored about the replica's DRV0 unit in the middle, the main units of the three segments (20, 10 and 20) alternate evenly in each half, and the replica's DRV1 and always-on units stand side by side at the middle of each half. Every segment of the main bridge and of the replica therefore has its centroid at the row's centre. The six mid nets (src_a, src_b, src_c, rep_a, rep_b and rep_c) have a line over each of the two rows, joined by three links for each main segment and one for each replica segment.
 
 ### slvs_cmfb_ota
 
@@ -53,11 +54,11 @@ Two rows of single PCells, NMOS below and PMOS above, in signal order: the pass 
 
 ## Dummies
 
-A dummy has its gate, source and drain on its rail: a PMOS dummy entirely on VDD and an NMOS dummy entirely on VSS. Its gate bar is tied down to its outer stripe in Metal1. LVS drops such shorted devices, so the layout and schematic device counts agree: 24 devices and ports in slvs_tx_driver, 12 in slvs_cmfb_ota and 19 in slvs_bias, with the dummy fingers present in Magic's flat netlist and absent from the matched one.
+A dummy has its gate, source and drain on its rail: a PMOS dummy entirely on VDD and an NMOS dummy entirely on VSS. Its gate bar is tied down to its outer stripe in Metal1. LVS drops such shorted devices, so the layout and schematic device counts agree: 56 devices and ports in slvs_tx_driver, 12 in slvs_cmfb_ota and 19 in slvs_bias, with the dummy fingers present in Magic's flat netlist and absent from the matched one.
 
 ## Schematic changes
 
-The cparasitic wire loads of slvs_bias, slvs_tx_predriver and slvs_tx_driver were removed, because extraction gives the wiring capacitance and LVS would refuse them. Every w, l and ng is unchanged, and ng equals the fingers drawn.
+The cparasitic wire loads of slvs_bias, slvs_tx_predriver and slvs_tx_driver were removed, because extraction gives the wiring capacitance and LVS would refuse them. Every w and l is unchanged, and ng equals the fingers drawn. The driver's sink and replica sink are drawn on 20 um fingers, so their ng is 60 and 6, and the as, ad, ps and pd of every driver device are those of the drawing, read from its folded extraction.
 
 The PBIAS filter is `rppd w=0.5u l=65.18u b=2`, the PCell's own segment length and bend count. The kit's model gives it an effective length of 196.99 um against 197 um for the straight bar. Magic extracts it as one straight rppd of 197.9 um, which is 0.5% more resistance in a simulation of the extracted netlist.
 
@@ -74,19 +75,31 @@ The tx_dc bench on the leaves as drawn, extracted and folded by `make extracted`
 
 | Corner | vod_mv | vcm_v |
 |---|---|---|
-| tt | 209.3 | 0.212 |
-| ss_cold | 200.6 | 0.218 |
-| ss_hot | 201.7 | 0.188 |
-| ff_hot | 216.2 | 0.193 |
+| tt | 209.2 | 0.218 |
+| ss_cold | 200.6 | 0.213 |
+| ss_hot | 201.7 | 0.213 |
+| ff_hot | 216.0 | 0.219 |
 
-The schematic without wire loads gives 209.3 mV and 0.212 V at tt (`--schematic`).
+The schematic gives 209.2 mV and 0.218 V at tt (`--schematic`). The common mode is the higher of the two polarities.
+
+The drive benches ran on the same extracted driver through `signoff sim signoff/monlvs.toml BENCH --corner CORNER`, and on the schematic with `--schematic`:
+
+| Bench | Corner | Figure | Extracted | Schematic |
+|---|---|---|---|---|
+| tx_drive | ss_hot | vod_drv_error_pct | 0.88 to 1.39 | 0.88 to 1.47 |
+| tx_drive | ss_hot | vod_ratio_error_pct | -0.52 to -0.01 | -0.61 to -0.01 |
+| tx_drive | ss_hot | vcm_drv_v | 0.212 to 0.220 | 0.212 to 0.220 |
+| tx_drive | ss_hot | sink_drain_drv_mv | 47.8 to 56.2 | 47.8 to 56.3 |
+| tx_loop at drv = 0 | ff_hot | phase_margin_deg | 83.2 | 83.4 |
+| tx_loop at drv = 0 | ff_hot | loop_gain_db | 27.3 | 27.3 |
 
 ## Faults
 
-Two patches plant a slip in the drawn driver:
+Three patches plant a slip in the drawn driver:
 
-- `tests/faults/replica_load_scale.patch` shortens both replica rsil bars to 6.5 um (2 x 50 ohm) in the schematic and in the layout script alike. LVS still matches, and tx_dc at tt on the drawn leaves reads a common mode of 0.30 V, beyond the 0.25 V of tx_vcm.
-- `tests/faults/replica_finger_open.patch` draws the first replica source unit without the drop from its left source stripe, so one finger of xrep_src has a floating source. It is built with `make layout`, and LVS fails with five PMOS in the layout against four in the schematic (parallel ones counted as one) and 19 nets against 18. DRC stays clean.
+- `tests/faults/replica_load_scale.patch` makes each side of the replica load one termination leg (rsil 10/33 um and rhigh 64/0.96 um) in the schematic and, through `REPLICA_RSIL_WIDTH` and `REPLICA_RHIGH_WIDTH`, in the layout script alike. LVS still matches, and tx_dc at tt on the drawn leaves reads a common mode of 0.31 V, beyond the 0.25 V of tx_vcm.
+- `tests/faults/replica_finger_open.patch` leaves out the Via1 between the VDD line and the source stripe left of the first replica unit, so one finger of xrep_src_c and the main finger beside it have a floating source. It is built with `make layout`, and LVS fails with 19 PMOS in the layout against 17 in the schematic (parallel ones counted as one) and 36 nets against 35. DRC stays clean.
+- `tests/faults/replica_drive_segment_missing.patch` leaves the replica's DRV1 segment (xrep_src_c and xrep_cas_c) out of the schematic and its two units out of the layout script. DRC and LVS pass with it applied, but the replica no longer copies the bridge's DRV1 units, and tx_dc at tt on the drawn leaves reads a common mode of 0.53 V and an amplitude of 146 mV at DRV 2. It is not listed as a fault in any configuration.
 
 ## Receiver
 
