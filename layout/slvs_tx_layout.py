@@ -1132,12 +1132,12 @@ def slvs_tx_driver():
         TightChannel(["NGATE"]),
         LineRow("nmos", [lower_p, upper, lower_n, switches, replica_lower, replica_switches, replica_upper,
                          select_n, decode_n], lines=[
-            (0.55, "TXP|TXN|sink|rep_low|rep_p"), (2.85, "low|rep_n|rep_sink"), (4.5, "deg1|rep_deg1|rep_top")],
+            (0.55, "TXP|TXN|sink|rep_low|rep_p"), (2.85, "low|rep_n|rep_sink"), (4.5, "deg1|rep_deg1"), (5.55, "rep_top")],
             align=5.3),
-        TightChannel(["top", "rep_top", "DP|DRV1", "DN|DRV0", "drv3", "and_n", "cas0", "cas1", "PCAS"]),
+        TightChannel(["top", "DP|DRV1", "DN|DRV0", "drv3", "and_n", "cas0", "cas1", "PCAS"]),
         LineRow("pmos", cascodes + [Gap(1.0), logic_p[0], Gap(0.6), logic_p[1], Gap(0.6), logic_p[2]],
                 lines=[(0.95 + 0.65 * k, net) for k, net in enumerate(mids)] +
-                      [(0.8, "cas0|and_n|cas1|drv3"), (1.41, "DRV0|DRV1"), (2.41, "and_n")]),
+                      [(5.0, "rep_top"), (0.8, "cas0|and_n|cas1|drv3"), (1.41, "DRV0|DRV1"), (2.41, "and_n")]),
         TightChannel(["PCAS", "cas0", "cas1"]),
         LineRow("pmos", [source], lines=[(0.22 + 0.65 * k, net) for k, net in enumerate(mids)] + [(5.2, "VDD")]),
         TightChannel(["PBIAS"]),
