@@ -20,7 +20,7 @@ Port labels are text on the metal's own layer with datatype 25, on the port's tr
 
 | Leaf | Size (um) | Area (um2) | Devices | Fingers drawn | Dummy fingers |
 |---|---|---|---|---|---|
-| slvs_tx_driver | 99.5 x 58.9 | 5857 | 36 MOS, 4 rppd, 2 rsil, 2 rhigh | 451 | 8 |
+| slvs_tx_driver | 99.5 x 58.3 | 5798 | 36 MOS, 4 rppd, 2 rsil, 2 rhigh | 451 | 8 |
 | slvs_cmfb_ota | 100.9 x 101.8 | 10264 | 5 MOS, 1 MIM | 41 | 6 |
 | slvs_bias | 161.0 x 123.8 | 19933 | 8 MOS, 2 rppd, 3 MIM | 31 | 12 |
 | slvs_tx_predriver | 34.4 x 41.5 | 1427 | 18 MOS | 20 | 0 |
