@@ -97,7 +97,7 @@ The drive benches ran on the same extracted driver through `signoff sim signoff/
 
 Three patches plant a slip in the drawn driver:
 
-- `tests/faults/replica_load_scale.patch` makes each side of the replica load one termination leg (rsil 10/33 um and rhigh 64/0.96 um) in the schematic and, through `REPLICA_RSIL_WIDTH` and `REPLICA_RHIGH_WIDTH`, in the layout script alike. LVS still matches, and tx_dc at tt on the drawn leaves reads a common mode of 0.305 V, beyond the 0.25 V of tx_vcm, and the fault run of signoff/monlvs.toml found 0.295 to 0.313 V at the four corners.
+- `tests/faults/replica_load_scale.patch` makes each side of the replica load one termination leg (rsil 10/33 um and rhigh 64/0.96 um) in the schematic and, through `REPLICA_RSIL_WIDTH` and `REPLICA_RHIGH_WIDTH`, in the layout script alike. LVS still matches, and tx_dc at tt on the drawn leaves reads a common mode of 0.305 V, beyond the 0.25 V of tx_vcm.
 - `tests/faults/replica_finger_open.patch` leaves out the Via1 between the VDD line and the source stripe left of the first replica unit, so one finger of xrep_src_c and the main finger beside it have a floating source. It is built with `make layout`, and LVS fails with 19 PMOS in the layout against 17 in the schematic (parallel ones counted as one) and 36 nets against 35. DRC stays clean.
 - `tests/faults/replica_drive_segment_missing.patch` leaves the replica's DRV1 segment (xrep_src_c and xrep_cas_c) out of the schematic and its two units out of the layout script. DRC and LVS pass with it applied, but the replica no longer copies the bridge's DRV1 units, and tx_dc at tt on the drawn leaves reads a common mode of 0.53 V and an amplitude of 147 mV at DRV 2. It is not listed as a fault in any configuration.
 
