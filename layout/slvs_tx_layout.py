@@ -1130,6 +1130,8 @@ def slvs_tx_driver():
             (lambda: level(load, 2), "rep_pm|VCMS|rep_nm|rep_sink|rep_low|rep_deg1", load),
             (5.0, "VSS"), (8.0, "low"), (10.5, "rep_sink"), (12.5, "deg1"), (15.5, "sink")]),
         TightChannel(["NGATE"]),
+
+        # The bridge row ends with the cascode row above, so the decode NMOS stand under the PMOS.
         LineRow("nmos", [lower_p, upper, lower_n, switches, replica_lower, replica_switches, replica_upper,
                          select_n, decode_n], lines=[
             (0.55, "TXP|TXN|sink|rep_low|rep_p"), (2.85, "low|rep_n|rep_sink"), (4.5, "deg1|rep_deg1"), (5.55, "rep_top")],
