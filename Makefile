@@ -22,9 +22,11 @@ $(BUILD)/slvs_bist.vvp: $(RTL_SOURCES)
 TX_LEAVES := slvs_bias slvs_tx_predriver slvs_tx_driver slvs_cmfb_ota
 RX_LEAVES := slvs_rx_term slvs_loopback slvs_rx_comp slvs_rx_buffer
 DRAWN_LEAVES := $(TX_LEAVES) $(RX_LEAVES)
-KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
+# The kit's PCell loader writes its scratch files into TMPDIR, so each build keeps its own
+KLAYOUT_RUN := TMPDIR=$(abspath $(BUILD))/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
 
 layout:
+	@mkdir -p $(BUILD)/tmp
 	$(KLAYOUT_RUN) layout/slvs_tx_layout.py $(BUILD)/gds $(TX_LEAVES)
 	$(KLAYOUT_RUN) layout/slvs_rx_layout.py $(BUILD)/gds $(RX_LEAVES)
 
