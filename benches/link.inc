@@ -2,16 +2,15 @@
 * The deck sets ui and rx_phase, ties LPBK and loads the link pins.
 
 * CLK_RX phase after CLK, one tester setting for each rate and mode
-* With the receiver drawn, RXD crossed 0.87 to 1.50 ns after CLK in loopback and 1.94 to
-* 2.56 ns through the channel over tt, ss_cold, ss_hot and ff_hot at 320 Mb/s, so 0.15 ns sits
-* in the middle of the gap and keeps about 0.7 ns clear of both. At 640 Mb/s the two modes'
-* crossings overlap, so each mode has its own phase. Through the channel the crossings wrap
-* to 0.37 to 1.00 ns; 0.04 ns keeps the 0.6 ns of setup that the checker's flip-flop and the
-* TXD budget of the flow take and leaves 0.33 ns of hold. In loopback (0.87 to 1.50 ns) the
-* same rule gives 0.54 ns.
-.param rx_phase_320=0.15n
-.param rx_phase_640=0.04n
-.param rx_phase_640_loopback=0.54n
+* With the tapered predriver and the whole pair drawn, RXD crossed 0.11 to 0.44 ns after CLK
+* (wrapped) through the channel and 0.62 to 0.96 ns in loopback over tt, ss_cold, ss_hot and
+* ff_hot at 640 Mb/s, so each mode has its own phase in the middle of its gap, 1.06 ns and
+* 0.01 ns, about 0.61 ns from the crossings on both sides. At 320 Mb/s one phase serves both
+* modes: 2.88 ns sits midway between the latest crossing through the channel and the
+* earliest in loopback, about 0.87 ns from each.
+.param rx_phase_320=2.88n
+.param rx_phase_640=1.06n
+.param rx_phase_640_loopback=0.01n
 
 .include $ROOT/benches/supply.inc
 vsupply vdd_source 0 {vdd}

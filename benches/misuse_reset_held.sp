@@ -1,5 +1,5 @@
 * misuse_reset_held: link_channel with RST_N held low past the end of the run
-.param ui=3.125n rx_phase=0.15n
+.param ui=3.125n rx_phase=2.88n
 .include $ROOT/benches/channel.sp
 
 * bench from link.inc, with the release of RST_N moved to 1 us

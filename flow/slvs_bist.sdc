@@ -5,11 +5,11 @@ set clk_period 1.5625
 
 # Clocks
 # Both clocks run at the 640 Mb/s bit period, so the one netlist serves 320 Mb/s
-# too. CLK_RX is the tester's copy of CLK, 0.04 ns late at the pins through the
-# channel at 640 Mb/s (0.54 ns in loopback), modelled as a waveform offset. The
+# too. CLK_RX is the tester's copy of CLK, 1.06 ns late at the pins through the
+# channel at 640 Mb/s (0.01 ns in loopback), modelled as a waveform offset. The
 # two domains share no path inside the block, so any path found between them is
 # a design error and is left timed to show up.
-set rx_phase 0.04
+set rx_phase 1.06
 create_clock -name CLK -period $clk_period [get_ports CLK]
 create_clock -name CLK_RX -period $clk_period \
     -waveform [list $rx_phase [expr {$rx_phase + $clk_period / 2}]] [get_ports CLK_RX]
@@ -45,11 +45,11 @@ set tx_out_min 0.15
 set tx_out_max 0.50
 
 # TXD load
-# The predriver's input inverter has 3 um of gate (2 um PMOS, 1 um NMOS, at
-# 0.13 um), which is 4.6 fF at the 1.52 fF/um that the kit's Liberty gives
-# sg13g2_inv_1 and sg13g2_inv_4. 5 fF more stands for the wire to the
-# transmitter.
-set tx_load 0.010
+# The predriver's input inverter has 6 um of gate (4 um PMOS, 2 um NMOS, at
+# 0.13 um), which is 9.1 fF at the 1.52 fF/um that the kit's Liberty gives
+# sg13g2_inv_1 and sg13g2_inv_4. The drawn predriver adds 7.7 fF of TXD wiring,
+# and 5 fF more stands for the wire to the transmitter.
+set tx_load 0.022
 set_load $tx_load [get_ports TXD]
 set_output_delay -max [expr {$clk_period - $tx_out_max}] -clock CLK \
     -reference_pin $tx_flop_clock [get_ports TXD]
@@ -59,11 +59,11 @@ set_output_delay -min [expr {-$tx_out_min}] -clock CLK \
 # RXD sampling window
 # Margins of RXD around CLK_RX at the checker's input flip-flop, measured in the
 # link_640 and link_loopback_640 transistor benches at their own phases, with the
-# whole pair extracted: 0.601 ns of setup (link_640, ss_hot) and 0.328 ns of hold
+# whole pair extracted: 0.612 ns of setup (link_loopback_640, ss_hot) and 0.609 ns of hold
 # (link_loopback_640, ff_hot) at the least. The 320 Mb/s benches have larger
 # margins on both sides.
-set rx_setup_margin 0.601
-set rx_hold_margin 0.328
+set rx_setup_margin 0.612
+set rx_hold_margin 0.609
 
 # Bench TXD launch
 # The benches launched TXD from an ideal co-simulated flip-flop 85 ps after

@@ -40,10 +40,10 @@ CLK and CLK_RX both have a period of 1.5625 ns. CLK_RX is the tester's copy of C
 | CLK_RX | input | clock, 1.5625 ns, rising 0.04 ns after CLK, 0.1 ns edges |
 | RST_N | input | false path, released through a synchroniser in each domain |
 | RXD | input | 1.285 ns late, 0.074 ns early, from CLK_RX at the input flip-flop's clock pin, 0.1 ns edge |
-| TXD | output | 10 fF, between 0.15 ns and 0.50 ns after CLK at the TXD flip-flop's clock pin |
+| TXD | output | 22 fF, between 0.15 ns and 0.50 ns after CLK at the TXD flip-flop's clock pin |
 | ERR_COUNT[7:0], PASS | output | 20 fF, within one CLK_RX period |
 
-The TXD load is the predriver's input inverter (ip/slvs_tx_predriver.sp). It has 3 um of gate width at 0.13 um length, which is 4.6 fF at the 1.52 fF/um that the kit's Liberty gives sg13g2_inv_1 and sg13g2_inv_4. The other 5 fF stand for the wire to the transmitter.
+The TXD load is the predriver's input inverter (ip/slvs_tx_predriver.sp) and its wiring. The inverter has 6 um of gate width at 0.13 um length, which is 9.1 fF at the 1.52 fF/um that the kit's Liberty gives sg13g2_inv_1 and sg13g2_inv_4. The drawn predriver's TXD net carries 7.7 fF of wiring in its extracted netlist, and the other 5 fF stand for the wire to the transmitter.
 
 ### RXD window
 

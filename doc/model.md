@@ -5,7 +5,7 @@ The model describes each end of the link by a few continuous-time equations in V
 In a deck, each end is one instance with its parameters on the instance line:
 
 ```
-ntx vdd 0 txd txp txn tx_model current=2.09m vcm=0.212 rcm=119 cout=1.67p tau_edge=2p
+ntx vdd 0 txd drv0 drv1 txp txn tx_model current0=1.05m current1=1.57m current2=2.09m current3=2.61m vcm=0.219 rcm=128 cout=1.65p tau_edge=2p
 .model tx_model slvs_tx
 nrx vdd 0 rxp rxn rxd rx_model rterm=93.8 cin=0.745p offset=3.65m vlinear=75.9m tau_stage=620p trip=-0.028 tau_limit=15.6p
 .model rx_model slvs_rx
@@ -17,12 +17,14 @@ nrx vdd 0 rxp rxn rxd rx_model rterm=93.8 cin=0.745p offset=3.65m vlinear=75.9m 
 |---|---|
 | vdd, vss | supply, which sets the TXD threshold only |
 | txd | bit to send, CMOS levels |
+| drv0, drv1 | drive setting DRV[1:0], CMOS levels |
 | txp, txn | link pins |
 
 TXD steers the bridge current through a soft switch and two equal poles:
 
 - s = tanh((V(txd) − V(vdd)/2) / vsmooth)
 - tau_edge · ds1/dt + s1 = s, and tau_edge · ds2/dt + s2 = s1
+- DRV[1:0] is read as two soft bits b0 = (1 + tanh((V(drv0) − V(vdd)/2) / vsmooth))/2 and b1 likewise, and the bridge current is current0 to current3 between them: current = (1 − b1)((1 − b0) current0 + b0 current1) + b1((1 − b0) current2 + b0 current3)
 - current · s2 flows out of txp, through the load, and back into txn
 - (V(txp) + V(txn))/2 − vcm drives a current of that difference over 2 rcm into each pin, which loads the common mode only
 - cout from each pin to vss
@@ -47,7 +49,8 @@ Because x slews between fixed levels at a rate set by the input, the delay grows
 
 | Module | Parameter | Meaning | Taken from |
 |---|---|---|---|
-| slvs_tx | current | bridge current (A) | tx_block: settled differential level into 100 ohm, divided by 100 ohm |
+| slvs_tx | current2 | bridge current at DRV 2 (A) | tx_block: settled differential level into 100 ohm, divided by 100 ohm |
+| slvs_tx | current0, current1, current3 | bridge current at DRV 0, 1 and 3 (A) | tx_level at each setting: the same levels, TXD high and then low |
 | slvs_tx | vcm | common mode (V) | tx_block: mean of both states |
 | slvs_tx | rcm | common-mode output resistance (ohm) | tx_block: rise of the common mode under 100 uA injected at the load's centre |
 | slvs_tx | cout | capacitance of each pin (F) | tx_block: differential admittance at 500 MHz, less the 0.5 pF pad |
@@ -62,11 +65,12 @@ Because x slews between fixed levels at a rate set by the input, the delay grows
 
 ## How the parameters are taken
 
-The bench `model` (benches/model.py) takes the parameters again at every corner from three short block runs of the transistors. Its decks are the templates in benches/model/. The transmitter leaves come from $SIGNOFF_NETLIST, which holds their folded extracted netlists, and the receiver leaves from their schematics. The off loopback gates stand on the pins in both block runs, as they do in monlvs.
+The bench `model` (benches/model.py) takes the parameters again at every corner from short block runs of the transistors. Its decks are the templates in benches/model/. The transmitter leaves come from $SIGNOFF_NETLIST, which holds their folded extracted netlists, and the receiver leaves from their schematics. The off loopback gates stand on the pins in both block runs, as they do in monlvs.
 
 1. tx_block drives slvs_bias and slvs_tx from TXD through a kit buffer into 0.5 pF pads and 2 x 50 ohm. TXD is high for 15 ns, low for 15 ns with 100 uA pushed into the load's centre for the last 4.5 ns, and then toggles eight times. An AC run at 500 MHz gives the pin capacitance.
-2. term_block passes 2 mA of each polarity through slvs_rx_term at reltol 1e-6.
-3. rx_block drives slvs_rx (biased by slvs_bias, RXD loaded by one flip-flop input and 20 fF) with a bridge current around 0.2 V. Three groups of four edges are used: 2 mA with 100 ps edges, 2 mA with 800 ps edges, and 0.6 mA with 100 ps edges. A DC sweep gives the offset, and an AC run at 500 MHz the pin capacitance.
+2. tx_level runs the same transmitter at DRV 0, 1 and 3, TXD high for 15 ns and then low for 15 ns, and gives the bridge current at each setting from the settled levels into 100 ohm. DRV 2's current is tx_block's.
+3. term_block passes 2 mA of each polarity through slvs_rx_term at reltol 1e-6.
+4. rx_block drives slvs_rx (biased by slvs_bias, RXD loaded by one flip-flop input and 20 fF) with a bridge current around 0.2 V. Three groups of four edges are used: 2 mA with 100 ps edges, 2 mA with 800 ps edges, and 0.6 mA with 100 ps edges. A DC sweep gives the offset, and an AC run at 500 MHz the pin capacitance.
 
 The model is then run in the same fixtures without kit devices. The transmitter's pole is fitted to the differential waveform at the pins, aligned on the zero crossings, because the model leaves out the predriver's delay. The receiver's four shape parameters are fitted by Levenberg-Marquardt to the mean rising and falling delay of each group and to the RXD edge. Each fit takes 10 to 40 model runs of about 0.1 s.
 
@@ -77,7 +81,8 @@ Then the same PRBS7 stream of 168 bits at 320 Mb/s, from a 50 ps PWL source thro
 | eye_model_ui | eye width at RXD of the model pair |
 | eye_transistor_ui | eye width at RXD of monlvs |
 | eye_delta_ui | absolute difference of the two, held to 0.1 UI by the row model_eye |
-| model_tx_current_ma, model_tx_vcm_v, model_tx_rcm_ohm, model_tx_cout_ff | transmitter parameters |
+| model_tx_current_ma, model_tx_vcm_v, model_tx_rcm_ohm, model_tx_cout_ff | transmitter parameters at DRV 2 |
+| model_tx_current_drv0_ma to model_tx_current_drv3_ma | bridge current at each DRV setting |
 | model_tx_edge_ps | 20 to 80 percent edge of the transistors at the pins in tx_block |
 | model_rx_rterm_ohm, model_rx_cin_ff, model_rx_offset_mv | receiver parameters |
 | model_rx_delay_ps | mean pin to RXD delay of the transistors for 2 mA and 100 ps edges |
