@@ -17,7 +17,7 @@ During loopback the four link pins must be off the probe card or disconnected by
 
    * - CLK_RX phase
      - Result
-   * - 0.15 ns (the tester setting)
+   * - 0.15 ns (the tester setting before the predriver was tapered)
      - 173 bits, no mismatch, ERR_COUNT 0 and PASS high, but the measurement refuses the run. RXD crosses 105 times for 87 TXD transitions, because the faster comparator follows the lines' reflections through zero, and the differential at the receiver pins never settles before a run ends (22 of 22 runs). The least setup margin is 0.22 ns.
 
 These runs are of the faster comparator, drawn. With the first comparator, a phase of 0.56 ns passed with the same refusal on settling, and 0.3 ns gave 108 errors and PASS low, because the sampling instant fell on RXD's crossings.

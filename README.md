@@ -78,7 +78,7 @@ signoff/pending, which CI prints, lists no open row: every row of the specificat
 
 During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current (doc/crossings.rst). RST_N of the self-test logic must be pulsed after LPBK changes.
 
-The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays. At 320 Mb/s one delay of 0.15 ns serves loopback and a channel alike, and keeps the sampling instant at least 0.7 ns clear of RXD's crossings at every corner. At 640 Mb/s the two modes' crossings overlap, so the delay is 0.04 ns through the channel model and 0.54 ns in loopback, each with at least 0.3 ns of setup and hold at every corner.
+The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays. At 320 Mb/s one delay of 2.88 ns serves loopback and a channel alike, and keeps the sampling instant at least 0.86 ns clear of RXD's crossings at every corner. At 640 Mb/s the two modes' crossings overlap, so the delay is 1.06 ns through the channel model and 0.01 ns in loopback, each with at least 0.6 ns of setup and hold at every corner.
 
 ## Use
 

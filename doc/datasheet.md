@@ -56,13 +56,13 @@ The self-test logic slvs_bist has these ports:
 | IBIAS source resistance | 1 | | | Mohm |
 | DRV[1:0], static | 0 | 2 | 3 | |
 | Bit rate | | 320 | 640 (stretch) | Mb/s |
-| CLK_RX delay after CLK, 320 Mb/s, both modes | | 0.15 | | ns |
-| CLK_RX delay after CLK, 640 Mb/s, through a channel | | 0.04 | | ns |
-| CLK_RX delay after CLK, 640 Mb/s, loopback | | 0.54 | | ns |
+| CLK_RX delay after CLK, 320 Mb/s, both modes | | 2.88 | | ns |
+| CLK_RX delay after CLK, 640 Mb/s, through a channel | | 1.06 | | ns |
+| CLK_RX delay after CLK, 640 Mb/s, loopback | | 0.01 | | ns |
 
 The benches feed VDD through 0.5 ohm and 1 nH with 100 pF of decoupling at the pins, and IBIAS from an NMOS mirror with 1 Mohm and 1.5 pF beside it. The channel model is a pad of 0.5 pF, a 1.5 nH bond wire and 0.3 pF of package at each end of a 15 cm, 50 ohm trace of 1 ns.
 
-The checker samples RXD on the rising edge of CLK_RX. At 320 Mb/s one setting, 0.15 ns, serves both modes and keeps the sampling instant at least 0.7 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes overlap, because the channel's flight time of about 1.1 ns moves them by most of a bit, so you must set CLK_RX to 0.04 ns through a channel like the model's and to 0.54 ns in loopback. Each setting keeps at least 0.3 ns of setup and hold at every corner (link_margin rows). For another channel, set CLK_RX so that the sampling instant falls 0.6 ns after the latest RXD crossing, because the checker's input flip-flop and the TXD output budget take about 0.57 ns of setup.
+The checker samples RXD on the rising edge of CLK_RX. At 320 Mb/s one setting, 2.88 ns, serves both modes and keeps the sampling instant at least 0.86 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes overlap, because the channel's flight time of about 1.1 ns moves them by most of a bit, so you must set CLK_RX to 1.06 ns through a channel like the model's and to 0.01 ns in loopback. Each setting keeps at least 0.3 ns of setup and hold at every corner (link_margin rows). For another channel, set CLK_RX so that the sampling instant falls 0.6 ns after the latest RXD crossing, because the checker's input flip-flop and the TXD output budget take about 0.57 ns of setup.
 
 VREF is one cascoded unit of IBIAS into 4 kohm of rppd, so the output common mode follows IBIAS, and Vod follows it as well because the bridge current is 40 units of IBIAS. Both stay in their windows at every corner for IBIAS from 40 to 55 uA. At 60 uA Vod exceeds 250 mV at ff_hot and the common mode exceeds 0.25 V at tt and ss_cold, and currents below 40 uA were not run. If you make IBIAS on the same die as a bandgap voltage across an rppd resistor, the resistor's spread cancels in VREF, which then follows the bandgap voltage alone. The figures below come from the `make ibias-sweep` run of 2026-12-23 on the extracted transmitter, recorded in doc/ibias-sweep-runs.rst.
 
@@ -216,7 +216,7 @@ A digital-only tester runs the test with these pin states:
 | LPBK | high |
 | TXD of the pair | driven by TXD of slvs_bist |
 | CLK | 320 MHz (or 640 MHz) |
-| CLK_RX | CLK delayed by 0.15 ns at 320 Mb/s, or by 0.54 ns at 640 Mb/s in loopback |
+| CLK_RX | CLK delayed by 2.88 ns at 320 Mb/s, or by 0.01 ns at 640 Mb/s in loopback |
 
 The link pins must stay off the probe card, because a 50 ohm tester line on each pin takes most of the transmitter's current and the looped-back level falls to about a quarter (see the crossings notes, section on the probed-pin loopback).
 

@@ -32,14 +32,14 @@ The 5 percent derate (set_timing_derate -early 0.95 and -late 1.05) is part of t
 
 ## Constraints
 
-CLK and CLK_RX both have a period of 1.5625 ns. CLK_RX is the tester's copy of CLK delayed by 0.04 ns at the pins through the channel at 640 Mb/s (0.54 ns in loopback), which is modelled as a waveform offset on a clock of its own (rising at 0.04 ns). The offset does not change any timed path, because the two domains share none. The two domains share no path inside the block, and the clocks are left related, so that a crossing added by mistake would be timed and show up. The period is written as `set clk_period 1.5625`, because the platform reads ABC's clock period from that line alone.
+CLK and CLK_RX both have a period of 1.5625 ns. CLK_RX is the tester's copy of CLK delayed by 1.06 ns at the pins through the channel at 640 Mb/s (0.01 ns in loopback), which is modelled as a waveform offset on a clock of its own (rising at 1.06 ns). The offset does not change any timed path, because the two domains share none. The two domains share no path inside the block, and the clocks are left related, so that a crossing added by mistake would be timed and show up. The period is written as `set clk_period 1.5625`, because the platform reads ABC's clock period from that line alone.
 
 | Port | Direction | Constraint |
 |---|---|---|
 | CLK | input | clock, 1.5625 ns, 0.1 ns edges |
-| CLK_RX | input | clock, 1.5625 ns, rising 0.04 ns after CLK, 0.1 ns edges |
+| CLK_RX | input | clock, 1.5625 ns, rising 1.06 ns after CLK, 0.1 ns edges |
 | RST_N | input | false path, released through a synchroniser in each domain |
-| RXD | input | 1.285 ns late, 0.074 ns early, from CLK_RX at the input flip-flop's clock pin, 0.1 ns edge |
+| RXD | input | 1.2605 ns late, 0.624 ns early, from CLK_RX at the input flip-flop's clock pin, 0.1 ns edge |
 | TXD | output | 22 fF, between 0.15 ns and 0.50 ns after CLK at the TXD flip-flop's clock pin |
 | ERR_COUNT[7:0], PASS | output | 20 fF, within one CLK_RX period |
 
@@ -47,14 +47,14 @@ The TXD load is the predriver's input inverter (ip/slvs_tx_predriver.sp) and its
 
 ### RXD window
 
-The RXD delays come from the sampling margins that the link benches measured around the CLK_RX edge at the checker's input flip-flop, with the whole pair extracted. The smallest at 640 Mb/s, each mode at its own phase, are 0.601 ns of setup (link_640, ss_hot) and 0.328 ns of hold (link_loopback_640, ff_hot). The 320 Mb/s benches have larger margins on both sides (at least 0.71 ns each), so the 640 Mb/s window covers them.
+The RXD delays come from the sampling margins that the link benches measured around the CLK_RX edge at the checker's input flip-flop, with the whole pair extracted. The smallest at 640 Mb/s, each mode at its own phase, are 0.612 ns of setup (link_loopback_640, ss_hot) and 0.609 ns of hold (link_loopback_640, ff_hot). The 320 Mb/s benches have larger margins on both sides (at least 0.86 ns each), so the 640 Mb/s window covers them.
 
 The benches launched TXD from an ideal co-simulated flip-flop, 85 ps after their buffered CLK (bridge, co-simulation delay and half the DAC ramp), then through an sg13g2_buf_2 into the predriver. That buffer takes about 0.105 ns at the slow corner and 0.05 ns at the fast one, so the bench's launch is 0.19 ns and 0.135 ns. On the die TXD leaves its flip-flop through the clock-to-output delay instead, which the TXD output delays hold between 0.15 ns and 0.50 ns. RXD moves one for one with the TXD launch, so the difference is added to both RXD delays:
 
 | Delay | Value |
 |---|---|
-| RXD late | 1.5625 − 0.601 + 0.50 − 0.19 = 1.2715 ns |
-| RXD early | 0.328 + 0.15 − 0.135 = 0.343 ns |
+| RXD late | 1.5625 − 0.612 + 0.50 − 0.19 = 1.2605 ns |
+| RXD early | 0.609 + 0.15 − 0.135 = 0.624 ns |
 
 Both delays are given from the clock pins of the two flip-flops (-reference_pin), so that the clock trees drop out of the link's budget as they do on the die. An input delay from the ideal CLK_RX edge would instead count the CLK_RX tree (about 0.4 ns at the slow corner) on the capture side only, and a delay of 0 there once made the flow insert a 0.6 ns hold buffer on RXD. The constraints take the CLK tree to match the CLK_RX tree, as the benches' clock buffers matched. In an earlier run CLK_RX reached the input flip-flop 0.06 to 0.10 ns after CLK reached the TXD flip-flop at the slow corner and about 0.04 ns after at the fast corner. That difference adds to the RXD setup slack and takes the same from the RXD hold slack. Check both latencies again after a change of floorplan.
 

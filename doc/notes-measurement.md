@@ -117,7 +117,7 @@ A level is between the logic levels when it lies above 0.2 vdd and below 0.8 vdd
 
 ## Link runs
 
-The link decks sample at the CLK_RX phases of benches/link.inc: 0.15 ns after CLK at 320 Mb/s in both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback. These figures come from the clean-clone CI run that the README's results were taken from, with every analog leaf simulated from its folded extracted netlist. Every run compared 173 bits (175 at 640 Mb/s) with zero errors and PASS high.
+The link decks sample at the CLK_RX phases of benches/link.inc: 2.88 ns after CLK at 320 Mb/s in both modes, and at 640 Mb/s 1.06 ns through the channel and 0.01 ns in loopback. These figures come from the clean-clone CI run that the README's results were taken from, with every analog leaf simulated from its folded extracted netlist. Every run compared 173 bits (175 at 640 Mb/s) with zero errors and PASS high.
 
 | Bench | Corner | latency_bits | setup_margin_ns | hold_margin_ns | eye_width_ui |
 |---|---|---|---|---|---|
@@ -147,11 +147,11 @@ The link decks sample at the CLK_RX phases of benches/link.inc: 0.15 ns after CL
 
 These levels are from link_channel with the receiver termination of rsil and rhigh in series.
 
-At 320 Mb/s the phase sits in the middle of the eye that loopback and the channel leave together, and it keeps about 0.7 ns clear of RXD's crossings on both sides. At 640 Mb/s no phase serves both modes, because loopback crosses 0.87 to 1.50 ns after CLK and the channel 0.37 to 1.00 ns after CLK modulo the UI, and the two ranges overlap. Each mode has its own bench at 640 Mb/s (link_640 and link_loopback_640) and its own phase. Each phase is placed 0.6 ns after the latest crossing of its mode, because the flow's RXD window needs about 0.58 ns of setup, and what is left of the gap, about 0.33 ns, is the hold margin.
+At 320 Mb/s the phase sits in the middle of the eye that loopback and the channel leave together, and it keeps about 0.87 ns clear of RXD's crossings on both sides. At 640 Mb/s no phase serves both modes, because loopback crosses 0.62 to 0.96 ns after CLK and the channel 0.11 to 0.44 ns after CLK modulo the UI, which is too close for one phase to keep 0.6 ns from both. Each mode has its own bench at 640 Mb/s (link_640 and link_loopback_640) and its own phase, midway in its mode's gap, about 0.61 ns from the crossings on both sides. The flow's RXD window needs about 0.58 ns of that as setup.
 
 ### Phase moved with the extracted transmitter
 
-The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes. It was, when the faster comparator came in: RXD then crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to 2.59 ns through the channel, and at 0.56 ns link_640 sampled on the crossings at tt (49 errors). The settings are now 0.15 ns at 320 Mb/s for both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback, where the two modes' crossings overlap. They were first set at 0.17, 0.06 and 0.57 ns on the schematic receiver, and moved once the drawn receiver, about 20 ps faster, left 0.298 ns of hold in loopback at 640 Mb/s and ff_hot.
+The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes. It was, when the faster comparator came in: RXD then crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to 2.59 ns through the channel, and at 0.56 ns link_640 sampled on the crossings at tt (49 errors). The settings are now 0.15 ns at 320 Mb/s for both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback, where the two modes' crossings overlap. They were first set at 0.17, 0.06 and 0.57 ns on the schematic receiver, and moved once the drawn receiver, about 20 ps faster, left 0.298 ns of hold in loopback at 640 Mb/s and ff_hot. The tapered predriver then made RXD about 0.13 ns earlier and narrowed its spread over the corners, so at the old settings link_640 kept only 0.070 ns of hold at ff_hot. The crossings were read again on the drawn pair: 0.11 to 0.44 ns after CLK (wrapped) through the channel and 0.62 to 0.96 ns in loopback at 640 Mb/s. The settings are now 2.88 ns at 320 Mb/s, midway between the two modes' crossings, and 1.06 ns and 0.01 ns at 640 Mb/s, each midway in its mode's gap.
 
 ## Reusing the eye
 
