@@ -86,9 +86,15 @@ def parse_figures(text):
     return figures
 
 
-def read_figures(folder, bench):
-    """Figures of the one run of a bench in its signoff sim folder."""
+def read_figures(folder, bench, corner=None):
+    """Figures of the one run of a bench in its signoff sim folder.
+
+    A bench whose rows set parameters (at) also runs at each of them, in folders named after
+    the corner and the setting, so the run in the folder named after the corner alone is taken.
+    """
     logs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    if len(logs) > 1 and corner is not None:
+        logs = [log for log in logs if log.parent.name == corner] or logs
     if len(logs) != 1:
         raise RunError(f"{len(logs)} run logs of {bench} in {folder}")
     return parse_figures(logs[0].read_text(errors="replace"))
@@ -182,7 +188,7 @@ def command(bench, corner, drive=None):
             "--out", f"{OUT}/{run_name(bench, corner, drive)}", *OPTIONS.get(bench, [])]
 
 
-def run_sim(arguments, folder, bench, label, progress, total):
+def run_sim(arguments, folder, bench, label, progress, total, corner=None):
     """Run one signoff sim of a bench into its folder and read its figures."""
     start = time.monotonic()
     result = {"command": " ".join(arguments)}
@@ -196,7 +202,7 @@ def run_sim(arguments, folder, bench, label, progress, total):
         result["missed"] = MISSED.findall(process.stdout)
         if process.returncode != 0 and (process.returncode != 1 or not result["missed"]):
             raise RunError(f"signoff sim exited with {process.returncode}")
-        result["figures"] = read_figures(folder, bench)
+        result["figures"] = read_figures(folder, bench, corner)
     except subprocess.TimeoutExpired:
         result["error"] = f"no result within {TIMEOUT_S} s"
     except OSError as error:
@@ -217,8 +223,9 @@ def run_one(job, progress, total):
     bench, corner, drive = job
     result = {"bench": bench, "corner": corner, "drive": drive}
     label = corner if drive is None else f"{corner}, DRV {drive}"
+    run = corner if drive is None else None
     result.update(run_sim(command(bench, corner, drive), ROOT / OUT / run_name(bench, corner, drive),
-                          bench, label, progress, total))
+                          bench, label, progress, total, run))
     return result
 
 

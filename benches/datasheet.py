@@ -307,7 +307,7 @@ def main(argv=None):
         "# Datasheet runs",
         "",
         "These figures come from the runs that drew the datasheet's curves, made by `make datasheet`"
-        " with `signoff sim` on the extracted transmitter and the schematic receiver.",
+        " with `signoff sim` on the extracted pair.",
         "",
         "| Corner | Vod (mV) | Common mode (V) | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) "
         "| at (MHz) | Loop gain (dB) | Unity gain (MHz) | Phase margin (degree) | Comparator gain (dB) "

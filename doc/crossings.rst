@@ -7,6 +7,8 @@ Two crossings failed on the first run, both in the transmitter's replica common-
 
 The crossings were run again once the faster comparator was drawn, with rx_tran added to the receiver's benches. Every gating receiver row holds at every crossing: the tail margin is at least 73.0 mV (ss, bcs, 1.08 V, 0 C), the termination 75.9 to 114.0 ohm, and the rising less falling delay within 29 ps (sf, 1.08 V, 0 C). The pin to RXD delay misses its 300 ps stretch row at eight of the ten crossings, at 326 to 399 ps, as it does at the CI corners (see the receiver notes).
 
+They were run again with programmable drive, the tapered predriver and the packed transmitter, and this time the transmitter's benches also ran at DRV 0 and 3, with tx_drive added at DRV 2. Every gating row held at every crossing and setting. At DRV 0 and 3 the least phase margin was 66.1 degrees (ff, wcs, 1.32 V, 0 C, DRV 0), the least loop gain 26.7 dB (ff, bcs, 1.08 V, 100 C, DRV 0), and the common mode 0.195 to 0.235 V. Vod stayed within 25 percent of (2 + DRV) x 50 mV: 100.4 to 108.7 mV at DRV 0 and 250.6 to 271.9 mV at DRV 3. No new row was needed, because nothing failed beyond the two crossings that signoff/cm_loop_crossings.toml already holds, which now also run at every DRV setting.
+
 Loopback with probed link pins
 ------------------------------
 

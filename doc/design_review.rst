@@ -115,8 +115,8 @@ The plan was reviewed before design work by reading and hand calculation against
    * - DR21
      - TXD to the pins took 512 to 825 ps against the predriver's 150 ps, through a deliberately weak last stage.
      - minor
-     - Left to the work on the transmitter's modes, which tapers the predriver and adds the tx_delay row.
-     - The work on the modes (tx_delay at every corner).
+     - The predriver is an input inverter and two chains of plain inverters (three stages to DP, two to DN) tapering into the bridge gates, with identical 48/16 um last stages whose 3:1 ratio sets the DP and DN crossing near 0.68 VDD. Extracted, TXD to the pins takes 131 to 283 ps and the rising less falling delay is within 2.5 ps. CLK_RX was centred again on the faster transmitter: 2.88 ns at 320 Mb/s, and 1.06 and 0.01 ns at 640 Mb/s through the channel and in loopback.
+     - tx_delay at every corner (rows tx_delay and tx_delay_skew), and the link_margin rows.
    * - DR22
      - The common mode follows IBIAS (0.262 V at ss_cold for 20 percent more), and the datasheet gave no IBIAS range.
      - minor
@@ -125,18 +125,18 @@ The plan was reviewed before design work by reading and hand calculation against
    * - DR23
      - The transmitter's spread-out MIMs make it 41,617 um2, against 22,500 um2 for the reference readout ASIC's transmitter.
      - minor
-     - Left to the work on the transmitter's modes, which places the MIMs over the devices and packs the leaves.
-     - The work on the modes (CELL.area_um2 of each drawn leaf).
+     - The MIMs of slvs_bias and slvs_cmfb_ota lie over their own rows, their bottom plates on a supply, and the driver and predriver are packed. The four leaves take 21,573 um2: 5,798 for the driver, 5,470 for the OTA, 9,566 for the bias and 739 for the predriver.
+     - CELL.area_um2 of each drawn leaf in the sign-off table, and DRC and LVS of every leaf with the layout faults.
    * - DR24
      - At DRV 3 and ss_hot the replica path needs more than VREF, and the loop cannot close.
      - blocker
-     - Left to the work on the transmitter's modes: wider lower switches and an rsil and rhigh replica load.
-     - The work on the modes (cm_loop_pm_drv, cm_loop_gain_drv and sink_drain_drv).
+     - The lower switches and their replica are 2.5 times wider (100 and 10 um), the replica load is rsil and rhigh in series as the termination, and the sink is 1200/0.3 um for 4 mA. Extracted, at DRV 3 and ss_hot the loop gain is 32.8 dB, the phase margin 87.9 degrees and the sink's drain 47.8 mV.
+     - cm_loop_pm_drv, cm_loop_gain_drv and sink_drain_drv at the four corners, and the first two at the two crossings of ``signoff/cm_loop_crossings.toml``.
    * - DR25
      - At DRV 0 and 1 the sink leaves triode and the phase margin falls to about 25 degrees at ff, wcs, 1.32 V, 0 C.
      - blocker
-     - Left to the work on the transmitter's modes, which holds the sink's operating point at every setting.
-     - The work on the modes (the same rows, also at the two crossings).
+     - A DRV-selected degeneration between the lower switches and the sink (90, 40, 11 and 3 ohm at DRV 0 to 3, ten times that in the replica) holds the sink's drain at 48 to 73 mV at every setting. Extracted, the least phase margin is 72.0 degrees (ss_cold, DRV 0) at the four corners and 64.5 degrees (ff, wcs, 1.32 V, 0 C, DRV 2) at the crossings.
+     - The same rows, and ``make crossings`` with the transmitter's benches at DRV 0 and 3 (``doc/crossings-runs.rst``).
    * - DR26
      - rx_cm read the comparator's tail devices by instance name, which extraction renumbers and folding merges.
      - major

@@ -286,3 +286,13 @@ def test_document_flags_a_miss_at_a_drive(tmp_path):
     assert any(miss.startswith("tx_vod_drv at ff_wcs_cold, DRV 3: 160") for miss in misses)
     assert any("tx_loop at ff_wcs_cold, DRV 0 did not run" in miss for miss in misses)
     assert not any(miss.startswith("tx_vcm_drv") for miss in misses)
+
+
+def test_corner_run_is_taken_beside_its_settings(tmp_path):
+    for run in ("ff_cold", "ff_cold_drv_0", "ff_cold_drv_3"):
+        folder = tmp_path / "spec" / "tx_loop" / run
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "crossings_clean.log", folder / "run.log")
+    assert crossings.read_figures(tmp_path, "tx_loop", "ff_cold")["vod_mv"] == [209.247, 195.5]
+    with pytest.raises(crossings.RunError):
+        crossings.read_figures(tmp_path, "tx_loop")

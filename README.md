@@ -15,7 +15,9 @@ Monlvs is an SLVS transmitter and receiver pair for chip-to-chip links, in IHP S
  CLK, CLK_RX, RST_N --> slvs_bist: PRBS7 generator --> TXD, RXD --> checker --> ERR_COUNT[7:0], PASS
 ```
 
-The bridge's PMOS source is cascoded, and its gate line is held to VDD by 6.2 pF of MIM behind 100 kohm of rppd, so supply ripple reaches neither the source's gate-source voltage nor its drain. A 1/10 replica of the bridge with a 2 x 500 ohm rsil load sets the common mode through a PMOS-input OTA against VREF, one cascoded unit of 50 uA into 4 kohm.
+The bridge's PMOS source is cascoded, and its gate line is held to VDD by 6.2 pF of MIM behind 100 kohm of rppd, so supply ripple reaches neither the source's gate-source voltage nor its drain. DRV[1:0] switches segments of the source at their cascode gates and sets the bridge current to (2 + DRV) x 0.5 mA, so you can trade amplitude for power on a short link or add margin on a long one. A 1/10 replica of the bridge, split into the same segments, with a load of rsil and rhigh in series (about 470 ohm a side), sets the common mode through a PMOS-input OTA against VREF, one cascoded unit of 50 uA into 4 kohm.
+
+The transmitter's four drawn leaves take 21,573 um2 (slvs_tx_driver 5,798, slvs_cmfb_ota 5,470, slvs_bias 9,566 and slvs_tx_predriver 739, signoff's CELL.area_um2), against 22,500 um2 for the transmitter of the reference readout ASIC, because the MIMs lie over the devices.
 
 ## Results
 

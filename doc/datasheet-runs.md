@@ -2,18 +2,42 @@
 
 # Datasheet runs
 
-These figures come from the runs that drew the datasheet's curves, made by `make datasheet` with `signoff sim` on the extracted transmitter and the schematic receiver.
+These figures come from the runs that drew the datasheet's curves, made by `make datasheet` with `signoff sim` on the extracted pair.
 
 | Corner | Vod (mV) | Common mode (V) | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) | at (MHz) | Loop gain (dB) | Unity gain (MHz) | Phase margin (degree) | Comparator gain (dB) | Comparator bandwidth (MHz) | Input noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 209.3 to 209.3 | 0.212 to 0.212 | 28.01 | 15.93 | 1000 | 42.3 | 5.248 | 78.46 | 22.7 | 175.2 | 183.4 |
-| ss_cold | 200.6 to 200.6 | 0.218 to 0.218 | 26.79 | 13.74 | 1000 | 45.16 | 6.57 | 75.43 | 22.62 | 215 | 189.8 |
-| ss_hot | 201.7 to 201.7 | 0.188 to 0.188 | 25.68 | 13.1 | 1000 | 26.9 | 0.7126 | 90.71 | 21.61 | 167.6 | 229.1 |
-| ff_hot | 216.2 to 216.2 | 0.193 to 0.193 | 28.79 | 15.31 | 1000 | 30.18 | 1.394 | 88.32 | 22.33 | 184.7 | 206.2 |
+| tt | 209.2 to 209.2 | 0.218 to 0.218 | 30.16 | 15.49 | 1000 | 45.39 | 7.15 | 73.95 | 22.7 | 175.2 | 183.4 |
+| ss_cold | 200.6 to 200.6 | 0.213 to 0.213 | 28.56 | 13.36 | 1000 | 45.37 | 6.453 | 75.68 | 22.62 | 215 | 189.8 |
+| ss_hot | 201.7 to 201.7 | 0.213 to 0.213 | 27.01 | 13.36 | 1000 | 37.26 | 2.224 | 84.88 | 21.61 | 167.6 | 229.1 |
+| ff_hot | 216.0 to 216.0 | 0.219 to 0.219 | 31.21 | 15.52 | 1000 | 35.26 | 3.833 | 81.27 | 22.33 | 184.7 | 206.2 |
 
 | Corner | Slope of RXP - RXN at its crossings (mV/ps) | Random jitter estimate (fs rms) |
 |---|---|---|
-| tt | 1.35 | 136 |
-| ss_hot | 1.43 | 160 |
+| tt | 1.41 | 130 |
+| ss_hot | 1.57 | 146 |
 
-Offset over 50 mismatch samples at tt: mean 2.91 mV, sigma 4.01 mV, mean + 3 sigma 14.95 mV.
+| Corner | DRV | Vod (mV) | Common mode (V) | Supply current, TXD static (mA) | Power (mW) |
+|---|---|---|---|---|---|
+| tt | 0 | 104.6 to 104.6 | 0.215 to 0.215 | 1.380 | 1.656 |
+| tt | 1 | 157.4 to 157.6 | 0.217 to 0.217 | 1.963 | 2.356 |
+| tt | 2 | 209.8 to 210.1 | 0.219 to 0.219 | 2.541 | 3.050 |
+| tt | 3 | 262.2 to 262.5 | 0.221 to 0.221 | 3.118 | 3.742 |
+| ss_cold | 0 | 100.4 to 100.4 | 0.218 to 0.218 | 1.318 | 1.423 |
+| ss_cold | 1 | 151.1 to 151.3 | 0.216 to 0.217 | 1.879 | 2.029 |
+| ss_cold | 2 | 201.4 to 201.7 | 0.214 to 0.214 | 2.433 | 2.628 |
+| ss_cold | 3 | 251.6 to 251.9 | 0.212 to 0.213 | 2.985 | 3.224 |
+| ss_hot | 0 | 100.9 to 100.9 | 0.220 to 0.220 | 1.323 | 1.429 |
+| ss_hot | 1 | 151.9 to 152.1 | 0.218 to 0.218 | 1.887 | 2.038 |
+| ss_hot | 2 | 202.5 to 202.8 | 0.214 to 0.215 | 2.445 | 2.640 |
+| ss_hot | 3 | 253.0 to 253.4 | 0.212 to 0.212 | 3.001 | 3.241 |
+| ff_hot | 0 | 108.0 to 108.0 | 0.207 to 0.207 | 1.431 | 1.889 |
+| ff_hot | 1 | 162.3 to 162.5 | 0.214 to 0.214 | 2.031 | 2.681 |
+| ff_hot | 2 | 216.5 to 216.7 | 0.219 to 0.220 | 2.627 | 3.468 |
+| ff_hot | 3 | 270.6 to 270.9 | 0.225 to 0.226 | 3.223 | 4.255 |
+
+| DRV at tt | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) |
+|---|---|---|
+| 0 | 37.37 | 18.84 |
+| 3 | 27.51 | 14.14 |
+
+Offset over 50 mismatch samples at tt: mean 2.93 mV, sigma 4.01 mV, mean + 3 sigma 14.96 mV.

@@ -151,6 +151,19 @@ The eye at the receiver pins and at RXD through the channel at 320 Mb/s, at tt a
 
 Vod and common mode into 100 ohm at each corner, both polarities, from tx_dc.
 
+![Drive setting](plots/tx_drive.png)
+
+Vod into 100 ohm and the common mode at each DRV setting and corner, from tx_drive, with the (2 + DRV) x 50 mV target and its 25 percent window shaded. Vod follows (2 + DRV) / 4 of its DRV 2 value within 0.52 percent at every corner, and the common mode stays between 0.207 and 0.226 V. The transmitter's static supply current, with TXD held and the bias included, is:
+
+| DRV | Bridge current (mA) | tt (mW) | ss_cold (mW) | ss_hot (mW) | ff_hot (mW) |
+|---|---|---|---|---|---|
+| 0 | 1.0 | 1.66 | 1.42 | 1.43 | 1.89 |
+| 1 | 1.5 | 2.36 | 2.03 | 2.04 | 2.68 |
+| 2 | 2.0 | 3.05 | 2.63 | 2.64 | 3.47 |
+| 3 | 2.5 | 3.74 | 3.22 | 3.24 | 4.26 |
+
+The supply rejection of Vod at tt is 37.4 dB at 10 MHz at DRV 0 and 27.5 dB at DRV 3 (30.2 dB at DRV 2), and its least value from 1 MHz to 1 GHz is 18.8 and 14.1 dB. The specification's rows are held at DRV 2. At DRV 0 and 1 the settled level at the receiver pins (about 1 and 1.5 mA into the 81 to 114 ohm termination) falls below the specification's 150 mV, and the link benches were not run at those settings.
+
 ![PSRR](plots/tx_psrr.png)
 
 Rejection of supply ripple in Vod from 1 MHz to 1 GHz. It is at least 25.7 dB at 10 MHz and falls to 13 to 16 dB at 1 GHz, where the bridge's capacitances carry the ripple past the cascode.
