@@ -64,15 +64,15 @@ The benches feed VDD through 0.5 ohm and 1 nH with 100 pF of decoupling at the p
 
 The checker samples RXD on the rising edge of CLK_RX. At 320 Mb/s one setting, 2.88 ns, serves both modes and keeps the sampling instant at least 0.86 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes overlap, because the channel's flight time of about 1.1 ns moves them by most of a bit, so you must set CLK_RX to 1.06 ns through a channel like the model's and to 0.01 ns in loopback. Each setting keeps at least 0.3 ns of setup and hold at every corner (link_margin rows). For another channel, set CLK_RX so that the sampling instant falls 0.6 ns after the latest RXD crossing, because the checker's input flip-flop and the TXD output budget take about 0.57 ns of setup.
 
-VREF is one cascoded unit of IBIAS into 4 kohm of rppd, so the output common mode follows IBIAS, and Vod follows it as well because the bridge current is 40 units of IBIAS. Both stay in their windows at every corner for IBIAS from 40 to 55 uA. At 60 uA Vod exceeds 250 mV at ff_hot and the common mode exceeds 0.25 V at tt and ss_cold, and currents below 40 uA were not run. If you make IBIAS on the same die as a bandgap voltage across an rppd resistor, the resistor's spread cancels in VREF, which then follows the bandgap voltage alone. The figures below come from the `make ibias-sweep` run of 2026-12-23 on the extracted transmitter, recorded in doc/ibias-sweep-runs.rst.
+VREF is one cascoded unit of IBIAS into 4 kohm of rppd, so the output common mode follows IBIAS, and Vod follows it as well because the bridge current is 40 units of IBIAS. Both stay in their windows at every corner for IBIAS from 40 to 55 uA. At 60 uA Vod exceeds 250 mV at ff_hot and the common mode exceeds 0.25 V at every corner, and currents below 40 uA were not run. If you make IBIAS on the same die as a bandgap voltage across an rppd resistor, the resistor's spread cancels in VREF, which then follows the bandgap voltage alone. The figures below come from the `make ibias-sweep` run of 2026-12-23 on the extracted transmitter, recorded in doc/ibias-sweep-runs.rst.
 
 | IBIAS (uA) | Vod over the four corners (mV) | Common mode over the four corners (V) | Both windows at every corner |
 |---|---|---|---|
-| 40 | 162.7 to 176.2 | 0.153 to 0.177 | held |
-| 45 | 181.7 to 196.2 | 0.171 to 0.198 | held |
-| 50 | 200.6 to 216.2 | 0.188 to 0.218 | held |
-| 55 | 219.3 to 236.1 | 0.206 to 0.238 | held |
-| 60 | 236.2 to 255.9 | 0.229 to 0.262 | missed |
+| 40 | 162.7 to 176.0 | 0.173 to 0.178 | held |
+| 45 | 181.7 to 196.1 | 0.193 to 0.199 | held |
+| 50 | 200.6 to 216.0 | 0.213 to 0.219 | held |
+| 55 | 219.3 to 235.9 | 0.233 to 0.239 | held |
+| 60 | 236.2 to 255.7 | 0.254 to 0.262 | missed |
 
 ## Performance
 
