@@ -21,8 +21,10 @@ During loopback the four link pins must be off the probe card or disconnected by
      - Result
    * - 0.15 ns (the tester setting before the predriver was tapered)
      - 173 bits, no mismatch, ERR_COUNT 0 and PASS high, but the measurement refuses the run. RXD crosses 105 times for 87 TXD transitions, because the faster comparator follows the lines' reflections through zero, and the differential at the receiver pins never settles before a run ends (22 of 22 runs). The least setup margin is 0.22 ns.
+   * - 2.88 ns (the tester setting with the tapered predriver)
+     - 173 bits, no mismatch, ERR_COUNT 0 and PASS high, and the measurement refuses the run again. RXD crosses 111 times for 87 TXD transitions, and the least time from an RXD crossing to the next sample is 0.13 ns. The measurement reads 184.8 and -187.4 mV as the level at the receiver pins.
 
-These runs are of the faster comparator, drawn. With the first comparator, a phase of 0.56 ns passed with the same refusal on settling, and 0.3 ns gave 108 errors and PASS low, because the sampling instant fell on RXD's crossings.
+These runs are of the faster comparator, drawn, and the last one also of the tapered predriver and the transmitter with programmable drive (``make loopback-probed``, 2026-12-23). With the first comparator, a phase of 0.56 ns passed with the same refusal on settling, and 0.3 ns gave 108 errors and PASS low, because the sampling instant fell on RXD's crossings.
 
 A pass in loopback with probes on the link pins therefore depends on the phase and proves no amplitude. This is a limitation of wafer test, and the README states the pin states that loopback needs.
 

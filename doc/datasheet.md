@@ -80,33 +80,41 @@ Every figure below comes from the clean-clone run of `.ci/run` on 8 cores that p
 
 | Figure | Limit | Worst | Corner | Range over the corners | Source |
 |---|---|---|---|---|---|
-| Vod into 100 ohm, both polarities | 150 to 250 mV | 216.2 mV | ff_hot | 200.6 to 216.2 mV | extracted transmitter |
-| Common mode into 100 ohm | 0.15 to 0.25 V | 0.218 V | ss_cold | 0.188 to 0.218 V | extracted transmitter |
-| Common-mode loop phase margin | at least 55 degrees | 75.4 degrees | ss_cold | 75.4 to 90.7 degrees | extracted transmitter |
-| Common-mode loop gain | at least 20 dB | 26.9 dB | ss_hot | 26.9 to 45.2 dB | extracted transmitter |
-| PSRR of Vod at 10 MHz | at least 20 dB | 25.7 dB | ss_hot | 25.7 to 28.8 dB | extracted transmitter |
-| Common mode after a supply ramp from zero | 0.15 to 0.25 V | 0.180 V | ss_hot | 0.180 to 0.210 V | extracted transmitter |
-| Receiver offset, mean + 3 sigma of 50 samples | within 30 mV | 14.9 mV | tt | -9.1 to 14.9 mV | extracted receiver |
+| Vod into 100 ohm, both polarities | 150 to 250 mV | 216.0 mV | ff_hot | 200.6 to 216.0 mV | extracted transmitter |
+| Common mode into 100 ohm | 0.15 to 0.25 V | 0.219 V | ff_hot | 0.213 to 0.219 V | extracted transmitter |
+| Common-mode loop phase margin | at least 55 degrees | 74.0 degrees | tt | 74.0 to 84.9 degrees | extracted transmitter |
+| Common-mode loop gain | at least 20 dB | 35.3 dB | ff_hot | 35.3 to 45.4 dB | extracted transmitter |
+| PSRR of Vod at 10 MHz | at least 20 dB | 27.0 dB | ss_hot | 27.0 to 31.2 dB | extracted transmitter |
+| Common mode after a supply ramp from zero | 0.15 to 0.25 V | 0.216 V | ff_hot | 0.202 to 0.216 V | extracted transmitter |
+| Vod at DRV 0, 1 and 3 against (2 + DRV) x 50 mV | within 25 % | 8.34 % | ff_hot | 0.35 to 8.34 % | extracted transmitter |
+| Vod at DRV 0, 1 and 3 over Vod at DRV 2, against (2 + DRV) / 4 | within 5 % | -0.51 % | ss_hot | -0.51 to 0.01 % | extracted transmitter |
+| Common mode at every DRV setting | 0.15 to 0.25 V | 0.226 V | ff_hot | 0.207 to 0.226 V | extracted transmitter |
+| Drains of the sink and its replica at every DRV setting | at least 25 mV | 47.8 mV | ss_hot | 47.8 to 73.0 mV | extracted transmitter |
+| Common-mode loop phase margin at every DRV setting | at least 55 degrees | 72.0 degrees | ss_cold, DRV 0 | 72.0 to 87.9 degrees | extracted transmitter |
+| Common-mode loop gain at every DRV setting | at least 20 dB | 27.3 dB | ff_hot, DRV 0 | 27.3 to 45.8 dB | extracted transmitter |
+| TXD to pin delay, worst edge | at most 300 ps | 283 ps | ss_cold | 131 to 283 ps | extracted transmitter |
+| Rising less falling TXD to pin delay | within 30 ps | 2.5 ps | ff_hot | -2.5 to 2.5 ps | extracted transmitter |
+| Receiver offset, mean + 3 sigma of 50 samples | within 30 mV | 15.0 mV | tt, 3sigma of 50 samples | -9.1 to 15.0 mV | extracted receiver |
 | Comparator tail beyond saturation, 0.15 to 0.35 V common mode | at least 50 mV | 73.2 mV | ss_cold | 73.2 to 423.3 mV | extracted receiver |
-| PRBS7 errors through the channel, 320 Mb/s | 0 | 0 | every corner | | extracted pair |
-| PRBS7 bits compared through the channel | at least 150 | 173 | every corner | | extracted pair |
-| PRBS7 errors in loopback, 320 Mb/s | 0 | 0 | every corner | | extracted pair |
-| PRBS7 bits compared in loopback | at least 150 | 173 | every corner | | extracted pair |
-| Eye width at RXD through the channel, 320 Mb/s | at least 0.6 UI | 0.977 UI | ss_cold | 0.977 to 0.992 UI | extracted pair |
-| Settled level at the receiver pins through the channel | 150 to 250 mV | 226.8 mV | ss_hot | 176.5 to 226.8 mV | extracted pair |
-| Power of the pair, 320 Mb/s | at most 8 mW | 3.64 mW | tt | | extracted pair |
-| Model against transistors, eye width through the channel | within 0.1 UI | 0.007 UI | ff_hot | 0.001 to 0.007 UI | model and extracted pair |
-| PRBS7 errors through the channel, 640 Mb/s (stretch) | 0 | 0 | every corner | | extracted pair |
-| Least sampling margin, 320 Mb/s through the channel | at least 0.3 ns | 0.714 ns | ss_hot | 0.714 to 1.286 ns | extracted pair |
-| Least sampling margin, 320 Mb/s in loopback | at least 0.3 ns | 0.718 ns | ff_hot | 0.718 to 1.300 ns | extracted pair |
-| Least sampling margin, 640 Mb/s through the channel | at least 0.3 ns | 0.333 ns | ff_hot | 0.333 to 0.633 ns | extracted pair |
-| Least sampling margin, 640 Mb/s in loopback | at least 0.3 ns | 0.328 ns | ff_hot | 0.328 to 0.624 ns | extracted pair |
+| PRBS7 errors through the channel, 320 Mb/s | 0 | 0 | every corner |  | extracted pair |
+| PRBS7 bits compared through the channel | at least 150 | 173 | every corner |  | extracted pair |
+| PRBS7 errors in loopback, 320 Mb/s | 0 | 0 | every corner |  | extracted pair |
+| PRBS7 bits compared in loopback | at least 150 | 173 | every corner |  | extracted pair |
+| Eye width at RXD through the channel, 320 Mb/s | at least 0.6 UI | 0.981 UI | ss_cold | 0.981 to 0.992 UI | extracted pair |
+| Settled level at the receiver pins through the channel | 150 to 250 mV | 227.3 mV | ss_hot | 176.1 to 227.3 mV | extracted pair |
+| Power of the pair, 320 Mb/s | at most 8 mW | 3.66 mW | tt |  | extracted pair |
+| Model against transistors, eye width through the channel | within 0.1 UI | 0.003 UI | ss_hot | 0.001 to 0.003 UI | model and extracted pair |
+| PRBS7 errors through the channel, 640 Mb/s (stretch) | 0 | 0 | every corner |  | extracted pair |
+| Least sampling margin, 320 Mb/s through the channel | at least 0.3 ns | 0.877 ns | ss_hot | 0.877 to 1.174 ns | extracted pair |
+| Least sampling margin, 320 Mb/s in loopback | at least 0.3 ns | 0.864 ns | ff_hot | 0.864 to 1.162 ns | extracted pair |
+| Least sampling margin, 640 Mb/s through the channel | at least 0.3 ns | 0.611 ns | ff_hot | 0.611 to 0.697 ns | extracted pair |
+| Least sampling margin, 640 Mb/s in loopback | at least 0.3 ns | 0.609 ns | ff_hot | 0.609 to 0.705 ns | extracted pair |
 | Termination, 2 mA of either polarity (stretch) | 75 to 125 ohm | 81.0 ohm | ff_hot | 81.0 to 114.0 ohm | extracted termination |
 | Pin to RXD delay through the channel (stretch, missed) | at most 300 ps | 411 ps | ss_hot | 298 to 411 ps | extracted receiver |
 | Rising less falling pin to RXD delay | within 50 ps | -34.8 ps | ss_cold | -34.8 to 31.3 ps | extracted receiver |
-| Comparator supply current, PRBS average | at most 0.5 mA | 0.467 mA | tt | | extracted receiver |
-| Common-mode loop phase margin at the crossings | at least 55 degrees | 63.9 degrees | ff, wcs, 1.32 V, 0 C | 63.9 to 92.8 degrees | extracted transmitter |
-| Common-mode loop gain at the crossings | at least 20 dB | 22.5 dB | ss, bcs, 1.08 V, 100 C | 22.5 to 49.8 dB | extracted transmitter |
+| Comparator supply current, PRBS average | at most 500 uA | 467 uA | tt |  | extracted receiver |
+| Common-mode loop phase margin at the crossings, every DRV setting | at least 55 degrees | 64.5 degrees | ff, wcs, 1.32 V, 0 C, DRV 2 | 64.5 to 87.5 degrees | extracted transmitter |
+| Common-mode loop gain at the crossings, every DRV setting | at least 20 dB | 32.8 dB | ss, bcs, 1.08 V, 100 C, DRV 3 | 32.8 to 49.7 dB | extracted transmitter |
 
 The pin to RXD delay misses the architecture's timing budget for the receiver, not a limit of the specification, so you must budget the receiver at 0.42 ns at the slow corners. The comparator's current row holds at tt. Over the corners the comparator draws 0.39 mA (ss_cold) to 0.56 mA (ff_hot), because its tail bias and its output stage draw more at 1.32 V.
 
@@ -121,23 +129,23 @@ Latency and sampling margins of the link at each corner, as the link measurement
 
 | Corner | Through the channel, 320 Mb/s: latency, setup, hold | Loopback, 320 Mb/s | Through the channel, 640 Mb/s | Loopback, 640 Mb/s |
 |---|---|---|---|---|
-| tt | 1 bit, 1.147 ns, 1.952 ns | 1 bit, 2.215 ns, 0.886 ns | 2 bits, 1.037 ns, 0.499 ns | 1 bit, 1.043 ns, 0.496 ns |
-| ss_cold | 1 bit, 0.745 ns, 2.310 ns | 1 bit, 1.799 ns, 1.260 ns | 2 bits, 0.633 ns, 0.852 ns | 1 bit, 0.624 ns, 0.866 ns |
-| ss_hot | 1 bit, 0.714 ns, 2.368 ns | 1 bit, 1.779 ns, 1.300 ns | 2 bits, 0.603 ns, 0.914 ns | 1 bit, 0.607 ns, 0.911 ns |
-| ff_hot | 1 bit, 1.286 ns, 1.788 ns | 1 bit, 2.354 ns, 0.718 ns | 2 bits, 1.175 ns, 0.333 ns | 1 bit, 1.180 ns, 0.328 ns |
+| tt | 1 bit, 1.095 ns, 2.004 ns | 1 bit, 2.144 ns, 0.960 ns | 1 bit, 0.837 ns, 0.697 ns | 1 bit, 0.839 ns, 0.705 ns |
+| ss_cold | 1 bit, 0.891 ns, 2.174 ns | 1 bit, 1.929 ns, 1.135 ns | 1 bit, 0.635 ns, 0.864 ns | 1 bit, 0.621 ns, 0.877 ns |
+| ss_hot | 1 bit, 0.877 ns, 2.206 ns | 1 bit, 1.920 ns, 1.162 ns | 1 bit, 0.620 ns, 0.893 ns | 1 bit, 0.612 ns, 0.907 ns |
+| ff_hot | 1 bit, 1.174 ns, 1.918 ns | 1 bit, 2.225 ns, 0.864 ns | 1 bit, 0.912 ns, 0.611 ns | 1 bit, 0.916 ns, 0.609 ns |
 
 ## Termination and levels at the receiver
 
 | Corner | Termination (ohm) | Settled level at the receiver pins (mV) | Common mode at the transmitter pins, peak to peak (mV) |
 |---|---|---|---|
-| tt | 93.8 | 196.2 and 196.4 | 44.5 |
-| ss_cold | 109.5 | 217.6 and 217.8 | 39.6 |
-| ss_hot | 114.0 | 226.8 and 226.8 | 67.1 |
-| ff_hot | 81.0 | 176.5 and 176.6 | 90.3 |
+| tt | 93.8 | 195.6 and 196.3 | 49.5 |
+| ss_cold | 109.5 | 218.0 and 218.5 | 42.2 |
+| ss_hot | 114.0 | 226.8 and 227.3 | 49.0 |
+| ff_hot | 81.0 | 176.1 and 176.5 | 73.3 |
 
 The two levels are those of the two polarities. The termination is rsil in series with rhigh, so its spread over the corners follows the kit's sheet resistances and rsil's +3100 ppm/K. At ss_cold rsil is 45.5 percent of it.
 
-The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches 244 mV at ff_hot, 260 mV at tt, 264 mV at ss_hot and 280 mV at ss_cold. The common mode at the transmitter pins moves with the data (the last column above) between 0.133 V (ff_hot) and 0.243 V (ss_cold), so its dynamic dip falls below the static 0.15 V window at ff_hot and reaches it at ss_hot (0.150 V). A receiver that you connect to Monlvs must accept that dip. These peaks were read from the link_channel waveforms of the same CI run, from 8 UI after the release of RST_N to the end.
+The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches 282 mV at ff_hot, 295 mV at tt, 308 mV at ss_cold and 314 mV at ss_hot, because the tapered predriver switches the bridge faster than the first one did. The common mode at the transmitter pins moves with the data (the last column above) between 0.183 V (ff_hot) and 0.256 V (ff_hot). At ff_hot it spends 0.85 ns of the run above the static 0.25 V window, in 33 spikes of at most 43 ps at the edges, and at the other corners it stays between 0.197 and 0.247 V. At the receiver pins the common mode stays between 0.199 and 0.244 V at every corner. A receiver that you connect to Monlvs must accept those spikes. These peaks were read from the link_channel waveforms of the same CI run, from 8 UI after the release of RST_N to the end.
 
 ## Curves
 
@@ -166,11 +174,11 @@ The supply rejection of Vod at tt is 37.4 dB at 10 MHz at DRV 0 and 27.5 dB at D
 
 ![PSRR](plots/tx_psrr.png)
 
-Rejection of supply ripple in Vod from 1 MHz to 1 GHz. It is at least 25.7 dB at 10 MHz and falls to 13 to 16 dB at 1 GHz, where the bridge's capacitances carry the ripple past the cascode.
+Rejection of supply ripple in Vod from 1 MHz to 1 GHz. It is at least 27.0 dB at 10 MHz and falls to 13 to 16 dB at 1 GHz, where the bridge's capacitances carry the ripple past the cascode.
 
 ![Common-mode loop](plots/cm_loop.png)
 
-Gain and phase of the replica common-mode loop, broken at NGATE. The phase margin is at least 75 degrees and the low-frequency gain at least 26.9 dB.
+Gain and phase of the replica common-mode loop, broken at NGATE. The phase margin is at least 74 degrees and the low-frequency gain at least 35.3 dB.
 
 ![Offset](plots/rx_offset.png)
 
@@ -195,19 +203,19 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 | ss_hot | 229 | 21.6 | 168 |
 | ff_hot | 206 | 22.3 | 185 |
 
-Through the channel, RXP - RXN crosses zero at a median slope of 1.35 mV/ps at tt and 1.43 mV/ps at ss_hot, so the receiver's noise adds about 136 fs rms of random jitter at tt and 160 fs rms at ss_hot. The faster comparator's small mirror devices and wider bandwidth raise its noise about fourfold over the first comparator's (48 to 68 uV rms), and it is still four orders of magnitude below the UI, and the eye is set by the data-dependent delay of the comparator, not by noise. Note that these are estimates from small-signal noise at the trip point and say nothing about the supply noise of neighbouring logic.
+Through the channel, RXP - RXN crosses zero at a median slope of 1.41 mV/ps at tt and 1.57 mV/ps at ss_hot, so the receiver's noise adds about 130 fs rms of random jitter at tt and 146 fs rms at ss_hot. The faster comparator's small mirror devices and wider bandwidth raise its noise about fourfold over the first comparator's (48 to 68 uV rms), and it is still four orders of magnitude below the UI, and the eye is set by the data-dependent delay of the comparator, not by noise. Note that these are estimates from small-signal noise at the trip point and say nothing about the supply noise of neighbouring logic.
 
 ## Power and area
 
-The pair takes 3.64 mW at tt, 1.2 V and 320 Mb/s through the channel, from VDD alone and without the bench's clock and logic buffers. It takes 3.07 mW at ss_cold, 3.11 mW at ss_hot and 4.26 mW at ff_hot. The faster comparator accounts for about 0.25 mW more than the first one at tt.
+The pair takes 3.66 mW at tt, 1.2 V and 320 Mb/s through the channel at DRV 2, from VDD alone and without the bench's clock and logic buffers. It takes 3.08 mW at ss_cold, 3.12 mW at ss_hot and 4.28 mW at ff_hot. The drive curves above give the transmitter's static power at each DRV setting. The faster comparator accounts for about 0.25 mW more than the first one at tt.
 
 | Leaf | Area (um2) |
 |---|---|
-| slvs_tx_driver | 9,993 |
-| slvs_cmfb_ota | 10,264 |
-| slvs_bias | 19,933 |
-| slvs_tx_predriver | 1,427 |
-| Transmitter, drawn | 41,617 |
+| slvs_tx_driver | 5,798 |
+| slvs_cmfb_ota | 5,470 |
+| slvs_bias | 9,566 |
+| slvs_tx_predriver | 739 |
+| Transmitter, drawn | 21,573 |
 | slvs_rx_term | 4,015 |
 | slvs_rx_comp | 2,463 |
 | slvs_rx_buffer | 121 |
@@ -215,7 +223,7 @@ The pair takes 3.64 mW at tt, 1.2 V and 320 Mb/s through the channel, from VDD a
 | slvs_loopback | 1,637 |
 | slvs_bist, placed and routed core | 4,326 |
 
-The areas of the drawn leaves are signoff's figures (CELL.area_um2) from the layout. slvs_bias serves both ends and is counted with the transmitter.
+The areas of the drawn leaves are signoff's figures (CELL.area_um2) from the layout. slvs_bias serves both ends and is counted with the transmitter. The transmitter takes less than the 22,500 um2 of the reference readout ASIC's transmitter because its MIMs lie over its devices.
 
 ## Loopback test
 

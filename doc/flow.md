@@ -62,19 +62,19 @@ The reference flip-flops are found by name (prbs_generator.state[6] and prbs_che
 
 ## Results
 
-The last run is the one of the clean-clone CI run that preceded the README's results, after the RXD window was taken from the faster receiver. It took 69 s of wall time, DRC included. The design holds 171 cells after synthesis (3788 um²), and the final core area is 4326 um² at 35 percent utilisation.
+The last run is the one of the clean-clone CI run that preceded the README's results, after the RXD window and the TXD load were taken from the pair with the tapered predriver. It took 87 s of wall time, DRC included. The design holds 171 cells after synthesis (3788 um²), and the final core area is 4327 um² at 35 percent utilisation.
 
 benches/logic_flow.py then printed these figures:
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 0.0173 |
-| hold_slack_slow_ns | 0.2785 |
-| setup_slack_fast_ns | 0.1787 |
-| hold_slack_fast_ns | 0.0328 |
+| setup_slack_slow_ns | 0.0017 |
+| hold_slack_slow_ns | 0.2788 |
+| setup_slack_fast_ns | 0.1877 |
+| hold_slack_fast_ns | 0.0389 |
 
-The slow setup slack is set by the TXD clock-to-output (0.017 ns of slack against 0.50 ns) and by RXD at the input flip-flop (0.03 ns), read with report_checks on the same results. Both share one budget, so a slower TXD launch can only be bought with RXD setup slack. The fast hold slack is set by the TXD clock-to-output at its lower bound (0.179 ns against 0.15 ns).
+The slow setup slack is set by the TXD clock-to-output against 0.50 ns, read with report_checks on a run of the same constraints. It fell from 0.017 to 0.002 ns when the TXD load grew from 10 to 22 fF with the tapered predriver's 6 um input. TXD and RXD share one budget, so a slower TXD launch can only be bought with RXD setup slack. The fast hold slack is set by the TXD clock-to-output at its lower bound (0.039 ns of slack).
 
 The KLayout DRC of the final GDS reports 15 items, all of them global density and coverage rules (Activ, GatPoly, Metal1 to Metal5 and both top metals). These are judged on the whole die after its fill, and a block without fill always breaks them, so they are not counted as violations. Every other rule of the platform's deck is clean, and the detailed router finished with no violation.
 

@@ -91,21 +91,21 @@ Then the same PRBS7 stream of 168 bits at 320 Mb/s, from a 50 ps PWL source thro
 
 ## Results
 
-From the clean-clone run of `.ci/run` on 8 cores that preceded the README's results, in which the model bench ran at the four corners side by side. A corner took 97 to 109 s of one thread when the bench was timed alone, of which the transistor link was 51 to 63 s.
+From the clean-clone run of `.ci/run` on 8 cores that preceded the README's results, in which the model bench ran at the four corners side by side. In that run the three tx_level runs took 3.4 to 3.6 s each at tt. A corner took 97 to 109 s of one thread when the bench was last timed alone, before the tx_level runs were added, and it was not timed alone again.
 
 | Corner | eye_model_ui | eye_transistor_ui | eye_delta_ui |
 |---|---|---|---|
-| tt | 0.9849 | 0.9909 | 0.0060 |
-| ss_cold | 0.9729 | 0.9763 | 0.0034 |
-| ss_hot | 0.9571 | 0.9307 | 0.0264 |
-| ff_hot | 0.9770 | 0.9785 | 0.0016 |
+| tt | 0.9901 | 0.9930 | 0.0029 |
+| ss_cold | 0.9795 | 0.9816 | 0.0021 |
+| ss_hot | 0.9847 | 0.9880 | 0.0033 |
+| ff_hot | 0.9905 | 0.9897 | 0.0008 |
 
-| Corner | current (mA) | vcm (V) | rcm (ohm) | cout (fF) | rterm (ohm) | cin (fF) | offset (mV) | tau_stage (ps) | vlinear (mV) | fit rms (ps) |
+| Corner | current at DRV 0, 1, 2 and 3 (mA) | vcm (V) | rcm (ohm) | cout (fF) | rterm (ohm) | cin (fF) | offset (mV) | tau_stage (ps) | vlinear (mV) | fit rms (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.093 | 0.212 | 118.9 | 1669 | 93.76 | 745 | 3.65 | 620 | 75.9 | 17 |
-| ss_cold | 2.006 | 0.218 | 144.9 | 1645 | 109.46 | 734 | 5.33 | 733 | 80.9 | 27 |
-| ss_hot | 2.017 | 0.188 | 76.6 | 2032 | 114.03 | 752 | 7.14 | 758 | 82.9 | 29 |
-| ff_hot | 2.162 | 0.194 | 73.3 | 1908 | 80.95 | 793 | 2.49 | 585 | 69.3 | 14 |
+| tt | 1.046, 1.569, 2.092, 2.615 | 0.218 | 131.8 | 1730 | 93.76 | 374 | 2.88 | 269 | 65.4 | 9 |
+| ss_cold | 1.004, 1.505, 2.006, 2.506 | 0.213 | 131.8 | 1874 | 109.46 | 364 | -5.20 | 323 | 72.3 | 11 |
+| ss_hot | 1.009, 1.513, 2.017, 2.520 | 0.213 | 105.1 | 2014 | 114.03 | 371 | -2.20 | 334 | 77.2 | 9 |
+| ff_hot | 1.080, 1.620, 2.160, 2.700 | 0.219 | 106.0 | 1843 | 80.95 | 389 | 13.96 | 259 | 55.0 | 10 |
 
 ## Records
 

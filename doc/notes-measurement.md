@@ -121,29 +121,29 @@ The link decks sample at the CLK_RX phases of benches/link.inc: 2.88 ns after CL
 
 | Bench | Corner | latency_bits | setup_margin_ns | hold_margin_ns | eye_width_ui |
 |---|---|---|---|---|---|
-| link_channel | tt | 1 | 1.147 | 1.952 | 0.992 |
-| link_channel | ss_cold | 1 | 0.745 | 2.310 | 0.977 |
-| link_channel | ss_hot | 1 | 0.714 | 2.368 | 0.986 |
-| link_channel | ff_hot | 1 | 1.286 | 1.788 | 0.984 |
-| link_loopback | tt | 1 | 2.215 | 0.886 | 0.992 |
-| link_loopback | ss_cold | 1 | 1.799 | 1.260 | 0.979 |
-| link_loopback | ss_hot | 1 | 1.779 | 1.300 | 0.985 |
-| link_loopback | ff_hot | 1 | 2.354 | 0.718 | 0.983 |
-| link_640 | tt | 2 | 1.037 | 0.499 | 0.983 |
-| link_640 | ss_cold | 2 | 0.633 | 0.852 | 0.950 |
-| link_640 | ss_hot | 2 | 0.603 | 0.914 | 0.970 |
-| link_640 | ff_hot | 2 | 1.175 | 0.333 | 0.965 |
-| link_loopback_640 | tt | 1 | 1.043 | 0.496 | 0.985 |
-| link_loopback_640 | ss_cold | 1 | 0.624 | 0.866 | 0.954 |
-| link_loopback_640 | ss_hot | 1 | 0.607 | 0.911 | 0.972 |
-| link_loopback_640 | ff_hot | 1 | 1.180 | 0.328 | 0.965 |
+| link_channel | tt | 1 | 1.095 | 2.004 | 0.992 |
+| link_channel | ss_cold | 1 | 0.891 | 2.174 | 0.981 |
+| link_channel | ss_hot | 1 | 0.877 | 2.206 | 0.986 |
+| link_channel | ff_hot | 1 | 1.174 | 1.918 | 0.989 |
+| link_loopback | tt | 1 | 2.144 | 0.960 | 0.994 |
+| link_loopback | ss_cold | 1 | 1.929 | 1.135 | 0.980 |
+| link_loopback | ss_hot | 1 | 1.920 | 1.162 | 0.986 |
+| link_loopback | ff_hot | 1 | 2.225 | 0.864 | 0.989 |
+| link_640 | tt | 1 | 0.837 | 0.697 | 0.982 |
+| link_640 | ss_cold | 1 | 0.635 | 0.864 | 0.959 |
+| link_640 | ss_hot | 1 | 0.620 | 0.893 | 0.968 |
+| link_640 | ff_hot | 1 | 0.912 | 0.611 | 0.975 |
+| link_loopback_640 | tt | 1 | 0.839 | 0.705 | 0.989 |
+| link_loopback_640 | ss_cold | 1 | 0.621 | 0.877 | 0.959 |
+| link_loopback_640 | ss_hot | 1 | 0.612 | 0.907 | 0.972 |
+| link_loopback_640 | ff_hot | 1 | 0.916 | 0.609 | 0.976 |
 
 | Corner | rx_swing_mv (high, low) | tx_cm_pp_mv |
 |---|---|---|
-| tt | 196.2, 196.4 | 44.5 |
-| ss_cold | 217.6, 217.8 | 39.6 |
-| ss_hot | 226.8, 226.8 | 67.1 |
-| ff_hot | 176.6, 176.5 | 90.3 |
+| tt | 195.6, 196.3 | 49.5 |
+| ss_cold | 218.0, 218.5 | 42.2 |
+| ss_hot | 226.8, 227.3 | 49.0 |
+| ff_hot | 176.1, 176.5 | 73.3 |
 
 These levels are from link_channel with the receiver termination of rsil and rhigh in series.
 
