@@ -279,6 +279,43 @@ def drawn_text(drawn):
             ". Every other leaf is simulated from its schematic.")
 
 
+def row_cell(row, result, label, misses, agreement=True):
+    """A table cell for one row in one run, with any miss added to misses."""
+    bench = row["figure"].split(".")[0]
+    if "error" in result:
+        misses.append(f"{bench} at {label} did not run: {result['error']}")
+        return "not run"
+    worst, status = judge(row, result["figures"])
+    if agreement and not row.get("stretch") and (row["name"] in result["missed"]) != (status == "missed"):
+        misses.append(f"{row['name']} at {label}: signoff sim and this script disagree")
+    if status == "met":
+        return f"{worst:.5g}"
+    if worst is None:
+        misses.append(f"{row['name']} at {label}: {row['figure']} not printed")
+        return status
+    misses.append(f"{row['name']} at {label}: {worst:.5g}, {limit_text(row)} ({status})")
+    return f"{worst:.5g} {status}"
+
+
+def figure_table(title, runs):
+    """Every figure of one bench's runs, a column for each crossing, under its own heading."""
+    figures = []
+    for result in runs.values():
+        for figure in result.get("figures", {}):
+            if figure not in figures:
+                figures.append(figure)
+    lines = []
+    for figure in figures:
+        cells = []
+        for result in runs.values():
+            values = result.get("figures", {}).get(figure)
+            cells.append(value_text(values) if values else ("not run" if "error" in result else ""))
+        lines.append([figure] + cells)
+    if not lines:
+        lines.append(["no figures"] + ["not run"] * len(runs))
+    return [title, "~" * len(title), ""] + table(["Figure"] + list(runs), lines)
+
+
 def write_document(path, corners, results, rows, started, drawn=()):
     results_at = {(result["bench"], result["corner"]): result for result in results
                   if result.get("drive") is None}
@@ -328,21 +365,7 @@ def write_document(path, corners, results, rows, started, drawn=()):
                 cells.append("")
                 continue
             used = True
-            if "error" in result:
-                cells.append("not run")
-                misses.append(f"{bench} at {name} did not run: {result['error']}")
-                continue
-            worst, status = judge(row, result["figures"])
-            if not row.get("stretch") and (row["name"] in result["missed"]) != (status == "missed"):
-                misses.append(f"{row['name']} at {name}: signoff sim and this script disagree")
-            if status == "met":
-                cells.append(f"{worst:.5g}")
-            elif worst is None:
-                cells.append(status)
-                misses.append(f"{row['name']} at {name}: {row['figure']} not printed")
-            else:
-                cells.append(f"{worst:.5g} {status}")
-                misses.append(f"{row['name']} at {name}: {worst:.5g}, {limit_text(row)} ({status})")
+            cells.append(row_cell(row, result, name, misses))
         if used:
             lines.append([row["name"], limit_text(row)] + cells)
     text += table(["Row", "Limit"] + names, lines)
@@ -361,23 +384,9 @@ def write_document(path, corners, results, rows, started, drawn=()):
             cells = []
             for name in tx_names:
                 result = driven_at.get((bench, name, drive))
-                if result is None:
-                    cells.append("")
-                    continue
-                if "error" in result:
-                    cells.append("not run")
-                    misses.append(f"{bench} at {name}, DRV {drive} did not run: {result['error']}")
-                    continue
-                worst, status = judge(row, result["figures"])
-                if status == "met":
-                    cells.append(f"{worst:.5g}")
-                elif worst is None:
-                    cells.append(status)
-                    misses.append(f"{row['name']} at {name}, DRV {drive}: {row['figure']} not printed")
-                else:
-                    cells.append(f"{worst:.5g} {status}")
-                    misses.append(f"{row['name']} at {name}, DRV {drive}: {worst:.5g}, "
-                                  f"{limit_text(row)} ({status})")
+                # signoff sim does not hold the derived windows, so no agreement is asked for
+                cells.append("" if result is None else
+                             row_cell(row, result, f"{name}, DRV {drive}", misses, agreement=False))
             lines.append([f"{row['name']} ({row['figure']})", f"DRV {drive}", limit_text(row)] + cells)
     text += table(["Row", "Setting", "Limit"] + tx_names, lines)
 
@@ -414,48 +423,13 @@ def write_document(path, corners, results, rows, started, drawn=()):
              "Every figure that each bench echoed, with both values where a bench prints two "
              "(for example one for each polarity).", ""]
     for bench in TRANSMITTER + RECEIVER:
-        columns = [name for name in names if (bench, name) in results_at]
-        figures = []
-        for name in columns:
-            for figure in results_at[(bench, name)].get("figures", {}):
-                if figure not in figures:
-                    figures.append(figure)
-        text += [bench, "~" * len(bench), ""]
-        lines = []
-        for figure in figures:
-            cells = []
-            for name in columns:
-                result = results_at[(bench, name)]
-                values = result.get("figures", {}).get(figure)
-                cells.append(value_text(values) if values else
-                             ("not run" if "error" in result else ""))
-            lines.append([figure] + cells)
-        if not lines:
-            lines.append(["no figures"] + ["not run"] * len(columns))
-        text += table(["Figure"] + columns, lines)
-
+        runs = {name: results_at[(bench, name)] for name in names if (bench, name) in results_at}
+        text += figure_table(bench, runs)
     for drive in DRIVES:
         for bench in DRIVEN:
-            columns = [name for name in names if (bench, name, drive) in driven_at]
-            figures = []
-            for name in columns:
-                for figure in driven_at[(bench, name, drive)].get("figures", {}):
-                    if figure not in figures:
-                        figures.append(figure)
-            title = f"{bench} at DRV {drive}"
-            text += [title, "~" * len(title), ""]
-            lines = []
-            for figure in figures:
-                cells = []
-                for name in columns:
-                    result = driven_at[(bench, name, drive)]
-                    values = result.get("figures", {}).get(figure)
-                    cells.append(value_text(values) if values else
-                                 ("not run" if "error" in result else ""))
-                lines.append([figure] + cells)
-            if not lines:
-                lines.append(["no figures"] + ["not run"] * len(columns))
-            text += table(["Figure"] + columns, lines)
+            runs = {name: driven_at[(bench, name, drive)] for name in names
+                    if (bench, name, drive) in driven_at}
+            text += figure_table(f"{bench} at DRV {drive}", runs)
 
     path.write_text("\n".join(text).rstrip() + "\n")
     return list(dict.fromkeys(misses))
