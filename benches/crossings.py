@@ -230,24 +230,26 @@ def run_one(job, progress, total):
 
 
 def drive_rows(rows, drive):
-    """Rows held at DRV 0 or 3: those set at every DRV, and the windows that scale with DRV."""
-    held = []
-    for row in rows:
-        if drive in row.get("at", {}).get("drv", []):
-            held.append(row)
-    for name, figure, window in DRIVE_WINDOWS:
-        low, high = window(drive)
-        held.append({"name": name, "figure": figure, "min": low, "max": high,
-                     "unit": "mV" if figure.endswith("_mv") else "V", "derived": True})
+    """Rows held at DRV 0 or 3: those set at every DRV, and the rows on Vod and the common mode at
+    every setting applied to tx_dc, their limits taken from the rows themselves."""
+    held = [row for row in rows if drive in row.get("at", {}).get("drv", [])]
+    named = {row["name"]: row for row in rows}
+    missing = [name for name in ("tx_vod_drv", "tx_vcm_drv") if name not in named]
+    if missing:
+        raise RunError(f"no row {' or '.join(missing)} to hold tx_dc to at DRV {drive}")
+
+    # Vod against (2 + DRV) x 50 mV within the row's percentage, the common mode in the row's window
+    nominal = (2 + drive) * NOMINAL_STEP_MV
+    vod, vcm = named["tx_vod_drv"], named["tx_vcm_drv"]
+    held.append({"name": "tx_vod_drv", "figure": "tx_dc.vod_mv", "unit": "mV",
+                 "min": nominal * (1 + vod["min"] / 100), "max": nominal * (1 + vod["max"] / 100)})
+    held.append({"name": "tx_vcm_drv", "figure": "tx_dc.vcm_v", "unit": vcm.get("unit", "V"),
+                 "min": vcm["min"], "max": vcm["max"]})
     return held
 
 
-# windows on tx_dc at DRV 0 and 3: Vod within 25 percent of (2 + DRV) x 50 mV, the common mode
-# as at DRV 2 (the rows tx_vod_drv and tx_vcm_drv)
-DRIVE_WINDOWS = [
-    ("tx_vod_drv", "tx_dc.vod_mv", lambda drive: (0.75 * (2 + drive) * 50, 1.25 * (2 + drive) * 50)),
-    ("tx_vcm_drv", "tx_dc.vcm_v", lambda drive: (0.15, 0.25)),
-]
+# Vod for each step of DRV, against which the row tx_vod_drv sets its percentage
+NOMINAL_STEP_MV = 50
 
 
 def pin_level(bridge, termination):
@@ -379,7 +381,7 @@ def write_document(path, corners, results, rows, started, drawn=()):
              "tx_vod_drv and tx_vcm_drv give them. The other figures are in the tables below.", ""]
     lines = []
     for drive in DRIVES:
-        for row in drive_rows(rows, drive):
+        for row in (drive_rows(rows, drive) if driven_at else []):
             bench = row["figure"].split(".")[0]
             cells = []
             for name in tx_names:

@@ -5,6 +5,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,7 +24,6 @@ UI = 3.125e-9
 RESET_RELEASE = 14e-9
 SETTLE_UI = 8
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-CORNER_VDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32}
 PSRR_DRIVES = [0, 3]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 
@@ -50,6 +50,16 @@ def simulate(bench, corner, out, samples=None, drive=None):
     if not runs:
         raise RuntimeError(f"{bench} at {corner} left no run folder under {folder}")
     return runs
+
+
+def corner_supplies(path):
+    """VDD of each corner of a configuration and of what it includes."""
+    with open(ROOT / path, "rb") as handle:
+        data = tomllib.load(handle)
+    supplies = {corner["name"]: corner["vdd"] for corner in data.get("corner", [])}
+    if "include" in data:
+        supplies |= corner_supplies(data["include"])
+    return supplies
 
 
 def figures(run):
@@ -327,8 +337,9 @@ def main(argv=None):
         lines.append(f"| {corner} | {slope * 1e-9:.3g} | {jitter * 1e15:.3g} |")
     lines += ["", "| Corner | DRV | Vod (mV) | Common mode (V) | Supply current, TXD static (mA) | Power (mW) |",
               "|---|---|---|---|---|---|"]
+    supplies = corner_supplies(CONFIGURATION)
     for corner in CORNERS:
-        vdd = CORNER_VDD[corner]
+        vdd = supplies[corner]
         for setting in range(4):
             vod, vcm, supply = (drive[corner][quantity][setting] for quantity in ("vod", "vcm", "supply"))
             lines.append(f"| {corner} | {setting} | {min(vod):.1f} to {max(vod):.1f} | {min(vcm):.3f} to {max(vcm):.3f}"

@@ -256,8 +256,12 @@ LOOP = {"name": "cm_loop_pm_drv", "figure": "tx_loop.phase_margin_deg", "min": 5
         "at": {"drv": [0, 1, 2, 3]}}
 
 
+VOD_DRV = {"name": "tx_vod_drv", "figure": "tx_drive.vod_drv_error_pct", "min": -25, "max": 25, "unit": "%"}
+VCM_DRV = {"name": "tx_vcm_drv", "figure": "tx_drive.vcm_drv_v", "min": 0.15, "max": 0.25, "unit": "V"}
+
+
 def test_drive_rows_scale_the_amplitude_window():
-    rows = crossings.drive_rows([LOOP, WINDOW], 0)
+    rows = crossings.drive_rows([LOOP, WINDOW, VOD_DRV, VCM_DRV], 0)
     windows = {row["name"]: (row.get("min"), row.get("max")) for row in rows}
     print(windows)
     assert windows["cm_loop_pm_drv"] == (55, None)
@@ -280,8 +284,8 @@ def test_document_flags_a_miss_at_a_drive(tmp_path):
                 "figures": {"vod_mv": [160.0, 161.0], "vcm_v": [0.21]}},
                {"bench": "tx_loop", "corner": "ff_wcs_cold", "drive": 0, "command": "",
                 "error": "signoff sim exited with 2"}]
-    misses = crossings.write_document(tmp_path / "crossings.rst", corners, results, [LOOP],
-                                      "today")
+    misses = crossings.write_document(tmp_path / "crossings.rst", corners, results,
+                                      [LOOP, VOD_DRV, VCM_DRV], "today")
     print(misses)
     assert any(miss.startswith("tx_vod_drv at ff_wcs_cold, DRV 3: 160") for miss in misses)
     assert any("tx_loop at ff_wcs_cold, DRV 0 did not run" in miss for miss in misses)
@@ -296,3 +300,8 @@ def test_corner_run_is_taken_beside_its_settings(tmp_path):
     assert crossings.read_figures(tmp_path, "tx_loop", "ff_cold")["vod_mv"] == [209.247, 195.5]
     with pytest.raises(crossings.RunError):
         crossings.read_figures(tmp_path, "tx_loop")
+
+
+def test_drive_rows_need_the_drive_rows():
+    with pytest.raises(crossings.RunError):
+        crossings.drive_rows([LOOP, VCM_DRV], 3)
