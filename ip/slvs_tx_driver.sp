@@ -3,7 +3,8 @@
 
 * segment select
 * An NMOS passes PCAS to a segment's cascode gate, and a PMOS parks the gate at VDD when the
-* segment is off, so PBIAS and its filter never see the switching.
+* segment is off, so no switch sits in the PBIAS line or its filter. DRV is static: each change
+* kicks PCAS and PBIAS, and the common mode takes about 2 us to settle.
 xsel0_n cas0 DRV0 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xsel0_p cas0 DRV0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xsel1_n cas1 DRV1 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u

@@ -54,7 +54,7 @@ The self-test logic slvs_bist has these ports:
 | Temperature | 0 | 27 | 100 | C |
 | IBIAS, drawn out of the pin | 40 | 50 | 55 | uA |
 | IBIAS source resistance | 1 | | | Mohm |
-| DRV[1:0], static | 0 | 2 | 3 | |
+| DRV[1:0], static, changed only while the link is idle | 0 | 2 | 3 | |
 | Bit rate | | 320 | 640 (stretch) | Mb/s |
 | CLK_RX delay after CLK, 320 Mb/s, both modes | | 2.88 | | ns |
 | CLK_RX delay after CLK, 640 Mb/s, through a channel | | 1.06 | | ns |
@@ -170,7 +170,7 @@ Vod into 100 ohm and the common mode at each DRV setting and corner, from tx_dri
 | 2 | 2.0 | 3.05 | 2.63 | 2.64 | 3.47 |
 | 3 | 2.5 | 3.74 | 3.22 | 3.24 | 4.26 |
 
-The supply rejection of Vod at tt is 37.4 dB at 10 MHz at DRV 0 and 27.5 dB at DRV 3 (30.2 dB at DRV 2), and its least value from 1 MHz to 1 GHz is 18.8 and 14.1 dB. The specification's rows are held at DRV 2. At DRV 0 and 1 the settled level at the receiver pins (about 1 and 1.5 mA into the 81 to 114 ohm termination) falls below the specification's 150 mV, and the link benches were not run at those settings.
+The supply rejection of Vod at tt is 37.4 dB at 10 MHz at DRV 0 and 27.5 dB at DRV 3 (30.2 dB at DRV 2), and its least value from 1 MHz to 1 GHz is 18.8 and 14.1 dB. DRV is a static setting: change it only while the link is idle, and allow 3 us before data. Each change kicks the bias lines, so the common mode at the pins moves by up to 120 mV and is back within 1 mV of its static value 2.1 us later (tt, extracted). The specification's rows are held at DRV 2. At DRV 0 and 1 the settled level at the receiver pins (about 1 and 1.5 mA into the 81 to 114 ohm termination) falls below the specification's 150 mV, and the link benches were not run at those settings.
 
 ![PSRR](plots/tx_psrr.png)
 

@@ -79,7 +79,7 @@ The two crossings are held as rows by `signoff run signoff/cm_loop_crossings.tom
 
 ## Programmable drive at the ends of its range
 
-DRV[1:0] sets the bridge current to (2 + DRV) x 0.5 mA. The source is split into segments of 50 uA units (20 always on, 10 for DRV[0], 20 for DRV[1]), each segment switched at its cascode gate: a 1 um NMOS passes PCAS to the gate and a 1 um PMOS parks it at VDD, so the PBIAS line and its filter never see the switching. The replica's source is split the same way at a tenth (2, 1 and 2 units). Three failures were met on the way, all in scratch runs of tx_loop and tx_dc on the schematic leaves before the drawn driver existed.
+DRV[1:0] sets the bridge current to (2 + DRV) x 0.5 mA. The source is split into segments of 50 uA units (20 always on, 10 for DRV[0], 20 for DRV[1]), each segment switched at its cascode gate: a 1 um NMOS passes PCAS to the gate and a 1 um PMOS parks it at VDD, so no switch sits in the PBIAS line or its filter. The replica's source is split the same way at a tenth (2, 1 and 2 units). Three failures were met on the way, all in scratch runs of tx_loop and tx_dc on the schematic leaves before the drawn driver existed.
 
 ### Replica path too long at DRV 3
 
@@ -92,6 +92,10 @@ The low pin sits at about 0.15 V at DRV 0, so with nothing above the sink its dr
 ### Sink sized for the pre-emphasis to come
 
 With pre-emphasis the sink will carry up to 4 mA at DRV 3. An 800 um sink left the OTA's output 36 mV below the top of its window at that current, so the sink is now 1200/0.3 um (120 um in the replica), which leaves 78 mV. The sink's overdrive at DRV 2 falls with it, and the phase margin at ff, wcs, 1.32 V, 0 C stays above 65 degrees at every setting.
+
+### Bias lines kicked by a change of DRV
+
+The segment select was first described as keeping the switching away from PBIAS. Read on the tx_drive waveform at tt (extracted), it does not: when a segment turns on, its cascode gate, parked at VDD, shares its charge with PCAS, and PBIAS, which no switch touches, still moves with the step. PCAS jumps from 0.255 V to as much as 0.405 V, PBIAS by up to 18 mV, and the common mode at the pins by up to 120 mV. The common mode is back within 5 mV of its static value 0.7 us after the step, within 2 mV after 1.5 us and within 1 mV after 2.1 us, the last part set by the PBIAS filter (100 kohm and 6.2 pF). DRV is a static setting, so the fix is the rule that it only changes while the link is idle, with 3 us allowed before data, which the datasheet states. tx_drive reads each setting 2.2 us after its step, and its levels agree with tx_dc run at that setting (`--at drv=N`, which starts from the operating point) within 1.1 mV in Vod and 0.9 mV in the common mode at tt.
 
 ## Predriver slower than its budget
 
