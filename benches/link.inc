@@ -22,6 +22,10 @@ vsupply vdd_source 0 {vdd}
 * DRV[1:0], the specification's 2 unless a run sets drv
 .param drv=2 drive={drv}
 .include $ROOT/benches/drive.inc
+
+* PE[1:0], off unless a run sets pe
+.param pe=0 emphasis={pe}
+.include $ROOT/benches/emphasis.inc
 .include $ROOT/benches/bist.inc
 
 * PRBS7 generator and checker by co-simulation
@@ -30,4 +34,4 @@ xbist txd rxd clk clk_rx rst_n pass err0 err1 err2 err3 err4 err5 err6 err7 vdd_
 
 * DUT, its supply current through a 0 V meter
 vmeter vdd vdd_dut 0
-xdut vdd_dut 0 ibias txd drv0 drv1 lpbk txp txn rxp rxn rxd monlvs
+xdut vdd_dut 0 ibias txd drv0 drv1 pe0 pe1 lpbk txp txn rxp rxn rxd monlvs

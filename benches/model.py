@@ -73,7 +73,7 @@ class Corner:
         self.folder = Path(folder)
         self.environment = environment
         self.values = {"header": header, "netlist": netlist, "root": ROOT,
-                       "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk"), "vdd": vdd, "drive": 2}
+                       "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk"), "vdd": vdd, "drive": 2, "emphasis": 0}
 
     def run(self, deck, name, **values):
         began = time.time()

@@ -8,6 +8,10 @@ vsupply vdd_source 0 {vdd}
 .param drv=2 drive={drv}
 .include $ROOT/benches/drive.inc
 
+* PE[1:0], off unless a run sets pe
+.param pe=0 emphasis={pe}
+.include $ROOT/benches/emphasis.inc
+
 * TXD through a kit buffer: low for 10 ns, then 11010010 at 320 Mb/s, repeated
 .param ui=3.125n edge=50p start=10n
 vtxd txd_source 0 pwl(0 0 {edge} {vdd} {2*ui} {vdd} {2*ui+edge} 0 {3*ui} 0 {3*ui+edge} {vdd}
@@ -16,7 +20,7 @@ xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_4
 
 * DUT
 xbias vdd 0 ibias pbias pcas vref slvs_bias
-xtx vdd 0 txd drv0 drv1 pbias pcas vref txp txn slvs_tx
+xtx vdd 0 txd drv0 drv1 pe0 pe1 pbias pcas vref txp txn slvs_tx
 
 * pads and bench load
 cpad_p txp 0 0.5p

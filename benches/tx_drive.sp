@@ -14,9 +14,13 @@ xdrv1_buffer drv1 drv1_source vdd_bench 0 sg13g2_buf_1
 vtxd txd_source 0 pulse({vdd} 0 {settle} 50p 50p {window-settle} {window})
 xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_4
 
+* PE[1:0], off unless a run sets pe
+.param pe=0 emphasis={pe}
+.include $ROOT/benches/emphasis.inc
+
 * DUT
 xbias vdd 0 ibias pbias pcas vref slvs_bias
-xtx vdd 0 txd drv0 drv1 pbias pcas vref txp txn slvs_tx
+xtx vdd 0 txd drv0 drv1 pe0 pe1 pbias pcas vref txp txn slvs_tx
 
 * pads and bench load
 cpad_p txp 0 0.5p

@@ -8,6 +8,10 @@ xtxd_buffer txd vdd_bench vdd_bench 0 sg13g2_buf_4
 .param drv=2 drive={drv}
 .include $ROOT/benches/drive.inc
 
+* PE[1:0], off unless a run sets pe
+.param pe=0 emphasis={pe}
+.include $ROOT/benches/emphasis.inc
+
 * transmitter leaves, loop broken at NGATE
 xbias vdd 0 ibias pbias pcas vref slvs_bias
 xpredriver vdd 0 txd dp dn slvs_tx_predriver

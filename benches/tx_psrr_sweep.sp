@@ -8,13 +8,17 @@ vsupply vdd_source 0 {vdd}
 .param drv=2 drive={drv}
 .include $ROOT/benches/drive.inc
 
+* PE[1:0], off unless a run sets pe
+.param pe=0 emphasis={pe}
+.include $ROOT/benches/emphasis.inc
+
 * TXD level through a kit buffer
 vtxd txd_level 0 {vdd}
 xtxd_buffer txd txd_level vdd_bench 0 sg13g2_buf_4
 
 * DUT
 xbias vdd 0 ibias pbias pcas vref slvs_bias
-xtx vdd 0 txd drv0 drv1 pbias pcas vref txp txn slvs_tx
+xtx vdd 0 txd drv0 drv1 pe0 pe1 pbias pcas vref txp txn slvs_tx
 
 * pads and bench load
 cpad_p txp 0 0.5p

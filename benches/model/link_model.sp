@@ -9,6 +9,10 @@ vsupply vdd_source 0 {vdd}
 .param drive=@drive@
 .include @root@/benches/drive.inc
 
+* PE[1:0] tied by kit tie cells
+.param emphasis=@emphasis@
+.include @root@/benches/emphasis.inc
+
 * PRBS7 on TXD through a kit buffer
 vtxd txd_source 0 pwl(
 @txd@)

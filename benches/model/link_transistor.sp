@@ -11,6 +11,10 @@ vsupply vdd_source 0 {vdd}
 * DRV[1:0] tied by kit tie cells
 .param drive=@drive@
 .include @root@/benches/drive.inc
+
+* PE[1:0] tied by kit tie cells
+.param emphasis=@emphasis@
+.include @root@/benches/emphasis.inc
 .include @root@/benches/channel.sp
 
 * PRBS7 on TXD through a kit buffer
@@ -19,7 +23,7 @@ vtxd txd_source 0 pwl(
 xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_2
 
 * DUT in normal mode, its pins joined by the channel
-xdut vdd 0 ibias txd drv0 drv1 lpbk txp txn rxp rxn rxd monlvs
+xdut vdd 0 ibias txd drv0 drv1 pe0 pe1 lpbk txp txn rxp rxn rxd monlvs
 xlpbk_tie lpbk vdd_bench 0 sg13g2_tielo
 xchannel txp txn rxp rxn 0 channel
 

@@ -10,6 +10,10 @@ vsupply vdd_source 0 {vdd}
 .param drive=@drive@
 .include @root@/benches/drive.inc
 
+* PE[1:0] tied by kit tie cells
+.param emphasis=@emphasis@
+.include @root@/benches/emphasis.inc
+
 * TXD through a kit buffer
 vtxd txd_source 0 pwl(
 @txd@)
@@ -17,7 +21,7 @@ xtxd_buffer txd txd_source vdd_bench 0 sg13g2_buf_2
 
 * DUT, with the off loopback gates on its pins as in monlvs
 xbias vdd 0 ibias pbias pcas vref slvs_bias
-xtx vdd 0 txd drv0 drv1 pbias pcas vref txp txn slvs_tx
+xtx vdd 0 txd drv0 drv1 pe0 pe1 pbias pcas vref txp txn slvs_tx
 xloopback vdd 0 lpbk txp txn far_p far_n slvs_loopback
 xlpbk_tie lpbk vdd_bench 0 sg13g2_tielo
 vfar_p far_p 0 0.2
