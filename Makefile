@@ -8,15 +8,21 @@ BUILD := build
 
 all: rtl
 
-# rtl (co-simulation build of slvs_bist)
+# rtl (co-simulation builds of slvs_bist)
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
-rtl: $(BUILD)/slvs_bist.vvp
+rtl: $(BUILD)/slvs_bist.vvp $(BUILD)/slvs_bist_pair.vvp
 
 $(BUILD)/slvs_bist.vvp: $(RTL_SOURCES)
 	@mkdir -p $(BUILD)
 	@echo "iverilog: $@"
 	iverilog -g2012 -Wall -s slvs_bist_cosim -o $@ $(RTL_SOURCES)
+
+# two copies of the logic in one top, for a deck that runs two links
+$(BUILD)/slvs_bist_pair.vvp: $(RTL_SOURCES)
+	@mkdir -p $(BUILD)
+	@echo "iverilog: $@"
+	iverilog -g2012 -Wall -s slvs_bist_cosim_pair -o $@ $(RTL_SOURCES)
 
 # layout of the drawn leaves
 TX_LEAVES := slvs_bias slvs_tx_predriver slvs_tx_driver slvs_cmfb_ota

@@ -12,6 +12,11 @@
 .param rx_phase_640=1.06n
 .param rx_phase_640_loopback=0.01n
 
+* Through the long channel at 640 Mb/s RXD crossed 0.78 to 1.35 ns after CLK over the same
+* corners, at DRV 2 and at DRV 3, so its phase of 0.28 ns keeps about 0.49 ns from the
+* crossings on both sides.
+.param rx_phase_640_long=0.28n
+
 .include $ROOT/benches/supply.inc
 vsupply vdd_source 0 {vdd}
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

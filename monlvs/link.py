@@ -10,7 +10,7 @@ import numpy as np
 
 from .edges import check_periods, crossings, rising_edges, sample
 from .eye import eye_width
-from .waveform import MeasurementError, read_waveform
+from .waveform import MeasurementError, Waveform, read_waveform
 
 ERR_BITS = [f"err{bit}" for bit in range(8)]
 DIGITAL = ["txd", "rxd", "clk", "clk_rx", "rst_n", "pass", *ERR_BITS]
@@ -61,14 +61,22 @@ class LinkResult:
     power_mw: float | None
     rx_swing_mv: tuple | None = None
     tx_cm_pp_mv: float | None = None
+    window: tuple | None = None
 
 
 class LinkFailure(MeasurementError):
-    """A run that was measured and broke a rule of the link."""
+    """A run that was measured and broke a rule of the link.
 
-    def __init__(self, reasons):
+    result holds the figures as measured, and error_reasons the reasons that
+    bit errors alone explain, for a caller that counts errors instead of
+    refusing them.
+    """
+
+    def __init__(self, reasons, result=None, error_reasons=()):
         super().__init__("; ".join(reasons))
         self.reasons = reasons
+        self.result = result
+        self.error_reasons = list(error_reasons)
 
 
 def between_levels(values, vdd):
@@ -83,6 +91,7 @@ def measure_link(wave, ui, vdd, latency=None, settle=8, power=False, pins=False)
     time = wave.time
     threshold = vdd / 2
     reasons = []
+    error_reasons = []
 
     if power and "pwr" not in wave:
         raise MeasurementError("--power was given, but the file has no pwr column")
@@ -137,9 +146,10 @@ def measure_link(wave, ui, vdd, latency=None, settle=8, power=False, pins=False)
     rx_bits = rx_levels > threshold
     bad_rx = np.nonzero(between_levels(rx_levels, vdd))[0]
     if bad_rx.size:
-        reasons.append(
+        error_reasons.append(
             f"rxd is between the logic levels at {bad_rx.size} sampling instant(s),"
             f" first at {window[bad_rx[0]] * 1e9:.4g} ns ({rx_levels[bad_rx[0]]:.3g} V)")
+        reasons.append(error_reasons[-1])
 
     # Find the latency and read TXD bits there
     low, high = LATENCY_ACCEPTED
@@ -180,9 +190,10 @@ def measure_link(wave, ui, vdd, latency=None, settle=8, power=False, pins=False)
         reasons.append(f"pass is between the logic levels at the end ({pass_level:.3g} V)")
     elif not passed:
         if errors:
-            reasons.append(
+            error_reasons.append(
                 f"PASS is low at the end, with {errors} error(s)"
                 f" (ERR_COUNT {error_count}, {mismatches} mismatch(es))")
+            reasons.append(error_reasons[-1])
         else:
             reasons.append("PASS is low at the end, although no error was counted")
 
@@ -228,13 +239,30 @@ def measure_link(wave, ui, vdd, latency=None, settle=8, power=False, pins=False)
         if not power_mw > 0:
             reasons.append(f"pwr averages {power_mw:.4g} mW, which is not power drawn from VDD")
 
-    if reasons:
-        raise LinkFailure(reasons)
-    return LinkResult(
+    result = LinkResult(
         bits, errors, mismatches, error_count, passed, int(latency), setup, hold, width,
         int(rx_crossings.size), transitions, power_mw,
         None if swing is None else (swing[0] * 1e3, swing[1] * 1e3),
-        None if cm_pp is None else cm_pp * 1e3)
+        None if cm_pp is None else cm_pp * 1e3, (start, stop))
+    if reasons:
+        raise LinkFailure(reasons, result, error_reasons)
+    return result
+
+
+def link_columns(wave, prefix, shared=()):
+    """One link's columns of a file that holds several, under their plain names.
+
+    A link's own columns are named prefix + name. The shared names, such as
+    clocks that the links have in common, are taken as they are.
+    """
+    columns = {"time": wave.time}
+    for name, values in wave.columns.items():
+        if name.startswith(prefix):
+            columns[name[len(prefix):]] = values
+    for name in shared:
+        if name in wave:
+            columns.setdefault(name, wave[name])
+    return Waveform(wave.path, columns)
 
 
 def read_bits(time, txd, centres, vdd):

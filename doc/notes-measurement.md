@@ -153,6 +153,105 @@ At 320 Mb/s the phase sits in the middle of the eye that loopback and the channe
 
 The phase was first centred at 0.3 ns (320 Mb/s) and 0.25 ns (640 Mb/s) on runs with the transmitter as schematic. Once its leaves were simulated from their extracted netlists, RXD crossed 0.17 ns (ff_hot) to 0.43 ns (ss_hot) later, and TXD itself 10 to 20 ps later. With the old settings link_channel kept only 0.38 ns of setup margin at ss_hot against 0.90 ns of hold margin in loopback at ff_hot, and link_640 0.28 ns of setup margin at ss_hot. The crossings were read again and the settings moved to 0.56 ns. The phase must be read again whenever the transmitter's or the receiver's delay changes. It was, when the faster comparator came in: RXD then crossed 0.89 to 1.52 ns after CLK in loopback and 1.96 to 2.59 ns through the channel, and at 0.56 ns link_640 sampled on the crossings at tt (49 errors). The settings are now 0.15 ns at 320 Mb/s for both modes, and at 640 Mb/s 0.04 ns through the channel and 0.54 ns in loopback, where the two modes' crossings overlap. They were first set at 0.17, 0.06 and 0.57 ns on the schematic receiver, and moved once the drawn receiver, about 20 ps faster, left 0.298 ns of hold in loopback at 640 Mb/s and ff_hot. The tapered predriver then made RXD about 0.13 ns earlier and narrowed its spread over the corners, so at the old settings link_640 kept only 0.070 ns of hold at ff_hot. The crossings were read again on the drawn pair: 0.11 to 0.44 ns after CLK (wrapped) through the channel and 0.62 to 0.96 ns in loopback at 640 Mb/s. The settings are now 2.88 ns at 320 Mb/s, midway between the two modes' crossings, and 1.06 ns and 0.01 ns at 640 Mb/s, each midway in its mode's gap.
 
+## Long channel
+
+The long channel (benches/channel_long.sp) is the specified channel with the trace of each leg replaced by a lossy 50 ohm line of about 3 ns. Three benches use it.
+
+| Bench | Deck | Post | Figures |
+|---|---|---|---|
+| channel_long | benches/channel_long_loss.sp | none | loss_dc_db, loss_320_db and loss_640_db, each printed for the P leg, then the N leg |
+| link_long_640 | benches/link_long_640.sp | `python3 -m monlvs.link link_long_640.txt --ui 1.5625e-9 --power` | the figures of the link measurement, with power_mw |
+| link_long_1280 | benches/link_long_1280.sp | `python3 benches/link_pair.py link_long_1280.txt --ui 0.78125e-9` | errors, bits, eye_width_ui_pe0, eye_width_ui, eye_gain_ui |
+
+The loss bench drives each leg from a 2 V AC source behind 50 ohm into a 50 ohm load, so the voltage at the far end is S21 and the loss is its magnitude in dB with the sign turned. Both legs give the same figures.
+
+| Frequency | Insertion loss of each leg |
+|---|---|
+| DC | 0.78 dB |
+| 320 MHz | 5.58 dB |
+| 640 MHz | 9.09 dB |
+
+link_long_640 is link_640 with the long channel and its own CLK_RX phase. It also writes rxp, rxn and pwr. Its pe defaults to the PE setting that the datasheet recommends, and a row can set it with `at`.
+
+### Two links in one run
+
+link_long_1280 runs two links side by side at 1.28 Gb/s, so that the gain of pre-emphasis is read from one run. Each link has its own SoC supply and IBIAS sink (benches/supply.inc inside the subcircuit long_link), its own DUT, and its own copy of the long channel. The plain link has PE[1:0] tied to 0. The boosted link takes pe, whose default is the recommended setting (3 until the datasheet gives it). Both links take the same DRV and share CLK, CLK_RX and RST_N.
+
+Two d_cosim instances of Icarus cannot run in one ngspice run. A second instance stops ngspice with "This VVP simulation has already run and can not be reused" and then a crash, whether it loads the same vvp or a copy of it. Both copies of the logic therefore run in one top, rtl/slvs_bist_cosim_pair.sv, which `make rtl` builds into build/slvs_bist_pair.vvp, and benches/bist_pair.inc is its harness. Its clocks, reset, receive loads and bridges are those of benches/bist.inc, doubled where a link has its own.
+
+The file holds clk, clk_rx and rst_n once, and the columns of each link under a prefix: plain_ for the link at PE 0 and boosted_ for the link at the recommended PE (txd, rxd, pass, err0 to err7, rxp and rxn). link_pair.py takes each link's columns with `monlvs.link.link_columns` and measures them with `monlvs.link.measure_link`, as monlvs.link measures a single link, with these exceptions:
+
+| Case | Outcome |
+|---|---|
+| rxd crosses vdd/2 a number of times other than TXD changes over the compared bits (a lost or added bit) | the eye is closed and printed as 0 UI, and every reason of the link measurement is logged |
+| bit errors with every crossing in place (PASS low with errors counted, rxd between the logic levels at a sample) | the eye is measured, the errors are logged, and for the boosted link they are the errors figure |
+| the boosted link's rxd never crosses vdd/2 in the window | the run fails |
+| fewer than 150 bits in either link, closed or not | the run fails |
+| any other rule of the link measurement, and any missing column or unreadable file | the run fails, naming the link |
+
+errors and bits are the boosted link's, and eye_gain_ui is eye_width_ui less eye_width_ui_pe0. Where the file holds a link's rxp and rxn, the eye of its differential zero crossings at the receiver pins is logged, over the same window and clock grid. The tests in tests/test_link_pair.py check these rules on two synthetic links built by tests/cases/make_cases.py.
+
+### CLK_RX phases
+
+The phases are set in the decks' parameters as for the other links (benches/link.inc for 640 Mb/s, the deck itself for 1.28 Gb/s, because that deck cannot include link.inc with its single harness). The flight time of about 3.3 ns puts RXD's crossings more than a UI later than through the specified channel.
+
+At 640 Mb/s RXD crossed 0.78 to 1.35 ns after CLK over the four corners, at DRV 2 and at DRV 3, so the phase is 0.28 ns, midway in the gap. These margins are from the extracted leaves at that phase, with 175 bits, zero errors and a latency of 3 bits in every run.
+
+| Corner | setup_margin_ns | hold_margin_ns | eye_width_ui | power_mw |
+|---|---|---|---|---|
+| tt | 0.716 | 0.629 | 0.860 | 3.79 |
+| ss_cold | 0.491 | 0.828 | 0.844 | 3.18 |
+| ss_hot | 0.489 | 0.873 | 0.872 | 3.22 |
+| ff_hot | 0.709 | 0.498 | 0.773 | 4.45 |
+
+At 1.28 Gb/s and tt, RXD crossed from 0.49 ns after CLK round to 0.32 ns after the next edge at PE 0, which leaves a gap of 0.17 ns. The phase is 0.40 ns, about 0.08 ns from the crossings on both sides. That is less than the 0.17 ns of setup and hold of the checker's input flip-flop at typical, so at PE 0 no phase is safe. Both phases must be read again once the boost is built, because it moves the crossings.
+
+### Baseline at PE 0
+
+These runs are the figures that pre-emphasis must beat. The transmitter has no boost yet, so PE changes nothing, and the two links of link_long_1280 gave the same eye to the last printed digit. Each run is at tt with PE 0 (link_long_1280 with `--at pe=0`, both links at PE 0). Run at its default of pe = 3, the extracted link_long_1280 printed an eye of 0.200 UI for both links, an eye_gain_ui of 0 and 16 errors.
+
+| Rate | Netlist | Eye at RXD | Eye at the pins | Errors | Bits |
+|---|---|---|---|---|---|
+| 640 Mb/s | extracted | 0.860 UI | 0.933 UI | 0 | 175 |
+| 640 Mb/s | schematic | 0.868 UI | 0.943 UI | 0 | 175 |
+| 1.28 Gb/s | extracted | 0.196 UI | 0.736 UI | 16 | 179 |
+| 1.28 Gb/s | schematic | 0.261 UI | 0.739 UI | 16 | 179 |
+
+The commands were:
+
+```
+signoff sim signoff/monlvs.toml channel_long --corner tt --out build/loss
+signoff sim signoff/monlvs.toml link_long_640 --corner tt -j 1 --out build/long640
+signoff sim signoff/monlvs.toml link_long_640 --corner tt --schematic -j 1 --out build/long640_schematic
+signoff sim signoff/monlvs.toml link_long_1280 --corner tt -j 1 --at pe=0 --out build/long1280
+signoff sim signoff/monlvs.toml link_long_1280 --corner tt --schematic -j 1 --at pe=0 --out build/long1280_schematic
+```
+
+link_pair.py logs the eyes at the pins at 1.28 Gb/s. At 640 Mb/s the eye at the pins was read from the run's file with the same window and grid as the link measurement:
+
+```
+python3 - build/long640/spec/link_long_640/tt/link_long_640.txt <<'END'
+import sys
+from monlvs import read_waveform
+from monlvs.edges import rising_edges
+from monlvs.eye import signal_eye
+from monlvs.link import DIGITAL, measure_link
+wave = read_waveform(sys.argv[1], DIGITAL, ["rxp", "rxn"])
+ui = 1.5625e-9
+start, stop = measure_link(wave, ui, 1.2).window
+grid = rising_edges(wave.time, wave["clk"], 0.6)
+print(signal_eye(wave.time, wave["rxp"] - wave["rxn"], 0, grid, ui, start, stop).width_ui)
+END
+```
+
+DR27's linear estimate gave 0.90 UI at the pins at 640 Mb/s and 0.51 UI at 1.28 Gb/s. The transistors give 0.93 UI and 0.74 UI there, but the receiver closes most of the eye at 1.28 Gb/s, so the eye at RXD (0.20 UI extracted) is the figure that limits the link. The 16 errors at 1.28 Gb/s (ERR_COUNT 16) come from two wrong samples. Each is a single one after a run of five or six zeros, which reaches RXD as a pulse of 0.12 to 0.15 ns and is sampled on its leading edge. The first such bit follows the run of ones that TXD holds during reset, and the second lies in the PRBS7 stream at 124 ns. At a phase of 0.60 ns, inside the crossings, the same link counted no error with an eye of 0.190 UI, which shows how little the sampling instant is worth at this rate.
+
+| Bench | Runs in one signoff sim at one corner | Wall time, one thread |
+|---|---|---|
+| channel_long | 1 | under 1 s |
+| link_long_640 | 2 (the default and drv=3 pe=3 for power_pe) | 7.4 to 9.3 min extracted, 8.6 min schematic |
+| link_long_1280 | 1 | 5.9 to 7.0 min extracted, 4.7 min schematic |
+
 ## Reusing the eye
 
 The eye does not depend on the link rules. `monlvs.eye.signal_eye(time, values, level, grid, ui, start, stop)` measures any waveform against any clock grid, and `monlvs.eye.eye_width(crossings, grid, ui)` takes crossing times found elsewhere. Both return an `Eye` with `width_ui`, `spread_ui` and `crossings`. To compare a model with the transistors, run both on their own waveforms with the same window and take the absolute difference of `width_ui`.
