@@ -22,7 +22,7 @@ LOG_FILES = ["5_2_route.log", "6_report.log"]
 REPORT_FILES = ["5_route_drc.rpt", "6_drc.lyrdb"]
 
 SOURCE_GLOBS = ["rtl/*.sv", "flow/*"]
-SOURCE_EXCLUDED = {"rtl/slvs_bist_cosim.sv"}
+SOURCE_EXCLUDED = {"rtl/slvs_bist_cosim.sv", "rtl/slvs_bist_cosim_pair.sv"}
 
 STA_SCRIPT = """\
 read_db {odb}
