@@ -102,3 +102,46 @@ The segment select was first described as keeping the switching away from PBIAS.
 TXD to the pins took 301 ps at tt and 454 ps at ss_cold in tx_delay on the schematic, against the 300 ps of the row tx_delay. DP's and DN's last stages pulled each bridge gate (about 0.3 pF) down through a 2 um NMOS, weak on purpose to lift the DP and DN crossing above 0.6 VDD, so the fall took about 190 ps longer than the rise. The chains before it were 1 to 3 um inverters with fanouts up to seven.
 
 The predriver is now an input inverter and two chains of plain inverters. DP's chain has three stages and DN's two, so DP's inner stages taper by about two and DN's by five, and the two chains have the same delay at every corner. The last stages are identical, 48/16 um, and their 3:1 ratio alone sets the crossing near 0.69 VDD. The input inverter grew from 3 to 6 um of gate, because with 3 um the best sizing found took 304 ps at ss_cold. DP's first PMOS is 10 um against 8 um in the DN chain, because the drawn DP chain carries one inner net more and its rising edge lagged DN's by up to 19 ps. On the schematic tx_delay then read 187 ps at tt, 285 ps at ss_cold, 284 ps at ss_hot and 137 ps at ff_hot (`signoff sim signoff/monlvs.toml tx_delay --corner CORNER --schematic`), with the rising less falling delay within 7.2 ps and the DP and DN skew within 6.3 ps.
+
+## Transition boost
+
+PE[1:0] adds PE x 0.5 mA to the line current in the direction of the new bit for about 0.4 ns after each transition of TXD. The boost has its own cascoded source of 30 units on a node btop, 10 units for PE[0] and 20 for PE[1], each segment switched at its cascode gate as the DRV segments are. A 120 um NMOS joins btop to each pin. Its gate, BP for TXP and BN for TXN, comes from the predriver and is high only during the pulse after a rising (BP) or falling (BN) edge of TXD, so one signal carries both the direction and the pulse. The boost current returns through the main bridge's lower switch, which the data has already closed.
+
+Outside the pulse the boost current flows from btop through rppd (600 ohm for PE[0], 300 ohm for PE[1]) and NMOS switches into the sink's drain, below the degeneration. The sink therefore carries the bridge and the boost current at every PE, and the static common mode does not move with PE. The switches are the two PE selects and two series switches gated by BP_B and BN_B, the complements of BP and BN one stage earlier, so the dump opens just before a boost switch closes and closes just before it opens. All of them sit at the sink's end, where their gates see nearly the whole supply. The replica copies the boost source (1 and 2 units) and the dump at a tenth, with ten times the resistance and its series switches always on.
+
+The dump holds btop at 0.43 to 0.49 V at tt, the high pin's level during a pulse rather than between pulses. With the 460 ohm for each 0.5 mA first planned, btop rested at 0.31 to 0.37 V, each pulse first had to lift it, and the peak at PE 3 read 4.05 to 4.09 dB against 4.17 to 4.21 dB with 600 and 300 ohm (tt, with 80 um boost switches).
+
+The predriver makes BP and BN from TXD through a chain of small inverters and one NAND for each direction. The falling edge's gate takes five stages from TXD and the rising edge's six, so each closes after the main edge's zero crossing, once the old low pin's lower switch has opened. Each NAND is armed by a timer, in which two PBIAS units charge a MIM from the start of the pulse and a NOR disarms the NAND when the MIM crosses its threshold. The width is C x Vth / I. I follows IBIAS and not the corner, and Vth is lowest at the corners with the largest MIM (wcs at 1.08 V), so the width at the boost gates spreads by only 10 percent over the corners (435 to 493 ps). A timer rests in reset while its direction is idle and draws its 100 uA there. At PE 0 both timers are cut off and disarmed, BP and BN stay low, and btop, which then has no current, floats near VDD without reaching the pins.
+
+During a pulse the pins' common mode rises by about 90 mV at PE 3 (tt and ff_hot), the boost current times 60 ohm, because the low pin stays on the lower switch and the degeneration while the high pin rises by the whole boost of Vod. The tops of the main and boost sources must follow the high pin, so most of the boost arrives within 50 ps and the rest over the pulse.
+
+tx_emphasis at DRV 2 on the schematic (`signoff sim signoff/monlvs.toml tx_emphasis --corner CORNER --schematic`), both polarities:
+
+| Corner | pe_boost_db, PE 3 | pe_width_ps, PE 1 to 3 | vcm_pe_v, PE 0 to 3 | pe_lag_ps, PE 1 and 3 | btop at rest, PE 1 to 3 (V) | common mode peak in the pulse, PE 3 (V) |
+|---|---|---|---|---|---|---|
+| tt | 4.30 to 4.37 | 376 to 417 | 0.218 to 0.220 | 68 to 90 | 0.43 to 0.49 | 0.308 |
+| ss_cold | 3.52 to 3.54 | 378 to 428 | 0.213 to 0.215 | 100 to 140 | 0.45 to 0.53 | 0.276 |
+| ss_hot | 3.74 to 3.77 | 362 to 422 | 0.213 to 0.216 | 102 to 143 | 0.46 to 0.54 | 0.294 |
+| ff_hot | 4.26 to 4.34 | 382 to 413 | 0.218 to 0.221 | 54 to 66 | 0.41 to 0.47 | 0.311 |
+
+The stretch row pe_lag_ps is missed at ss_cold and ss_hot, where the predriver's extra stages scale with the corner and the boost gates close 60 to 95 ps after the zero crossing. At PE 0 the peak over the settled level is 0.02 dB at most at every corner, so the idle boost leaves no glitch on the pins. The sink's drains at DRV 0 to 3 with PE 3 read 48.3 mV at the least (ss_hot, DRV 3), and the replica loop at DRV 3 with PE 3 keeps 83.9 degrees and 30.1 dB at the least over the four corners (tx_loop `--at drv=3 --at pe=3`), and 81.0 degrees and 29.9 dB at the two crossings of signoff/cm_loop_crossings.toml. The boost's 37 units on PBIAS slow its filter, so tx_startup reads 0.190 V at ss_hot at 4 us against 0.201 V before.
+
+### Two switches in series on the boost path
+
+The first boost bridge had a pulse switch from btop to a shared node and steering switches gated by DP and DN from there to the pins, and its dump switch sat at btop's level. tx_emphasis read 4.1 dB at PE 3 at tt and 2.3 dB at ss_cold. During a pulse the high pin rises to about 0.45 V, and an sg13_lv NMOS with its source at 0.5 V and its gate at the supply has an on-resistance of 23 kohm um at ss_cold (1.08 V), against 3.1 kohm um at tt. With two such switches in series btop rose to 0.86 V at tt and 1.02 V at ss_cold during the pulse, and the pins still fell short of their boosted level. Each pin now has one boost switch, gated by BP or BN, and DP and DN carry no extra load.
+
+### Dump switches too narrow at the slow corners
+
+With PE selects of 10 and 20 um above a pair of 16 um pulse switches, btop rested at 0.84 to 0.88 V at PE 3 at ss_cold and ss_hot instead of near the pin's level, and the main sink's drain read 69.7 mV against 63.4 mV in the replica at ss_cold. At 1.08 V those switches conducted too little for 1.5 mA. They are now 20 and 40 um and the pulse switches 32 um each, btop rests at 0.53 V at ss_cold, and the two drains agree within 0.1 mV at every corner at DRV 2.
+
+### Pulse width from an RC delay
+
+The pulse was first timed by rppd into a MIM behind an inverter, from a copy of TXD and later from DP and DN. Its width at the pins spread from 238 ps at ff_hot to 890 ps at ss_cold, and at the boost gates by a factor of 2.0 between those corners, because the driving inverter's resistance and the threshold inverter's slow response to the RC ramp set most of the delay, and both follow the devices. The current-ramp timers replaced the RC lines.
+
+### Boost switch closed before the old low pin opens
+
+With BN reaching half the supply 15 ps before DN at tt, the boost current flowed into TXN while the main bridge still held it low through its lower switch, which drained btop towards the low pin. The boost then started late and the excess at the pins lasted only 197 ps at PE 1 on the falling edge, with a lag of 138 ps. Two more stages on each boost path moved BP and BN after the zero crossing, and that edge now reads 376 ps and 68 ps at tt.
+
+### Boost taps slowing TXD
+
+The first tap took 4.5 um of gate on TXD, which moved tx_delay at ss_cold from 284.8 to 293.0 ps, against the row's 300 ps. A tap on the predriver's txd_b was worse (303.6 ps), because that node drives both chains. The tap is now a 1.2/0.6 um inverter, and tx_delay reads 289.0 ps at ss_cold, of which about 2 ps comes from the boost switches' junctions on the pins.
