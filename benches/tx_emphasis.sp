@@ -27,6 +27,10 @@ cpad_p txp 0 0.5p
 cpad_n txn 0 0.5p
 rload txp txn 100
 
+* waveforms for the datasheet's curves, written only when a run sets waves=1
+.param waves=0
+.csparam waves={waves}
+
 .save v(txd_source) v(txp) v(txn) v(xtx.xdriver.sink) v(xtx.xdriver.rep_sink) v(xtx.xdriver.btop)
 
 .control
@@ -122,6 +126,13 @@ while k < 4
 end
 if ok eq 0
   echo "Error: tx_emphasis measures failed"
+end
+
+* write the pins for the datasheet
+if waves > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tx_emphasis.txt v(txp) v(txn)
 end
 .endc
 .end
