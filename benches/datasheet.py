@@ -25,7 +25,6 @@ RESET_RELEASE = 14e-9
 SETTLE_UI = 8
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PSRR_DRIVES = [0, 3]
-EMPHASIS_WINDOW, EMPHASIS_SETTLE, EMPHASIS_HOLD = 2.5e-6, 2.2e-6, 0.1e-6
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 
 
@@ -33,7 +32,7 @@ def log(message):
     print(f"datasheet: {message}", file=sys.stderr, flush=True)
 
 
-def simulate(bench, corner, out, samples=None, drive=None, at=()):
+def simulate(bench, corner, out, samples=None, drive=None):
     """Run one bench at one corner, at DRV 2 or the drive given, through signoff sim; return its run folders."""
     name = f"{bench}_{corner}" if drive is None else f"{bench}_{corner}_drv{drive}"
     folder = out / name
@@ -42,8 +41,6 @@ def simulate(bench, corner, out, samples=None, drive=None, at=()):
         command += ["--samples", str(samples)]
     if drive is not None:
         command += ["--at", f"drv={drive}"]
-    for setting in at:
-        command += ["--at", setting]
     log(" ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -221,41 +218,6 @@ def plot_offset(plt, offsets, path):
     plt.close(figure)
 
 
-def emphasis_edges(run):
-    """Vod and common mode about the rising edge of TXD at each PE setting of tx_emphasis."""
-    wave = read_waveform(run / "tx_emphasis.txt", required=("txp", "txn"))
-    vod = wave["txp"] - wave["txn"]
-    vcm = (wave["txp"] + wave["txn"]) / 2
-    edges = []
-    for setting in range(4):
-        rising = EMPHASIS_WINDOW * setting + EMPHASIS_SETTLE + EMPHASIS_HOLD
-        zero = crossings(wave.time, vod, 0.0)
-        zero = zero[(zero > rising) & (zero < rising + 2e-9)]
-        if zero.size == 0:
-            raise RuntimeError(f"{run}: no zero crossing after the rising edge at PE {setting}")
-        inside = (wave.time >= zero[0] - 0.5e-9) & (wave.time <= zero[0] + 2.5e-9)
-        edges.append((wave.time[inside] - zero[0], vod[inside], vcm[inside]))
-    return edges
-
-
-def plot_emphasis(plt, emphasis, path):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for setting, (time, vod, vcm) in enumerate(emphasis["tt"]):
-        axes[0].plot(time * 1e9, vod * 1e3, lw=0.9, label=f"PE {setting}")
-        axes[1].plot(time * 1e9, vcm, lw=0.9, label=f"PE {setting}")
-    axes[0].set_ylabel("Vod into 100 ohm (mV)")
-    axes[1].set_ylabel("common mode (V)")
-    axes[0].set_title("rising edge at tt, DRV 2")
-    axes[1].set_title("common mode during the boost")
-    for axis in axes:
-        axis.set_xlabel("time after the zero crossing (ns)")
-        axis.grid(True, lw=0.3)
-    axes[0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the benches behind the datasheet's curves and plot them.")
     parser.add_argument("--out", default="build/datasheet", help="run folder")
@@ -276,15 +238,13 @@ def main(argv=None):
     # Run the benches
     jobs = [("tx_dc", corner, None) for corner in CORNERS]
     jobs += [("tx_drive", corner, None) for corner in CORNERS]
-    jobs += [("tx_emphasis", corner, None) for corner in CORNERS]
     jobs += [("tx_psrr_sweep", corner, None) for corner in CORNERS]
     jobs += [("tx_loop", corner, None) for corner in CORNERS]
     jobs += [("rx_noise", corner, None) for corner in CORNERS]
     jobs += [("link_channel", corner, None) for corner in ("tt", WORST)]
     jobs += [("rx_offset", "tt", 50)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {(bench, corner): pool.submit(simulate, bench, corner, out, samples,
-                                                at=["waves=1"] if bench == "tx_emphasis" else ())
+        futures = {(bench, corner): pool.submit(simulate, bench, corner, out, samples)
                    for bench, corner, samples in jobs}
         futures |= {("tx_psrr_sweep", "tt", drive): pool.submit(simulate, "tx_psrr_sweep", "tt", out, None, drive)
                     for drive in PSRR_DRIVES}
@@ -327,14 +287,6 @@ def main(argv=None):
         values = figures(run)
         drive[corner] = {quantity: [needed(values, f"{quantity}_{unit}_drv{setting}", run) for setting in range(4)]
                          for quantity, unit in (("vod", "mv"), ("vcm", "v"), ("supply", "ma"))}
-    emphasis, boost = {}, {}
-    for corner in CORNERS:
-        run = runs["tx_emphasis", corner][0]
-        emphasis[corner] = emphasis_edges(run)
-        values = figures(run)
-        boost[corner] = {name: needed(values, name, run) for name in
-                         ("boost_db_pe1", "boost_db_pe2", "pe_boost_db", "pe_width_ps", "vcm_pe_v")}
-        boost[corner]["common_peak"] = [float(vcm.max()) for _, _, vcm in emphasis[corner]]
     psrr_drive = {}
     for setting in PSRR_DRIVES:
         run = runs["tx_psrr_sweep", "tt", setting][0]
@@ -353,7 +305,6 @@ def main(argv=None):
     plot_eyes(plt, eyes, plots / "eye.png")
     plot_levels(plt, levels, plots / "tx_levels.png")
     plot_drive(plt, drive, plots / "tx_drive.png")
-    plot_emphasis(plt, emphasis, plots / "tx_emphasis.png")
     plot_psrr(plt, sweeps, plots / "tx_psrr.png")
     plot_loop(plt, loops, plots / "cm_loop.png")
     plot_offset(plt, offsets, plots / "rx_offset.png")
@@ -393,14 +344,6 @@ def main(argv=None):
             vod, vcm, supply = (drive[corner][quantity][setting] for quantity in ("vod", "vcm", "supply"))
             lines.append(f"| {corner} | {setting} | {min(vod):.1f} to {max(vod):.1f} | {min(vcm):.3f} to {max(vcm):.3f}"
                          f" | {supply[0]:.3f} | {supply[0] * vdd:.3f} |")
-    lines += ["", "| Corner | Boost at PE 1, 2, 3 (dB) | Width, PE 1 to 3 (ps) | Static common mode, PE 0 to 3 (V) "
-              "| Common mode peak after the rising edge, PE 3 (V) |", "|---|---|---|---|---|"]
-    for corner in CORNERS:
-        figures_at = boost[corner]
-        peaks = ", ".join(f"{min(figures_at[name]):.2f}" for name in ("boost_db_pe1", "boost_db_pe2", "pe_boost_db"))
-        lines.append(f"| {corner} | {peaks} | {min(figures_at['pe_width_ps']):.0f} to {max(figures_at['pe_width_ps']):.0f}"
-                     f" | {min(figures_at['vcm_pe_v']):.3f} to {max(figures_at['vcm_pe_v']):.3f}"
-                     f" | {figures_at['common_peak'][3]:.3f} |")
     lines += ["", "| DRV at tt | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) |", "|---|---|---|"]
     for setting in PSRR_DRIVES:
         lines.append(f"| {setting} | {psrr_drive[setting][0]:.4g} | {psrr_drive[setting][1]:.4g} |")

@@ -14,8 +14,8 @@ xtxd_buffer txd vdd_bench vdd_bench 0 sg13g2_buf_4
 
 * transmitter leaves, loop broken at NGATE
 xbias vdd 0 ibias pbias pcas vref slvs_bias
-xpredriver vdd 0 pbias txd pe0 pe1 dp dn bp bn bp_b bn_b slvs_tx_predriver
-xdriver vdd 0 pbias pcas dp dn bp bn bp_b bn_b drv0 drv1 pe0 pe1 ngate_sinks vcms txp txn slvs_tx_driver
+xpredriver vdd 0 txd dp dn slvs_tx_predriver
+xdriver vdd 0 pbias pcas dp dn drv0 drv1 ngate_sinks vcms txp txn slvs_tx_driver
 xota vdd 0 pbias vcms vref ngate_ota slvs_cmfb_ota
 
 * The inductor closes the loop at DC only, and the 1 F injects the test signal on the sink side.
@@ -35,19 +35,6 @@ rload txp txn 100
 .control
 set num_threads=1
 option reltol=1e-4
-
-* sink drains at the operating point, the lower of the two
-op
-let main_drain = 1000*v(xdriver.sink)
-let replica_drain = 1000*v(xdriver.rep_sink)
-let lower_drain = main_drain
-if replica_drain < main_drain
-  let lower_drain = replica_drain
-end
-echo "main_sink_drain_mv = $&main_drain"
-echo "replica_sink_drain_mv = $&replica_drain"
-echo "sink_drain_mv = $&lower_drain"
-
 ac dec 40 1k 10g
 let loop = -v(ngate_ota)/v(ngate_sinks)
 let loop_db = db(loop)

@@ -1,5 +1,5 @@
 * slvs_tx_driver
-.subckt slvs_tx_driver VDD VSS PBIAS PCAS DP DN BP BN BP_B BN_B DRV0 DRV1 PE0 PE1 NGATE VCMS TXP TXN
+.subckt slvs_tx_driver VDD VSS PBIAS PCAS DP DN DRV0 DRV1 NGATE VCMS TXP TXN
 
 * segment select
 * An NMOS passes PCAS to a segment's cascode gate, and a PMOS parks the gate at VDD when the
@@ -46,38 +46,6 @@ xdeg_s3 low drv3 sink VSS sg13_lv_nmos w=150u l=0.13u ng=30 as=29.25p ad=28.5p p
 * bridge sink in triode
 xsink sink NGATE VSS VSS sg13_lv_nmos w=1200u l=0.3u ng=60 as=228p ad=228p ps=1223u pd=1223u  $ overdrive near 0.1 V at 2.5 mA, room for 4 mA below the OTA's window top
 
-* boost segment select, as for DRV
-xsel_pe0_n bcas0 PE0 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xsel_pe0_p bcas0 PE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xsel_pe1_n bcas1 PE1 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xsel_pe1_p bcas1 PE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-
-* boost source, cascoded units of 50 uA in two segments
-xbst_src_a bst_a PBIAS VDD VDD sg13_lv_pmos w=120u l=0.5u ng=20 as=22.8p ad=22.8p ps=127.6u pd=127.6u  $ 10 units, PE0
-xbst_cas_a btop bcas0 bst_a VDD sg13_lv_pmos w=120u l=0.3u ng=20 as=22.8p ad=24.6p ps=127.6u pd=140.2u
-xbst_src_b bst_b PBIAS VDD VDD sg13_lv_pmos w=240u l=0.5u ng=40 as=45.6p ad=45.6p ps=255.2u pd=255.2u  $ 20 units, PE1
-xbst_cas_b btop bcas1 bst_b VDD sg13_lv_pmos w=240u l=0.3u ng=40 as=45.6p ad=49.2p ps=255.2u pd=280.4u
-
-* boost switches
-* BP and BN carry the direction of the new bit and the pulse together, so one switch stands
-* between btop and each pin. The current returns through the main bridge's closed lower switch.
-xbst_p btop BP TXP VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=25.65p ad=22.8p ps=137.1u pd=131.4u  $ drains inside; 120 um holds 3.5 dB at ss_cold, where the pin nears 0.45 V
-xbst_n btop BN TXN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=25.65p ad=22.8p ps=137.1u pd=131.4u
-
-* boost dump, about 700 ohm for each 0.5 mA of boost
-* Outside the pulse the boost current runs through rppd into the sink's drain, below the
-* degeneration, so the sink carries the same current at every PE. btop then rests near 0.45 V,
-* the high pin's level during a pulse rather than between pulses, so a pulse starts without first
-* recharging btop. The switches sit at the sink's end, where their gates see nearly the whole
-* supply. BP_B and BN_B switch a stage ahead of BP and BN, so the dump opens just before a boost
-* switch closes and closes just before it opens.
-xdump_r0 btop dump0 VSS rppd w=5u l=11.4u b=0  $ 600 ohm
-xdump_s0 dump0 PE0 dump_mid VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.56p ad=3.8p ps=25.52u pd=21.52u
-xdump_r1 btop dump1 VSS rppd w=10u l=11.4u b=0  $ 300 ohm
-xdump_s1 dump1 PE1 dump_mid VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=8.55p ad=7.6p ps=45.7u pd=43.8u
-xdump_p dump_mid BP_B dump_low VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=6.08p ad=6.08p ps=35.04u pd=35.04u
-xdump_n dump_low BN_B sink VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=6.08p ad=6.08p ps=35.04u pd=35.04u
-
 * 1/10 replica of sources, closed switches, load and sink
 xrep_src_a rep_a PBIAS VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=4.56p ad=4.56p ps=25.52u pd=25.52u  $ 2 units
 xrep_cas_a rep_top PCAS rep_a VDD sg13_lv_pmos w=24u l=0.3u ng=4 as=4.56p ad=6.36p ps=25.52u pd=38.12u
@@ -102,16 +70,4 @@ xrep_deg_s1 rep_deg1 DRV0 rep_sink VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=0.95p a
 xrep_deg_s2 rep_low DRV1 rep_sink VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
 xrep_deg_s3 rep_low drv3 rep_sink VSS sg13_lv_nmos w=15u l=0.13u ng=3 as=3.6p ad=2.85p ps=21.44u pd=16.14u
 xrep_sink rep_sink NGATE VSS VSS sg13_lv_nmos w=120u l=0.3u ng=6 as=22.8p ad=22.8p ps=122.3u pd=122.3u  $ sink / 10
-
-* replica boost, a tenth of the sources and the dump, always dumping
-xrep_bst_src_a rep_bst_a PBIAS VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u  $ 1 unit
-xrep_bst_cas_a rep_btop bcas0 rep_bst_a VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=2.28p ad=4.08p ps=12.76u pd=25.36u
-xrep_bst_src_b rep_bst_b PBIAS VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=4.56p ad=4.56p ps=25.52u pd=25.52u  $ 2 units
-xrep_bst_cas_b rep_btop bcas1 rep_bst_b VDD sg13_lv_pmos w=24u l=0.3u ng=4 as=4.56p ad=6.36p ps=25.52u pd=38.12u
-xrep_dump_r0 rep_btop rep_dump0 VSS rppd w=0.5u l=11.4u b=0
-xrep_dump_s0 rep_dump0 PE0 rep_dump_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.68p ps=2.38u pd=4.68u
-xrep_dump_r1 rep_btop rep_dump1 VSS rppd w=1u l=11.4u b=0
-xrep_dump_s1 rep_dump1 PE1 rep_dump_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.76p ad=1.36p ps=4.38u pd=6.68u
-xrep_dump_p rep_dump_mid VDD rep_dump_low VSS sg13_lv_nmos w=3.2u l=0.13u ng=1 as=0.61p ad=0.61p ps=3.58u pd=3.58u  $ dump switches / 10, always on
-xrep_dump_n rep_dump_low VDD rep_sink VSS sg13_lv_nmos w=3.2u l=0.13u ng=1 as=0.61p ad=0.61p ps=3.58u pd=3.58u
 .ends
