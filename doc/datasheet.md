@@ -29,6 +29,7 @@ The receiver terminates each leg with 24 ohm of rsil in series with 22.9 ohm of 
 | IBIAS | input | 50 uA drawn out of the pin, pin near VDD - 0.6 V | reference current |
 | TXD | input | CMOS | bit to send |
 | DRV0, DRV1 | input | CMOS, static | drive setting DRV[1:0]: the bridge current is (2 + DRV) x 0.5 mA, and DRV = 2 (DRV1 high, DRV0 low) gives the specification's 2 mA |
+| PE0, PE1 | input | CMOS, static | pre-emphasis setting PE[1:0], reserved: the transmitter does not connect these pins yet, so tie them low |
 | LPBK | input | CMOS | 1 connects TXP to RXP and TXN to RXN |
 | TXP, TXN | output | SLVS | transmitter pins |
 | RXP, RXN | input | SLVS | receiver pins, terminated on die |
