@@ -73,7 +73,7 @@ The figures below come from the clean-clone run of `.ci/run` on 8 cores that pre
 | phase margin of the replica common-mode loop at every DRV setting at the same crossings, transistors | at least 55 | 64.477 | degree | ff_wcs_cold drv=2 | 64.477 | 87.479 | met | extracted transmitter |
 | low-frequency gain of the replica common-mode loop at every DRV setting at the same crossings, transistors | at least 20 | 32.78 | dB | ss_bcs_hot drv=3 | 32.78 | 49.701 | met | extracted transmitter |
 
-Every row of the specification is met. signoff/pending, which CI prints, lists the rows of transition pre-emphasis that are still open: the boost bridge and its pulse path are not yet drawn, so the product has no boost, tx_emphasis is not in the project, the gain of the eye at 1.28 Gb/s through the long channel is zero and the model has no long-channel row yet. The long channel's loss and its link at 640 Mb/s at PE 0 (long_640_errors, long_640_bits and long_640_eye) are met. The stretch row on the receiver's pin to RXD delay is printed as missed (411 ps at ss_hot against the 300 ps of the timing budget), after three recorded redesigns of the comparator (doc/notes-receiver.md).
+Every row of the specification is met. signoff/pending, which CI prints, lists the rows of transition pre-emphasis that are still open: the boost bridge and its pulse path are not yet in the product, so PE does nothing, tx_emphasis is not in the project, the gain of the eye at 1.28 Gb/s through the long channel is zero and the model prints no long-channel figure yet. The long channel's loss and its link at 640 Mb/s at PE 0 (long_640_errors, long_640_bits and long_640_eye) are met. The stretch row on the receiver's pin to RXD delay is printed as missed (411 ps at ss_hot against the 300 ps of the timing budget), after three recorded redesigns of the comparator (doc/notes-receiver.md).
 
 ## Ports
 

@@ -293,3 +293,39 @@ The first slvs_rx_comp passed DRC and LVS with the NMOS row and the pair centred
 ### Receiver PCells placed at the origin
 
 The first slvs_rx_term had both rsil sections and both rhigh sections at the origin, mirrored, whatever the leg. The mirrored leg's transformation was handed to `Leaf.place` as an integer rotation code, and `db.DTrans(4, db.DVector(1, 2))` gives `m0 0,0`, so the shift was lost. The receiver's script now passes the rotation as a DTrans with no shift, as the transmitter's does.
+
+## Drawing the transition boost
+
+These failures were met while drawing the boost bridge and its pulse path into the driver and predriver, which are not yet in the product (see the transmitter notes). Each gives its cause and fix.
+
+### Select PMOS out of reach of their NMOS
+
+The first driver with the boost put the PE select PMOS at the end of the cascode row, 20 um right of the select NMOS at the end of the bridge row, and the script found no room to link PE0. The cascode row had grown longer than the bridge row with its breaks between runs. A gap in the bridge row now puts the select and decode NMOS under the select and decode PMOS. The PE select PMOS are two one-finger devices whose gates meet the line of their net over the row, as DRV0 and DRV1 do, instead of rising over it.
+
+### Dump switches under the low line
+
+With the dump switches between the lower switch of TXN and the degeneration switches, the 2 um low line, which runs from the lower switch of TXP to the degeneration switches, crossed them at the height of dump_mid, and the script's spacing check stopped. The dump switches now stand right of the degeneration switches.
+
+### Line stretched over a line of another net
+
+A link of dump1 stretched its line over the degeneration switches into the deg1 line 0.1 um lower, because the script kept a stretch clear only of the nets that share the line's exact height. A stretch is now refused where its new length comes within the spacing rule of any other line.
+
+### Mid lines exactly 0.22 um apart
+
+At a pitch of 0.52 um the ten mid lines stood 0.22 um apart, exactly the spacing that the stretch check asks for, and rounding made it refuse the link of rep_b. The pitch is now 0.53 um.
+
+### Replica's links out of reach
+
+With the replica load under the dump switches, the lines of rep_n and rep_low in the sink row stood 10 to 20 um from those in the bridge row, beyond the 2 um that a link may stand outside both. The replica's switches now stand over the middle of the load, and the replica's dump rppd are stacked with their rep_dump terminals on the left, under the replica's dump switches.
+
+### Predriver links with no room
+
+The first packed predriver had its devices 0.6 um apart, and the links of PE0 and PE1 through the pulse path's PMOS row found no free column within 2 um of their gates. The rows now leave 1 um between devices, room for one link between the drops of their end stripes, and a link in the predriver may stand up to 8 um outside its lines and tracks (`reach` of PackedLeaf). tap_b, which then ran from the chain rows to the pulse rows, found no column that was free in both rows at once, so it got a track of its own in the channel between them (`~tap_b`, now `~tap`).
+
+### Metal3 merged past 0.39 um
+
+The first packed predriver failed M3.e at three places where a link of 0.29 um half overlapped a drop of its own net. The two merged into a polygon over 0.39 um wide, which needs 0.24 um to the next net's drop where the script had left 0.21 um. A link now lies exactly on a shape of its own net or at least 0.25 um from it.
+
+### Boost late behind the main edge
+
+The first drawn pulse path read pe_lag_ps of 182 to 217 ps at tt, against 68 to 90 ps on the schematic. tap_b, from the 0.6 um first tap in the chain rows to the second tap in the pulse rows, had 13.6 fF of wiring, and tap and tap3 ran side by side with 7.2 fF between them. The second tap now stands next to the first in the chain rows, and the static PE0, PE1 and pe_off tracks separate tap from tap3, which gives 5.2 fF on tap_b, 2.9 fF between tap and tap3 and a lag of 125 to 158 ps. Two other arrangements gave 137 to 176 ps: the timers outside the NANDs, and the taps left of the input inverter with room beside them for links.

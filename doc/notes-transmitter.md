@@ -102,3 +102,27 @@ The segment select was first described as keeping the switching away from PBIAS.
 TXD to the pins took 301 ps at tt and 454 ps at ss_cold in tx_delay on the schematic, against the 300 ps of the row tx_delay. DP's and DN's last stages pulled each bridge gate (about 0.3 pF) down through a 2 um NMOS, weak on purpose to lift the DP and DN crossing above 0.6 VDD, so the fall took about 190 ps longer than the rise. The chains before it were 1 to 3 um inverters with fanouts up to seven.
 
 The predriver is now an input inverter and two chains of plain inverters. DP's chain has three stages and DN's two, so DP's inner stages taper by about two and DN's by five, and the two chains have the same delay at every corner. The last stages are identical, 48/16 um, and their 3:1 ratio alone sets the crossing near 0.69 VDD. The input inverter grew from 3 to 6 um of gate, because with 3 um the best sizing found took 304 ps at ss_cold. DP's first PMOS is 10 um against 8 um in the DN chain, because the drawn DP chain carries one inner net more and its rising edge lagged DN's by up to 19 ps. On the schematic tx_delay then read 187 ps at tt, 285 ps at ss_cold, 284 ps at ss_hot and 137 ps at ff_hot (`signoff sim signoff/monlvs.toml tx_delay --corner CORNER --schematic`), with the rising less falling delay within 7.2 ps and the DP and DN skew within 6.3 ps.
+
+## Transition boost, designed but not yet in the product
+
+The boost bridge and its pulse path for PE[1:0] are designed and simulated on the schematic at the four corners, and drawn, but they are kept out of the product until the drawing and the circuit land together, so PE0 and PE1 connect to nothing today. These are the failures met while sizing them, with their causes and fixes.
+
+### Two switches in series on the boost path
+
+The first boost bridge had a pulse switch from btop to a shared node and steering switches gated by DP and DN from there to the pins, and its dump switch sat at btop's level. tx_emphasis read 4.1 dB at PE 3 at tt and 2.3 dB at ss_cold. During a pulse the high pin rises to about 0.45 V, and an sg13_lv NMOS with its source at 0.5 V and its gate at the supply has an on-resistance of 23 kohm um at ss_cold (1.08 V), against 3.1 kohm um at tt. With two such switches in series btop rose to 0.86 V at tt and 1.02 V at ss_cold during the pulse, and the pins still fell short of their boosted level. Each pin now has one boost switch, gated by BP or BN, and DP and DN carry no extra load.
+
+### Dump switches too narrow at the slow corners
+
+With PE selects of 10 and 20 um above a pair of 16 um pulse switches, btop rested at 0.84 to 0.88 V at PE 3 at ss_cold and ss_hot instead of near the pin's level, and the main sink's drain read 69.7 mV against 63.4 mV in the replica at ss_cold. At 1.08 V those switches conducted too little for 1.5 mA. They are now 20 and 40 um and the pulse switches 32 um each, btop rests at 0.53 V at ss_cold, and the two drains agree within 0.1 mV at every corner at DRV 2.
+
+### Pulse width from an RC delay
+
+The pulse was first timed by rppd into a MIM behind an inverter, from a copy of TXD and later from DP and DN. Its width at the pins spread from 238 ps at ff_hot to 890 ps at ss_cold, and at the boost gates by a factor of 2.0 between those corners, because the driving inverter's resistance and the threshold inverter's slow response to the RC ramp set most of the delay, and both follow the devices. The current-ramp timers replaced the RC lines.
+
+### Boost switch closed before the old low pin opens
+
+With BN reaching half the supply 15 ps before DN at tt, the boost current flowed into TXN while the main bridge still held it low through its lower switch, which drained btop towards the low pin. The boost then started late and the excess at the pins lasted only 197 ps at PE 1 on the falling edge, with a lag of 138 ps. Two more stages on each boost path moved BP and BN after the zero crossing, and that edge now reads 376 ps and 68 ps at tt.
+
+### Boost taps slowing TXD
+
+The first tap took 4.5 um of gate on TXD, which moved tx_delay at ss_cold from 284.8 to 293.0 ps, against the row's 300 ps. A tap on the predriver's txd_b was worse (303.6 ps), because that node drives both chains. The tap is now a 1.2/0.6 um inverter, and tx_delay reads 289.0 ps at ss_cold, of which about 2 ps comes from the boost switches' junctions on the pins.
