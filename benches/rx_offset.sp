@@ -6,8 +6,9 @@ vsupply vdd_source 0 {vdd}
 * bias block
 xbias vdd 0 ibias pbias pcas vref slvs_bias
 
-* differential source of 2 x 50 ohm around a 0.2 V common mode
-vcm cm 0 0.2
+* differential source of 2 x 50 ohm, around 0.2 V unless a run sets vcm
+.param vcm=0.2
+vcm cm 0 {vcm}
 vd vd 0 0
 ep src_p cm vd 0 0.5
 en src_n cm vd 0 -0.5
