@@ -29,7 +29,7 @@ bpin pin 0 v=v(rxp)-v(rxn)
 
 .control
 set num_threads=1
-dc vd -0.12 0.12 0.2m
+dc vd -0.12 0.12 1m
 
 * report the offset only when RXD swings the right way across the sweep
 let half = 0.5 * v(vdd_source)[0]

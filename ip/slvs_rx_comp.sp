@@ -28,6 +28,12 @@ xload_n db db VSS VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.080p ad=2.280p ps=25.3
 * evens out the two delays.
 xcopy_n OUT db VSS VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.080p ad=2.280p ps=25.360u pd=12.760u
 xcopy_p pd da VSS VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.080p ad=2.280p ps=25.360u pd=12.760u
-xmirror_d pd pd VDD VDD sg13_lv_pmos w=16u l=0.15u ng=2 as=5.440p ad=3.040p ps=33.360u pd=16.760u  $ minimum L, the pd pole sets the slower edge
-xmirror_o OUT pd VDD VDD sg13_lv_pmos w=16u l=0.15u ng=2 as=5.440p ad=3.040p ps=33.360u pd=16.760u
+
+* PMOS mirror, narrow and above minimum length
+* The diode sets the drains of xcopy_p and xmirror_d while OUT rests at the buffer's trip, so
+* channel-length modulation turns any difference between pd and the trip into offset. The high
+* overdrive holds pd within 0.12 V of the trip at every corner, L of 0.2 um halves the error
+* for each volt of it, and the small gate area keeps the pd pole fast.
+xmirror_d pd pd VDD VDD sg13_lv_pmos w=10u l=0.2u ng=2 as=3.400p ad=1.900p ps=21.360u pd=10.760u
+xmirror_o OUT pd VDD VDD sg13_lv_pmos w=10u l=0.2u ng=2 as=3.400p ad=1.900p ps=21.360u pd=10.760u
 .ends

@@ -196,8 +196,8 @@ def slvs_rx_comp():
     bias_copy = Mos("pmos", 3.0, 0.5, ["VDD", "bref"], ["PBIAS"])
 
     # PMOS mirror in ABBA order with the diode's drains outside, a separate dummy finger at each end
-    mirror = Mos("pmos", 8.0, 0.15, ["pd", "VDD", "OUT", "VDD", "pd"], ["pd"] * 4)
-    pmos_dummies = [Mos("pmos", 8.0, 0.15, ["VDD", "VDD"], ["VDD"], ties=(side,)) for side in (0, 1)]
+    mirror = Mos("pmos", 5.0, 0.2, ["pd", "VDD", "OUT", "VDD", "pd"], ["pd"] * 4)
+    pmos_dummies = [Mos("pmos", 5.0, 0.2, ["VDD", "VDD"], ["VDD"], ties=(side,)) for side in (0, 1)]
 
     # The loads and their copies alternate (load_p, copy_p, load_n, copy_n) as two-finger units, so a
     # linear gradient shifts both mirror ratios alike and leaves no offset.
@@ -254,7 +254,7 @@ def slvs_rx_buffer():
     leaf = Leaf("slvs_rx_buffer", ["VDD", "VSS", "IN", "OUT"])
 
     # A tap under one finger alone is too short for its vias, so each row gets room on both sides.
-    nmos = Mos("nmos", 3.0, 0.13, ["VSS", "OUT"], ["IN"])
+    nmos = Mos("nmos", 4.0, 0.13, ["VSS", "OUT"], ["IN"])
     pmos = Mos("pmos", 4.0, 0.13, ["VDD", "OUT"], ["IN"])
     leaf.build([
         Channel(["OUT"]),
