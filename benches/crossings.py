@@ -14,6 +14,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from monlvs.pending import open_rows  # noqa: E402
+
 CONFIGURATION = "benches/crossings.toml"
 DOCUMENT = "doc/crossings-runs.rst"
 OUT = "build/crossings"
@@ -59,6 +63,8 @@ PARALLEL = 3
 TIMEOUT_S = 1200
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 MISSED = re.compile(r"^row (\w+), missed", re.MULTILINE)
+UNMEASURED = re.compile(r"^row (\w+), not measured", re.MULTILINE)
+PENDING = ROOT / "signoff" / "pending"
 
 
 class RunError(Exception):
@@ -91,10 +97,13 @@ def read_figures(folder, bench, corner=None):
 
     A bench whose rows set parameters (at) also runs at each of them, in folders named after
     the corner and the setting, so the run in the folder named after the corner alone is taken.
+    A run at a DRV setting leaves out the runs that rows at a PE setting add beside it.
     """
     logs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if len(logs) > 1 and corner is not None:
         logs = [log for log in logs if log.parent.name == corner] or logs
+    if len(logs) > 1 and corner is None:
+        logs = [log for log in logs if "_pe_" not in log.parent.name] or logs
     if len(logs) != 1:
         raise RunError(f"{len(logs)} run logs of {bench} in {folder}")
     return parse_figures(logs[0].read_text(errors="replace"))
@@ -136,8 +145,25 @@ def drawn_cells(path):
 
 
 def applies(row, bench):
-    """A row without its own corners holds at every crossing of its bench."""
-    return row["figure"].split(".")[0] == bench and "corners" not in row
+    """A row without its own corners holds at every crossing of its bench, unless it is set at a
+    PE setting, which the crossings do not run."""
+    return (row["figure"].split(".")[0] == bench and "corners" not in row
+            and "pe" not in row.get("at", {}))
+
+
+def settings(row, name):
+    """The values that a row's 'at' gives a parameter, as a list."""
+    values = row.get("at", {}).get(name, [])
+    return values if isinstance(values, list) else [values]
+
+
+def accepted(returncode, output, pending):
+    """Whether a signoff sim run gave a result: a clean exit, or an exit of 1 for missed rows and
+    for rows that the pending list holds open and the run could not measure."""
+    if returncode == 0:
+        return True
+    unmeasured = set(UNMEASURED.findall(output))
+    return returncode == 1 and bool(MISSED.findall(output) or unmeasured) and unmeasured <= pending
 
 
 def margin(row, value):
@@ -200,7 +226,7 @@ def run_sim(arguments, folder, bench, label, progress, total, corner=None):
 
         # signoff sim also exits with 1 when a row is missed, which is a result, not a failed run
         result["missed"] = MISSED.findall(process.stdout)
-        if process.returncode != 0 and (process.returncode != 1 or not result["missed"]):
+        if not accepted(process.returncode, process.stdout, open_rows(PENDING)):
             raise RunError(f"signoff sim exited with {process.returncode}")
         result["figures"] = read_figures(folder, bench, corner)
     except subprocess.TimeoutExpired:
@@ -232,7 +258,7 @@ def run_one(job, progress, total):
 def drive_rows(rows, drive):
     """Rows held at DRV 0 or 3: those set at every DRV, and the rows on Vod and the common mode at
     every setting applied to tx_dc, their limits taken from the rows themselves."""
-    held = [row for row in rows if drive in row.get("at", {}).get("drv", [])]
+    held = [row for row in rows if drive in settings(row, "drv") and set(row["at"]) == {"drv"}]
     named = {row["name"]: row for row in rows}
     missing = [name for name in ("tx_vod_drv", "tx_vcm_drv") if name not in named]
     if missing:
@@ -353,9 +379,9 @@ def write_document(path, corners, results, rows, started, drawn=()):
     text += ["Rows", "----", "",
              "Every row of the specification and the project without its own corner list is "
              "held at each crossing where its bench ran. Each cell gives the worst value. "
-             "The offset row is a mean plus three sigma over mismatch at the typical corner, "
-             "so here it is held on the nominal run alone. Rows that name their own corners "
-             "are not applied.", ""]
+             "Rows that name their own corners or a PE setting are not applied. The offset rows "
+             "name the four corners for their mismatch runs, so the nominal offset at each crossing "
+             "stands in the rx_offset table below, at the deck's 0.2 V common mode.", ""]
     lines = []
     for row in rows:
         bench = row["figure"].split(".")[0]

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from monlvs.edges import crossings, rising_edges  # noqa: E402
+from monlvs.pending import open_rows  # noqa: E402
 from monlvs.waveform import read_waveform  # noqa: E402
 
 CONFIGURATION = "signoff/monlvs.toml"
@@ -24,7 +25,10 @@ UI = 3.125e-9
 RESET_RELEASE = 14e-9
 SETTLE_UI = 8
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+UNMET = re.compile(r"^row (\w+), (?:not measured|missed)", re.MULTILINE)
 PSRR_DRIVES = [0, 3]
+# offset histograms: the typical case and the worst corner and input common mode
+OFFSET_CASES = {"tt": 0.2, "ff_hot": 0.15}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 
 
@@ -32,7 +36,7 @@ def log(message):
     print(f"datasheet: {message}", file=sys.stderr, flush=True)
 
 
-def simulate(bench, corner, out, samples=None, drive=None):
+def simulate(bench, corner, out, samples=None, drive=None, common_mode=None):
     """Run one bench at one corner, at DRV 2 or the drive given, through signoff sim; return its run folders."""
     name = f"{bench}_{corner}" if drive is None else f"{bench}_{corner}_drv{drive}"
     folder = out / name
@@ -41,11 +45,18 @@ def simulate(bench, corner, out, samples=None, drive=None):
         command += ["--samples", str(samples)]
     if drive is not None:
         command += ["--at", f"drv={drive}"]
+    if common_mode is not None:
+        command += ["--at", f"vcm={common_mode}"]
     log(" ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / f"{name}.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    (out / f"{name}.log").write_text(output)
     if result.returncode != 0:
-        raise RuntimeError(f"{bench} at {corner} failed, see {out}/{name}.log")
+        # A bench may carry an open row of signoff/pending, whose figure the datasheet does not use.
+        unmet = set(UNMET.findall(output))
+        if not unmet or not unmet <= open_rows(ROOT / "signoff" / "pending"):
+            raise RuntimeError(f"{bench} at {corner} failed, see {out}/{name}.log")
+        log(f"{bench} at {corner}: open rows {', '.join(sorted(unmet))} left unmet, as signoff/pending lists")
     runs = sorted((folder / "spec" / bench).glob(f"{corner}*"))
     if not runs:
         raise RuntimeError(f"{bench} at {corner} left no run folder under {folder}")
@@ -208,10 +219,15 @@ def plot_loop(plt, loops, path):
 
 def plot_offset(plt, offsets, path):
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    axis.hist(offsets, bins=12, color="tab:blue")
+    bins = np.linspace(min(min(values) for values in offsets.values()),
+                       max(max(values) for values in offsets.values()), 25)
+    for corner, values in offsets.items():
+        axis.hist(values, bins=bins, color=COLOURS[corner], alpha=0.6,
+                  label=f"{corner}, {OFFSET_CASES[corner]} V common mode")
     axis.set_xlabel("input offset (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"{len(offsets)} mismatch samples at tt")
+    axis.set_title(f"{len(next(iter(offsets.values())))} mismatch samples")
+    axis.legend(fontsize=7)
     axis.grid(True, lw=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -242,10 +258,11 @@ def main(argv=None):
     jobs += [("tx_loop", corner, None) for corner in CORNERS]
     jobs += [("rx_noise", corner, None) for corner in CORNERS]
     jobs += [("link_channel", corner, None) for corner in ("tt", WORST)]
-    jobs += [("rx_offset", "tt", 50)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {(bench, corner): pool.submit(simulate, bench, corner, out, samples)
                    for bench, corner, samples in jobs}
+        futures |= {("rx_offset", corner): pool.submit(simulate, "rx_offset", corner, out, 50, None, common_mode)
+                    for corner, common_mode in OFFSET_CASES.items()}
         futures |= {("tx_psrr_sweep", "tt", drive): pool.submit(simulate, "tx_psrr_sweep", "tt", out, None, drive)
                     for drive in PSRR_DRIVES}
         runs = {key: future.result() for key, future in futures.items()}
@@ -293,9 +310,10 @@ def main(argv=None):
         values = figures(run)
         psrr_drive[setting] = (needed(values, "psrr_10mhz_db", run)[0], needed(values, "psrr_min_db", run)[0])
 
-    offsets = []
-    for run in runs["rx_offset", "tt"]:
-        offsets += needed(figures(run), "offset_mv", run)
+    offsets = {corner: [] for corner in OFFSET_CASES}
+    for corner in OFFSET_CASES:
+        for run in runs["rx_offset", corner]:
+            offsets[corner] += needed(figures(run), "offset_mv", run)
 
     eyes = {}
     for corner in ("tt", WORST):
@@ -347,10 +365,14 @@ def main(argv=None):
     lines += ["", "| DRV at tt | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) |", "|---|---|---|"]
     for setting in PSRR_DRIVES:
         lines.append(f"| {setting} | {psrr_drive[setting][0]:.4g} | {psrr_drive[setting][1]:.4g} |")
-    offsets = np.array(offsets)
-    lines += ["", f"Offset over {offsets.size} mismatch samples at tt: mean {offsets.mean():.2f} mV,"
-              f" sigma {offsets.std(ddof=1):.2f} mV, mean + 3 sigma {offsets.mean() + 3 * offsets.std(ddof=1):.2f} mV.",
-              ""]
+    lines += ["", "| Corner | Input common mode (V) | Samples | Mean offset (mV) | Sigma (mV) | Mean + 3 sigma (mV) "
+              "| Mean - 3 sigma (mV) |", "|---|---|---|---|---|---|---|"]
+    for corner, common_mode in OFFSET_CASES.items():
+        values = np.array(offsets[corner])
+        mean, sigma = values.mean(), values.std(ddof=1)
+        lines.append(f"| {corner} | {common_mode} | {values.size} | {mean:.2f} | {sigma:.2f} | {mean + 3 * sigma:.2f}"
+                     f" | {mean - 3 * sigma:.2f} |")
+    lines.append("")
     (ROOT / args.figures).write_text("\n".join(lines))
     log(f"figures written to {args.figures}")
 

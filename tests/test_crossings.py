@@ -114,6 +114,12 @@ def test_rows_with_own_corners_are_not_applied():
     assert not crossings.applies(FLOOR, "rx_term")
 
 
+def test_rows_at_a_pe_setting_are_not_applied():
+    row = {"name": "sink_drain_pe", "figure": "tx_loop.sink_drain_mv", "min": 25, "at": {"drv": 3, "pe": 3}}
+    assert not crossings.applies(row, "tx_loop")
+    assert crossings.applies(dict(row, at={"drv": 3}), "tx_loop")
+
+
 def test_rows_load_from_the_project():
     rows = crossings.load_rows(ROOT / crossings.CONFIGURATION)
     names = [row["name"] for row in rows]
@@ -298,6 +304,46 @@ def test_corner_run_is_taken_beside_its_settings(tmp_path):
         folder.mkdir(parents=True)
         shutil.copy(CASES / "crossings_clean.log", folder / "run.log")
     assert crossings.read_figures(tmp_path, "tx_loop", "ff_cold")["vod_mv"] == [209.247, 195.5]
+    with pytest.raises(crossings.RunError):
+        crossings.read_figures(tmp_path, "tx_loop")
+
+
+def test_drive_rows_take_a_single_setting_and_leave_out_pe_rows():
+    single = dict(LOOP, name="cm_loop_pm_three", at={"drv": 3})
+    boosted = dict(LOOP, name="cm_loop_pm_pe", at={"drv": 3, "pe": 3})
+    names = [row["name"] for row in crossings.drive_rows([single, boosted, VOD_DRV, VCM_DRV], 3)]
+    print(names)
+    assert "cm_loop_pm_three" in names
+    assert "cm_loop_pm_pe" not in names
+    assert "cm_loop_pm_three" not in [row["name"] for row in crossings.drive_rows([single, VOD_DRV, VCM_DRV], 0)]
+
+
+# exits of signoff sim that still give a result
+OPEN = {"sink_drain_pe"}
+
+
+@pytest.mark.parametrize("returncode, output, expected", [
+    (0, "", True),
+    (1, "row tx_vod, missed: 260 mV", True),
+    (1, "row sink_drain_pe, not measured: 1 of 1 runs gave no value", True),
+    (1, "row tx_vod, missed: 260 mV\nrow sink_drain_pe, not measured: no value", True),
+    (1, "row cm_loop_pm, not measured: 1 of 1 runs gave no value", False),
+    (1, "row tx_vod, missed: 260 mV\nrow cm_loop_pm, not measured: no value", False),
+    (1, "Error: unknown subckt", False),
+    (2, "row tx_vod, missed: 260 mV", False),
+])
+def test_accepted_exits(returncode, output, expected):
+    assert crossings.accepted(returncode, output, OPEN) is expected
+
+
+def test_drive_run_is_taken_beside_its_pe_run(tmp_path):
+    for run in ("ff_cold_drv_3.0", "ff_cold_drv_3.0_pe_3"):
+        folder = tmp_path / "spec" / "tx_loop" / run
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "crossings_clean.log", folder / "run.log")
+    assert crossings.read_figures(tmp_path, "tx_loop")["vod_mv"] == [209.247, 195.5]
+    (tmp_path / "spec" / "tx_loop" / "ff_cold_drv_0.0").mkdir()
+    shutil.copy(CASES / "crossings_clean.log", tmp_path / "spec" / "tx_loop" / "ff_cold_drv_0.0" / "run.log")
     with pytest.raises(crossings.RunError):
         crossings.read_figures(tmp_path, "tx_loop")
 
