@@ -152,11 +152,16 @@ The plan was reviewed before design work by reading and hand calculation against
      - minor
      - Left to the work on pre-emphasis, which dumps through a switched rppd.
      - The work on the modes (pe_boost_db and the boost's lag).
+   * - DR30
+     - The built comparator reached 30.4 mV at mean plus three sigma at ff_hot and 0.15 V common mode.
+     - major
+     - A 10/0.2 um PMOS mirror holds pd within 0.12 V of the trip.
+     - rx_offset and rx_offset_drawn at each corner and common mode.
 
 Check times
 -----------
 
-Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preceded the README's results, with every analog leaf drawn and every link bench on the extracted pair. The whole run, with pytest, the layout, the extraction, the stock flow, the model's compilation and the four configurations, took 13 min 51 s and 82 CPU minutes.
+Times of each check in the ``signoff run`` of each configuration on 8 cores that the README's results were taken from, with every analog leaf drawn and every link bench on the extracted pair.
 
 .. list-table::
    :header-rows: 1
@@ -166,21 +171,21 @@ Times of each check in the clean-clone run of ``.ci/run`` on 8 cores that preced
      - Time
    * - make flow
      - slvs_bist through the stock flow and its DRC, 4 threads
-     - 87 s
+     - 98 s
    * - monlvs
-     - spec (every bench at four corners, link_loopback_640 among them, tx_loop at every DRV setting, 50 offset samples, the model bench at four corners, logic_bench and logic_flow once)
-     - 656 s
+     - spec (every bench at four corners, the long channel's links among them, tx_loop at every DRV setting, 600 offset samples, 50 at each corner and input common mode, the model bench at four corners, logic_bench and logic_flow once)
+     - 1237 s
    * - monlvs
      - faults (replica_load_scale rebuilt and run on tx_vcm, replica_drive_segment_missing rebuilt and run on tx_vcm_drv, checker_tap on logic_failures, term_rsil_narrow rebuilt with the layout and run by its own command)
-     - 35 s
+     - 38 s
    * - slvs_tx
      - drc, lvs, pex, spec, faults
-     - 7 s, 2 s, 2 s, 5 s, 4 s
+     - 9 s, 3 s, 3 s, 7 s, 7 s
    * - slvs_rx
-     - drc, lvs, pex, spec (rx_offset_drawn over 50 samples)
-     - 6 s, 1 s, 1 s, 9 s
+     - drc, lvs, pex, spec (rx_offset_drawn over 600 samples)
+     - 6 s, 1 s, 1 s, 49 s
    * - cm_loop_crossings
      - spec (tx_loop at two crossings, at DRV 2 and at every setting)
-     - 5 s
+     - 6 s
 
 Single link runs at one corner with ``signoff sim``, one ngspice thread each and four at once, were last timed before the predriver was tapered, and not timed again. They took 157 to 261 s through the channel and in loopback at 320 Mb/s and 138 to 186 s at 640 Mb/s. The model bench took 97 to 109 s a corner in one thread, of which its transistor link took 51 to 63 s.

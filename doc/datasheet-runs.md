@@ -6,15 +6,15 @@ These figures come from the runs that drew the datasheet's curves, made by `make
 
 | Corner | Vod (mV) | Common mode (V) | PSRR at 10 MHz (dB) | Least PSRR, 1 MHz to 1 GHz (dB) | at (MHz) | Loop gain (dB) | Unity gain (MHz) | Phase margin (degree) | Comparator gain (dB) | Comparator bandwidth (MHz) | Input noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 209.2 to 209.2 | 0.218 to 0.218 | 30.16 | 15.49 | 1000 | 45.39 | 7.15 | 73.95 | 22.7 | 175.2 | 183.4 |
-| ss_cold | 200.6 to 200.6 | 0.213 to 0.213 | 28.56 | 13.36 | 1000 | 45.37 | 6.453 | 75.68 | 22.62 | 215 | 189.8 |
-| ss_hot | 201.7 to 201.7 | 0.213 to 0.213 | 27.01 | 13.36 | 1000 | 37.26 | 2.224 | 84.88 | 21.61 | 167.6 | 229.1 |
-| ff_hot | 216.0 to 216.0 | 0.219 to 0.219 | 31.21 | 15.52 | 1000 | 35.26 | 3.833 | 81.27 | 22.33 | 184.7 | 206.2 |
+| tt | 209.2 to 209.2 | 0.218 to 0.218 | 30.16 | 15.49 | 1000 | 45.39 | 7.15 | 73.95 | 24.74 | 130.3 | 153.7 |
+| ss_cold | 200.6 to 200.6 | 0.213 to 0.213 | 28.56 | 13.36 | 1000 | 45.37 | 6.453 | 75.68 | 24.64 | 122.9 | 162 |
+| ss_hot | 201.7 to 201.7 | 0.213 to 0.213 | 27.01 | 13.36 | 1000 | 37.26 | 2.224 | 84.88 | 23.38 | 122.8 | 196.2 |
+| ff_hot | 216.0 to 216.0 | 0.219 to 0.219 | 31.21 | 15.52 | 1000 | 35.26 | 3.833 | 81.27 | 24.36 | 141.5 | 172.9 |
 
 | Corner | Slope of RXP - RXN at its crossings (mV/ps) | Random jitter estimate (fs rms) |
 |---|---|---|
-| tt | 1.41 | 130 |
-| ss_hot | 1.57 | 146 |
+| tt | 1.41 | 109 |
+| ss_hot | 1.57 | 125 |
 
 | Corner | DRV | Vod (mV) | Common mode (V) | Supply current, TXD static (mA) | Power (mW) |
 |---|---|---|---|---|---|
@@ -40,4 +40,7 @@ These figures come from the runs that drew the datasheet's curves, made by `make
 | 0 | 37.37 | 18.84 |
 | 3 | 27.51 | 14.14 |
 
-Offset over 50 mismatch samples at tt: mean 2.93 mV, sigma 4.01 mV, mean + 3 sigma 14.96 mV.
+| Corner | Input common mode (V) | Samples | Mean offset (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Mean - 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.2 | 50 | -0.54 | 4.01 | 11.49 | -12.56 |
+| ff_hot | 0.15 | 50 | 7.93 | 4.59 | 21.69 | -5.83 |

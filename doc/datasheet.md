@@ -77,7 +77,7 @@ VREF is one cascoded unit of IBIAS into 4 kohm of rppd, so the output common mod
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on 8 cores that preceded this datasheet (SIGNOFF PASS for monlvs, slvs_tx, slvs_rx and cm_loop_crossings), at the worst of the four corners unless the row says otherwise. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C, wcs) and ff_hot (ff, 1.32 V, 100 C, bcs). Every analog leaf is simulated from its extracted layout with every wiring capacitance kept. The logic comes from its RTL and from the stock flow's routed netlist.
+Every figure below comes from `signoff run` of each configuration in signoff/ on 8 cores, on the circuits of this revision (SIGNOFF PASS for slvs_tx, slvs_rx and cm_loop_crossings, and SIGNOFF OPEN for monlvs, whose only failures are the open rows of pre-emphasis), at the worst of the four corners unless the row says otherwise. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C, wcs) and ff_hot (ff, 1.32 V, 100 C, bcs). Every analog leaf is simulated from its extracted layout with every wiring capacitance kept. The logic comes from its RTL and from the stock flow's routed netlist.
 
 | Figure | Limit | Worst | Corner | Range over the corners | Source |
 |---|---|---|---|---|---|
@@ -95,58 +95,75 @@ Every figure below comes from the clean-clone run of `.ci/run` on 8 cores that p
 | Common-mode loop gain at every DRV setting | at least 20 dB | 27.3 dB | ff_hot, DRV 0 | 27.3 to 45.8 dB | extracted transmitter |
 | TXD to pin delay, worst edge | at most 300 ps | 283 ps | ss_cold | 131 to 283 ps | extracted transmitter |
 | Rising less falling TXD to pin delay | within 30 ps | 2.5 ps | ff_hot | -2.5 to 2.5 ps | extracted transmitter |
-| Receiver offset, mean + 3 sigma of 50 samples | within 30 mV | 15.0 mV | tt, 3sigma of 50 samples | -9.1 to 15.0 mV | extracted receiver |
+| Receiver offset, mean ± 3 sigma of 50 samples, input common mode 0.15 to 0.25 V | within 30 mV | 21.7 mV | ff_hot, 0.15 V common mode | -18.6 to 21.7 mV | extracted receiver |
 | Comparator tail beyond saturation, 0.15 to 0.35 V common mode | at least 50 mV | 73.2 mV | ss_cold | 73.2 to 423.3 mV | extracted receiver |
 | PRBS7 errors through the channel, 320 Mb/s | 0 | 0 | every corner |  | extracted pair |
 | PRBS7 bits compared through the channel | at least 150 | 173 | every corner |  | extracted pair |
 | PRBS7 errors in loopback, 320 Mb/s | 0 | 0 | every corner |  | extracted pair |
 | PRBS7 bits compared in loopback | at least 150 | 173 | every corner |  | extracted pair |
-| Eye width at RXD through the channel, 320 Mb/s | at least 0.6 UI | 0.981 UI | ss_cold | 0.981 to 0.992 UI | extracted pair |
+| Eye width at RXD through the channel, 320 Mb/s | at least 0.6 UI | 0.979 UI | ss_cold | 0.979 to 0.995 UI | extracted pair |
 | Settled level at the receiver pins through the channel | 150 to 250 mV | 227.3 mV | ss_hot | 176.1 to 227.3 mV | extracted pair |
-| Power of the pair, 320 Mb/s | at most 8 mW | 3.66 mW | tt |  | extracted pair |
+| Power of the pair, 320 Mb/s | at most 8 mW | 3.65 mW | tt |  | extracted pair |
 | Model against transistors, eye width through the channel | within 0.1 UI | 0.003 UI | ss_hot | 0.001 to 0.003 UI | model and extracted pair |
 | PRBS7 errors through the channel, 640 Mb/s (stretch) | 0 | 0 | every corner |  | extracted pair |
-| Least sampling margin, 320 Mb/s through the channel | at least 0.3 ns | 0.877 ns | ss_hot | 0.877 to 1.174 ns | extracted pair |
-| Least sampling margin, 320 Mb/s in loopback | at least 0.3 ns | 0.864 ns | ff_hot | 0.864 to 1.162 ns | extracted pair |
-| Least sampling margin, 640 Mb/s through the channel | at least 0.3 ns | 0.611 ns | ff_hot | 0.611 to 0.697 ns | extracted pair |
-| Least sampling margin, 640 Mb/s in loopback | at least 0.3 ns | 0.609 ns | ff_hot | 0.609 to 0.705 ns | extracted pair |
+| Least sampling margin, 320 Mb/s through the channel | at least 0.3 ns | 0.878 ns | ss_hot | 0.878 to 1.182 ns | extracted pair |
+| Least sampling margin, 320 Mb/s in loopback | at least 0.3 ns | 0.874 ns | ff_hot | 0.874 to 1.152 ns | extracted pair |
+| Least sampling margin, 640 Mb/s through the channel | at least 0.3 ns | 0.620 ns | ff_hot | 0.620 to 0.689 ns | extracted pair |
+| Least sampling margin, 640 Mb/s in loopback | at least 0.3 ns | 0.613 ns | ss_hot | 0.613 to 0.698 ns | extracted pair |
 | Termination, 2 mA of either polarity (stretch) | 75 to 125 ohm | 81.0 ohm | ff_hot | 81.0 to 114.0 ohm | extracted termination |
-| Pin to RXD delay through the channel (stretch, missed) | at most 300 ps | 411 ps | ss_hot | 298 to 411 ps | extracted receiver |
-| Rising less falling pin to RXD delay | within 50 ps | -34.8 ps | ss_cold | -34.8 to 31.3 ps | extracted receiver |
-| Comparator supply current, PRBS average | at most 500 uA | 467 uA | tt |  | extracted receiver |
+| Pin to RXD delay through the channel (stretch, missed) | at most 300 ps | 410 ps | ss_hot | 307 to 410 ps | extracted receiver |
+| Rising less falling pin to RXD delay | within 50 ps | -38.1 ps | ss_cold | -38.1 to 13.8 ps | extracted receiver |
+| Comparator supply current, PRBS average | at most 500 uA | 458 uA | tt |  | extracted receiver |
 | Common-mode loop phase margin at the crossings, every DRV setting | at least 55 degrees | 64.5 degrees | ff, wcs, 1.32 V, 0 C, DRV 2 | 64.5 to 87.5 degrees | extracted transmitter |
 | Common-mode loop gain at the crossings, every DRV setting | at least 20 dB | 32.8 dB | ss, bcs, 1.08 V, 100 C, DRV 3 | 32.8 to 49.7 dB | extracted transmitter |
 
-The pin to RXD delay misses the architecture's timing budget for the receiver, not a limit of the specification, so you must budget the receiver at 0.42 ns at the slow corners. The comparator's current row holds at tt. Over the corners the comparator draws 0.39 mA (ss_cold) to 0.56 mA (ff_hot), because its tail bias and its output stage draw more at 1.32 V.
+The pin to RXD delay misses the architecture's timing budget for the receiver, not a limit of the specification, so you must budget the receiver at 0.42 ns at the slow corners. The comparator's current row holds at tt. Over the corners the comparator draws 0.38 mA (ss_cold) to 0.55 mA (ff_hot), because its tail bias and its output stage draw more at 1.32 V.
 
 | Corner | Pin to RXD, mean rising and falling (ps) | Worst edge (ps) | Comparator current (mA) |
 |---|---|---|---|
-| tt | 316, 320 | 327 | 0.467 |
-| ss_cold | 353, 388 | 397 | 0.390 |
-| ss_hot | 385, 403 | 411 | 0.410 |
-| ff_hot | 323, 291 | 328 | 0.559 |
+| tt | 309, 323 | 330 | 0.458 |
+| ss_cold | 345, 383 | 392 | 0.383 |
+| ss_hot | 374, 402 | 410 | 0.402 |
+| ff_hot | 314, 300 | 319 | 0.546 |
+
+The receiver's offset holds over the input common modes that a transmitter within the specification's 0.15 to 0.25 V window can give. Its systematic part grows with the supply, so the worst case is ff_hot at 1.32 V and 0.15 V.
+
+| Corner | Input common mode (V) | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 0.15 | -0.6 | 4.14 | -13.0 | 11.8 |
+| tt | 0.2 | -0.5 | 4.01 | -12.6 | 11.5 |
+| tt | 0.25 | -0.5 | 3.94 | -12.3 | 11.3 |
+| ss_cold | 0.15 | -6.7 | 3.97 | -18.6 | 5.2 |
+| ss_cold | 0.2 | -6.4 | 3.87 | -18.0 | 5.2 |
+| ss_cold | 0.25 | -6.2 | 3.80 | -17.6 | 5.2 |
+| ss_hot | 0.15 | -5.6 | 4.17 | -18.1 | 6.9 |
+| ss_hot | 0.2 | -5.2 | 3.97 | -17.2 | 6.7 |
+| ss_hot | 0.25 | -5.0 | 3.88 | -16.7 | 6.6 |
+| ff_hot | 0.15 | 7.9 | 4.59 | -5.8 | 21.7 |
+| ff_hot | 0.2 | 7.3 | 4.29 | -5.5 | 20.2 |
+| ff_hot | 0.25 | 7.1 | 4.16 | -5.4 | 19.6 |
 
 Latency and sampling margins of the link at each corner, as the link measurement found them at the CLK_RX settings above. The setup margin is the time that RXD was settled before the CLK_RX edge at the checker's input flip-flop, and the hold margin the time that it stayed after.
 
 | Corner | Through the channel, 320 Mb/s: latency, setup, hold | Loopback, 320 Mb/s | Through the channel, 640 Mb/s | Loopback, 640 Mb/s |
 |---|---|---|---|---|
-| tt | 1 bit, 1.095 ns, 2.004 ns | 1 bit, 2.144 ns, 0.960 ns | 1 bit, 0.837 ns, 0.697 ns | 1 bit, 0.839 ns, 0.705 ns |
-| ss_cold | 1 bit, 0.891 ns, 2.174 ns | 1 bit, 1.929 ns, 1.135 ns | 1 bit, 0.635 ns, 0.864 ns | 1 bit, 0.621 ns, 0.877 ns |
-| ss_hot | 1 bit, 0.877 ns, 2.206 ns | 1 bit, 1.920 ns, 1.162 ns | 1 bit, 0.620 ns, 0.893 ns | 1 bit, 0.612 ns, 0.907 ns |
-| ff_hot | 1 bit, 1.174 ns, 1.918 ns | 1 bit, 2.225 ns, 0.864 ns | 1 bit, 0.912 ns, 0.611 ns | 1 bit, 0.916 ns, 0.609 ns |
+| tt | 1 bit, 1.093 ns, 1.996 ns | 1 bit, 2.141 ns, 0.952 ns | 1 bit, 0.834 ns, 0.689 ns | 1 bit, 0.836 ns, 0.698 ns |
+| ss_cold | 1 bit, 0.896 ns, 2.165 ns | 1 bit, 1.934 ns, 1.127 ns | 1 bit, 0.640 ns, 0.855 ns | 1 bit, 0.626 ns, 0.870 ns |
+| ss_hot | 1 bit, 0.878 ns, 2.196 ns | 1 bit, 1.920 ns, 1.152 ns | 1 bit, 0.621 ns, 0.883 ns | 1 bit, 0.613 ns, 0.899 ns |
+| ff_hot | 1 bit, 1.182 ns, 1.926 ns | 1 bit, 2.235 ns, 0.874 ns | 1 bit, 0.920 ns, 0.619 ns | 1 bit, 0.926 ns, 0.619 ns |
 
 ## Termination and levels at the receiver
 
 | Corner | Termination (ohm) | Settled level at the receiver pins (mV) | Common mode at the transmitter pins, peak to peak (mV) |
 |---|---|---|---|
-| tt | 93.8 | 195.6 and 196.3 | 49.5 |
+| tt | 93.8 | 195.7 and 196.3 | 49.4 |
 | ss_cold | 109.5 | 218.0 and 218.5 | 42.2 |
-| ss_hot | 114.0 | 226.8 and 227.3 | 49.0 |
-| ff_hot | 81.0 | 176.1 and 176.5 | 73.3 |
+| ss_hot | 114.0 | 226.7 and 227.3 | 48.9 |
+| ff_hot | 81.0 | 176.1 and 176.5 | 73.4 |
 
 The two levels are those of the two polarities. The termination is rsil in series with rhigh, so its spread over the corners follows the kit's sheet resistances and rsil's +3100 ppm/K. At ss_cold rsil is 45.5 percent of it.
 
-The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches 282 mV at ff_hot, 295 mV at tt, 308 mV at ss_cold and 314 mV at ss_hot, because the tapered predriver switches the bridge faster than the first one did. The common mode at the transmitter pins moves with the data (the last column above) between 0.183 V (ff_hot) and 0.256 V (ff_hot). At ff_hot it spends 0.85 ns of the run above the static 0.25 V window, in 33 spikes of at most 43 ps at the edges, and at the other corners it stays between 0.197 and 0.247 V. At the receiver pins the common mode stays between 0.199 and 0.244 V at every corner. A receiver that you connect to Monlvs must accept those spikes. These peaks were read from the link_channel waveforms of the same CI run, from 8 UI after the release of RST_N to the end.
+The settled level is taken after the channel's ringing has decayed. With the ringing, the differential peak at the receiver pins reaches 282 mV at ff_hot, 295 mV at tt, 308 mV at ss_cold and 314 mV at ss_hot, because the tapered predriver switches the bridge faster than the first one did. The common mode at the transmitter pins moves with the data (the last column above) between 0.183 V (ff_hot) and 0.256 V (ff_hot). At ff_hot it spends 0.85 ns of the run above the static 0.25 V window, in 33 spikes of at most 43 ps at the edges, and at the other corners it stays between 0.197 and 0.247 V. At the receiver pins the common mode stays between 0.199 and 0.244 V at every corner. A receiver that you connect to Monlvs must accept those spikes. These peaks were read from the link_channel waveforms of an earlier run with the same transmitter, channel and termination, from 8 UI after the release of RST_N to the end.
 
 ## Curves
 
@@ -183,7 +200,7 @@ Gain and phase of the replica common-mode loop, broken at NGATE. The phase margi
 
 ![Offset](plots/rx_offset.png)
 
-Receiver input offset over 50 fixed-seed mismatch samples at tt.
+Receiver input offset over 50 fixed-seed mismatch samples at tt with a 0.2 V input common mode, and at ff_hot with 0.15 V, the worst case.
 
 ![Drawn transmitter](slvs_tx_layout.png)
 
@@ -199,16 +216,16 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 
 | Corner | Input-referred noise (uV rms) | Comparator gain (dB) | Comparator bandwidth (MHz) |
 |---|---|---|---|
-| tt | 183 | 22.7 | 175 |
-| ss_cold | 190 | 22.6 | 215 |
-| ss_hot | 229 | 21.6 | 168 |
-| ff_hot | 206 | 22.3 | 185 |
+| tt | 154 | 24.7 | 130 |
+| ss_cold | 162 | 24.6 | 123 |
+| ss_hot | 196 | 23.4 | 123 |
+| ff_hot | 173 | 24.4 | 142 |
 
-Through the channel, RXP - RXN crosses zero at a median slope of 1.41 mV/ps at tt and 1.57 mV/ps at ss_hot, so the receiver's noise adds about 130 fs rms of random jitter at tt and 146 fs rms at ss_hot. The faster comparator's small mirror devices and wider bandwidth raise its noise about fourfold over the first comparator's (48 to 68 uV rms), and it is still four orders of magnitude below the UI, and the eye is set by the data-dependent delay of the comparator, not by noise. Note that these are estimates from small-signal noise at the trip point and say nothing about the supply noise of neighbouring logic.
+Through the channel, RXP - RXN crosses zero at a median slope of 1.41 mV/ps at tt and 1.57 mV/ps at ss_hot, so the receiver's noise adds about 109 fs rms of random jitter at tt and 125 fs rms at ss_hot. The comparator's small mirror devices and wide bandwidth give it about three times the noise of the first comparator (48 to 68 uV rms), and the jitter is still four orders of magnitude below the UI. The eye is set by the data-dependent delay of the comparator, not by noise. Note that these are estimates from small-signal noise at the trip point and say nothing about the supply noise of neighbouring logic.
 
 ## Power and area
 
-The pair takes 3.66 mW at tt, 1.2 V and 320 Mb/s through the channel at DRV 2, from VDD alone and without the bench's clock and logic buffers. It takes 3.08 mW at ss_cold, 3.12 mW at ss_hot and 4.28 mW at ff_hot. The drive curves above give the transmitter's static power at each DRV setting. The faster comparator accounts for about 0.25 mW more than the first one at tt.
+The pair takes 3.65 mW at tt, 1.2 V and 320 Mb/s through the channel at DRV 2, from VDD alone and without the bench's clock and logic buffers. It takes 3.08 mW at ss_cold, 3.11 mW at ss_hot and 4.26 mW at ff_hot. The drive curves above give the transmitter's static power at each DRV setting. The faster comparator accounts for about 0.25 mW more than the first one at tt.
 
 | Leaf | Area (um2) |
 |---|---|
@@ -218,9 +235,9 @@ The pair takes 3.66 mW at tt, 1.2 V and 320 Mb/s through the channel at DRV 2, f
 | slvs_tx_predriver | 739 |
 | Transmitter, drawn | 21,573 |
 | slvs_rx_term | 4,015 |
-| slvs_rx_comp | 2,463 |
-| slvs_rx_buffer | 121 |
-| Receiver, drawn | 6,599 |
+| slvs_rx_comp | 2,377 |
+| slvs_rx_buffer | 128 |
+| Receiver, drawn | 6,520 |
 | slvs_loopback | 1,637 |
 | slvs_bist, placed and routed core | 4,326 |
 
@@ -273,9 +290,9 @@ The Verilog-A model of both ends (model/slvs_tx.va and model/slvs_rx.va, see mod
 
 | Corner | Eye of the model (UI) | Eye of the transistors (UI) | Difference (UI) |
 |---|---|---|---|
-| tt | 0.990 | 0.993 | 0.003 |
-| ss_cold | 0.979 | 0.978 | 0.001 |
-| ss_hot | 0.985 | 0.987 | 0.003 |
-| ff_hot | 0.991 | 0.984 | 0.007 |
+| tt | 0.988 | 0.990 | 0.002 |
+| ss_cold | 0.979 | 0.980 | 0.001 |
+| ss_hot | 0.983 | 0.985 | 0.003 |
+| ff_hot | 0.996 | 0.995 | 0.001 |
 
 Use the model for system runs that are too long for the transistors. Over PRBS15 at tt its eye is 0.971 UI at 320 Mb/s and 0.953 UI at 640 Mb/s, and over 7.5 to 45 cm of trace at 320 Mb/s it stays between 0.977 and 0.990 UI (model-records.rst beside this file). Those records were made with the parameters of the first comparator and have not been run again with the faster one. The model has no delay from TXD to the pins, so do not take a sampling phase from a model run.

@@ -47,7 +47,7 @@ The TXD load is the predriver's input inverter (ip/slvs_tx_predriver.sp) and its
 
 ### RXD window
 
-The RXD delays come from the sampling margins that the link benches measured around the CLK_RX edge at the checker's input flip-flop, with the whole pair extracted. The smallest at 640 Mb/s, each mode at its own phase, are 0.612 ns of setup (link_loopback_640, ss_hot) and 0.609 ns of hold (link_loopback_640, ff_hot). The 320 Mb/s benches have larger margins on both sides (at least 0.86 ns each), so the 640 Mb/s window covers them.
+The RXD delays come from the sampling margins that the link benches measured around the CLK_RX edge at the checker's input flip-flop, with the whole pair extracted. The delays below take 0.612 ns of setup and 0.609 ns of hold. The link benches at 640 Mb/s leave at least 0.613 ns of setup (link_loopback_640, ss_hot) and 0.619 ns of hold (link_loopback_640, ff_hot), each mode at its own phase, so the constraints are slightly tighter than the link. The 320 Mb/s benches have larger margins on both sides (at least 0.86 ns each), so the 640 Mb/s window covers them.
 
 The benches launched TXD from an ideal co-simulated flip-flop, 85 ps after their buffered CLK (bridge, co-simulation delay and half the DAC ramp), then through an sg13g2_buf_2 into the predriver. That buffer takes about 0.105 ns at the slow corner and 0.05 ns at the fast one, so the bench's launch is 0.19 ns and 0.135 ns. On the die TXD leaves its flip-flop through the clock-to-output delay instead, which the TXD output delays hold between 0.15 ns and 0.50 ns. RXD moves one for one with the TXD launch, so the difference is added to both RXD delays:
 

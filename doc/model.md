@@ -91,21 +91,21 @@ Then the same PRBS7 stream of 168 bits at 320 Mb/s, from a 50 ps PWL source thro
 
 ## Results
 
-From the clean-clone run of `.ci/run` on 8 cores that preceded the README's results, in which the model bench ran at the four corners side by side. In that run the three tx_level runs took 3.4 to 3.6 s each at tt. A corner took 97 to 109 s of one thread when the bench was last timed alone, before the tx_level runs were added, and it was not timed alone again.
+From the `signoff run signoff/monlvs.toml` on 8 cores that the README's results were taken from, in which the model bench ran at the four corners side by side. In that run the three tx_level runs took 4.2 to 5.9 s each at tt. A corner took 97 to 109 s of one thread when the bench was last timed alone, before the tx_level runs were added, and it was not timed alone again.
 
 | Corner | eye_model_ui | eye_transistor_ui | eye_delta_ui |
 |---|---|---|---|
-| tt | 0.9901 | 0.9930 | 0.0029 |
-| ss_cold | 0.9795 | 0.9816 | 0.0021 |
-| ss_hot | 0.9847 | 0.9880 | 0.0033 |
-| ff_hot | 0.9905 | 0.9897 | 0.0008 |
+| tt | 0.9878 | 0.9896 | 0.0018 |
+| ss_cold | 0.9795 | 0.9804 | 0.0010 |
+| ss_hot | 0.9826 | 0.9851 | 0.0025 |
+| ff_hot | 0.9962 | 0.9950 | 0.0012 |
 
 | Corner | current at DRV 0, 1, 2 and 3 (mA) | vcm (V) | rcm (ohm) | cout (fF) | rterm (ohm) | cin (fF) | offset (mV) | tau_stage (ps) | vlinear (mV) | fit rms (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.046, 1.569, 2.092, 2.615 | 0.218 | 131.8 | 1730 | 93.76 | 374 | 2.88 | 269 | 65.4 | 9 |
-| ss_cold | 1.004, 1.505, 2.006, 2.506 | 0.213 | 131.8 | 1874 | 109.46 | 364 | -5.20 | 323 | 72.3 | 11 |
-| ss_hot | 1.009, 1.513, 2.017, 2.520 | 0.213 | 105.1 | 2014 | 114.03 | 371 | -2.20 | 334 | 77.2 | 9 |
-| ff_hot | 1.080, 1.620, 2.160, 2.700 | 0.219 | 106.0 | 1843 | 80.95 | 389 | 13.96 | 259 | 55.0 | 10 |
+| tt | 1.046, 1.569, 2.092, 2.615 | 0.218 | 131.8 | 1730 | 93.76 | 374 | -1.05 | 269 | 65.6 | 8 |
+| ss_cold | 1.004, 1.505, 2.006, 2.506 | 0.213 | 131.8 | 1874 | 109.46 | 364 | -6.83 | 320 | 70.0 | 11 |
+| ss_hot | 1.009, 1.513, 2.017, 2.520 | 0.213 | 105.1 | 2014 | 114.03 | 372 | -5.72 | 332 | 75.3 | 9 |
+| ff_hot | 1.080, 1.620, 2.160, 2.700 | 0.219 | 106.0 | 1843 | 80.95 | 389 | 6.76 | 257 | 60.6 | 8 |
 
 ## Records
 

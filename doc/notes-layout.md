@@ -159,8 +159,8 @@ The picture shows, from the left, slvs_rx_term, slvs_loopback, slvs_rx_comp and 
 |---|---|---|---|
 | slvs_rx_term | 107.9 x 37.2 | 4015 | 2 rsil, 2 rhigh, 1 MIM |
 | slvs_loopback | 48.9 x 33.5 | 1636.5 | 3 NMOS, 3 PMOS (70 fingers) |
-| slvs_rx_comp | 49.8 x 49.5 | 2462.6 | 6 NMOS, 7 PMOS (73 fingers, 8 of them dummies) |
-| slvs_rx_buffer | 7.3 x 16.5 | 120.8 | 1 NMOS, 1 PMOS |
+| slvs_rx_comp | 50.1 x 47.5 | 2377.4 | 6 NMOS, 7 PMOS (73 fingers, 8 of them dummies) |
+| slvs_rx_buffer | 7.3 x 17.5 | 128.1 | 1 NMOS, 1 PMOS |
 
 The areas are signoff's CELL.area_um2 figures from `signoff run signoff/slvs_rx.toml`.
 
@@ -191,7 +191,7 @@ The gates are two rows in the transmitter's style, NMOS below and PMOS above, wi
 
 The comparator is three rows in the transmitter's style. From the bottom:
 
-1. The PMOS row on VDD. The tail and the ptail diode share one diffusion of 36 fingers (6/0.5 um), with the diode's drain stripe in the middle of the tail's sixteen and a dummy finger at each end, so the copy ratio of 16 is common-centroid. Beside it stand the quarter-unit bias copy (3/0.5 um) and the PMOS mirror, whose four fingers (8/0.15 um) run ABBA with pd, the diode's drain, on the two outer stripes and OUT in the middle. A dummy finger of the mirror's size stands on each side of the mirror.
+1. The PMOS row on VDD. The tail and the ptail diode share one diffusion of 36 fingers (6/0.5 um), with the diode's drain stripe in the middle of the tail's sixteen and a dummy finger at each end, so the copy ratio of 16 is common-centroid. Beside it stand the quarter-unit bias copy (3/0.5 um) and the PMOS mirror, whose four fingers (5/0.2 um) run ABBA with pd, the diode's drain, on the two outer stripes and OUT in the middle. A dummy finger of the mirror's size stands on each side of the mirror.
 2. The NMOS row. The bias diode and sink (4/2 um) share their source on one diffusion. The four mirror devices are two-finger units (6/0.3 um) in the order xload_p, xcopy_p, xload_n, xcopy_n, with a dummy finger at each end.
 3. The input pair, one pmos PCell of 18 fingers (10/0.2 um) in an n-well of its own, whose ntap1 strip and track are on tail. Its two-finger units run ABBA ABBA around shared tail sources, A for xin_p (INP, da) and B for xin_n (INN, db), and the end fingers are dummies.
 
@@ -199,33 +199,33 @@ The loads and copies alternate, so a linear gradient along the row shifts the da
 
 The NMOS row and the pair stand against the right end of the leaf (`right=True` of Row), next to the trunks, which keeps the tracks of da, db, pd and OUT short. Every net that reaches two channels has a trunk on the right, pd and OUT nearest. In each channel a quiet bias track (PBIAS, ptail, bref or tail) separates pd, OUT, da and db, which swing against each other. INP, INN and PBIAS are labelled on their tracks. The inner nets keep their schematic names (tail, ptail, bref, da, db and pd) in build/folded/slvs_rx_comp.spice, so the benches probe v(xdut.xcomp.tail) and v(xdut.xcomp.ptail) as before.
 
-Extraction finds 137 fF of wiring in the leaf (CELL.wiring_fF). The table gives each inner net's total, with the wire loads that the schematic carried before:
+Extraction finds 134 fF of wiring in the leaf (CELL.wiring_fF). The table gives each inner net's total, with the wire loads that the schematic carried before it was drawn:
 
 | Net | Extracted (fF) | Former estimate (fF) |
 |---|---|---|
-| tail | 59.5 | 20 |
-| ptail | 39.2 | 10 |
+| tail | 59.4 | 20 |
+| ptail | 38.8 | 10 |
 | da | 21.5 | 5 |
 | db | 21.6 | 5 |
-| pd | 11.7 | 5 |
-| OUT | 8.7 | 5 |
+| pd | 10.3 | 5 |
+| OUT | 7.6 | 5 |
 
 About half of da's and db's is their coupling to tail between the pair's interleaved stripes (10.2 and 11.0 fF), which is part of the device.
 
 ### slvs_rx_buffer
 
-One NMOS finger (3/0.13 um) in the lower row and one PMOS finger (4/0.13 um) above it, with IN and OUT on trunks on the right. Each row has 0.6 um of empty room on both sides of its device, so that the tap strip under it is long enough for a via well inside its Metal1.
+One NMOS finger (4/0.13 um) in the lower row and one PMOS finger (4/0.13 um) above it, with IN and OUT on trunks on the right. Each row has 0.6 um of empty room on both sides of its device, so that the tap strip under it is long enough for a via well inside its Metal1.
 
 ### Schematic changes
 
-The cparasitic wire loads of slvs_rx_term, slvs_loopback and slvs_rx_comp were removed. slvs_rx_buffer had none. Every w, l and ng is unchanged, and ng equals the fingers drawn.
+The cparasitic wire loads of slvs_rx_term, slvs_loopback and slvs_rx_comp were removed when the leaves were drawn. slvs_rx_buffer had none. In every device ng equals the fingers drawn.
 
 ### Checks
 
 | Check | Command | Result |
 |---|---|---|
 | DRC and LVS | `signoff run signoff/slvs_rx.toml --only drc,lvs` | 5 of 5 pass each |
-| Whole configuration | `signoff run signoff/slvs_rx.toml` | SIGNOFF PASS, rx_offset_drawn at 14.9 mV |
+| Whole configuration | `signoff run signoff/slvs_rx.toml` | SIGNOFF PASS, rx_offset_drawn at 21.7 mV (ff_hot, 0.15 V common mode) |
 | Faults | `signoff run signoff/monlvs.toml --only faults` | 3 of 3 caught, term_rsil_narrow among them |
 
 The benches below ran on the extracted leaves at tt through `signoff sim signoff/monlvs.toml BENCH --corner tt`, and on the schematics without wire loads with `--schematic`:
@@ -239,22 +239,22 @@ The benches below ran on the extracted leaves at tt through `signoff sim signoff
 
 Extraction keeps the resistors' sizes exactly and extracts no wire resistance, so the termination and the on-resistance are unchanged. The off gates add 47 fF more to each receiver pin than on the schematic. Most of it is the 77 fF between the interleaved TXP and RXP stripes of each NMOS switch, which appears across the open switch.
 
-The comparator's benches ran on the extracted leaves with `signoff sim signoff/monlvs.toml BENCH --corner CORNER`, and on the schematics without wire loads with `--schematic`. The schematic's figures with its former wire loads are given where they were recorded.
+The comparator's benches ran on the extracted leaves with `signoff sim signoff/monlvs.toml BENCH --corner CORNER` (the offset with `signoff/slvs_rx.toml` and `--at vcm=0.15`), and on the schematics without wire loads with `--schematic`.
 
-| Figure | Corner | Extracted | Schematic | Schematic with wire loads |
-|---|---|---|---|---|
-| rx_tran rx_delay_ps, rising and falling | tt | 321.5, 327.3 ps | 319.9, 327.8 ps | 338, 348 ps |
-| rx_tran rx_delay_skew_ps | tt | -3.9 ps | -5.1 ps | -7.0 ps |
-| rx_tran rx_comp_current_ua | tt | 467.0 uA | 466.5 uA | 467 uA |
-| rx_tran rx_delay_ps, rising and falling | ss_hot | 389.4, 411.1 ps | 382.3, 404.5 ps | 409, 434 ps |
-| rx_tran rx_delay_skew_ps | ss_hot | -18.2 ps | -17.7 ps | -21 ps |
-| rx_cm tail_margin_mv | ss_cold | 73.2 mV | 73.2 mV | 73.2 mV |
-| rx_cm cm_errors | ss_cold | 0 | 0 | 0 |
-| rx_offset offset_mv, mean plus three sigma of 50 samples | tt | 14.9 mV | 12.8 mV | 13.3 mV |
+| Figure | Corner | Extracted | Schematic |
+|---|---|---|---|
+| rx_tran rx_delay_ps, worst rising and worst falling | tt | 313.8, 330.2 ps | 312.7, 329.4 ps |
+| rx_tran rx_delay_skew_ps | tt | -14.4 ps | -13.7 ps |
+| rx_tran rx_comp_current_ua | tt | 457.9 uA | 457.4 uA |
+| rx_tran rx_delay_ps, worst rising and worst falling | ss_hot | 379.2, 410.0 ps | 373.0, 402.0 ps |
+| rx_tran rx_delay_skew_ps | ss_hot | -27.2 ps | -24.4 ps |
+| rx_cm tail_margin_mv | ss_cold | 73.2 mV | 73.2 mV |
+| rx_cm cm_errors | ss_cold | 0 | 0 |
+| rx_offset offset_mv, mean plus three sigma of 50 samples, 0.15 V common mode | ff_hot | 21.7 mV | 17.7 mV |
 
-The extracted devices carry pre_layout=0, under which the kit's model leaves out part of the overlap and fringe capacitance because extraction supplies it. That is why the drawn comparator with its wiring is as fast as the bare schematic. The delays stay above the 300 ps of the stretch row rx_delay, as on the schematic.
+The extracted devices carry pre_layout=0, under which the kit's model leaves out part of the overlap and fringe capacitance because extraction supplies it. That is why the drawn comparator with its wiring is within 8 ps of the bare schematic. The delays stay above the 300 ps of the stretch row rx_delay, as on the schematic.
 
-The offset's samples draw their mismatch device by device in netlist order, and the extracted netlist holds its devices in another order with four dummies among them, so its 50 samples are not those of the schematic. Over 300 samples (`--samples 300`) the extracted leaves give 16.1 mV with a sigma of 4.22 mV and the schematics 14.3 mV with a sigma of 3.85 mV, both about half of the 30 mV limit.
+The offset's samples draw their mismatch device by device in netlist order, and the extracted netlist holds its devices in another order with four dummies among them, so its 50 samples are not those of the schematic. Over 300 samples (`--samples 300`) at ff_hot and 0.15 V the extracted leaves give 20.5 mV with a sigma of 4.35 mV and the schematics 19.3 mV with a sigma of 4.04 mV.
 
 ### Fault
 

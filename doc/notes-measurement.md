@@ -195,27 +195,27 @@ errors and bits are the boosted link's, and eye_gain_ui is eye_width_ui less eye
 
 The phases are set in the decks' parameters as for the other links (benches/link.inc for 640 Mb/s, the deck itself for 1.28 Gb/s, because that deck cannot include link.inc with its single harness). The flight time of about 3.3 ns puts RXD's crossings more than a UI later than through the specified channel.
 
-At 640 Mb/s RXD crossed 0.78 to 1.35 ns after CLK over the four corners, at DRV 2 and at DRV 3, so the phase is 0.28 ns, midway in the gap. These margins are from the extracted leaves at that phase, with 175 bits, zero errors and a latency of 3 bits in every run.
+At 640 Mb/s RXD crosses 0.80 to 1.36 ns after CLK over the four corners, at DRV 2 and at DRV 3, so the phase is 0.28 ns, midway in the gap. These margins are from the extracted leaves at that phase, with 175 bits, zero errors and a latency of 3 bits in every run.
 
 | Corner | setup_margin_ns | hold_margin_ns | eye_width_ui | power_mw |
 |---|---|---|---|---|
-| tt | 0.716 | 0.629 | 0.860 | 3.79 |
-| ss_cold | 0.491 | 0.828 | 0.844 | 3.18 |
-| ss_hot | 0.489 | 0.873 | 0.872 | 3.22 |
-| ff_hot | 0.709 | 0.498 | 0.773 | 4.45 |
+| tt | 0.696 | 0.630 | 0.849 | 3.78 |
+| ss_cold | 0.501 | 0.814 | 0.841 | 3.17 |
+| ss_hot | 0.485 | 0.853 | 0.856 | 3.21 |
+| ff_hot | 0.751 | 0.518 | 0.812 | 4.43 |
 
-At 1.28 Gb/s and tt, RXD crossed from 0.49 ns after CLK round to 0.32 ns after the next edge at PE 0, which leaves a gap of 0.17 ns. The phase is 0.40 ns, about 0.08 ns from the crossings on both sides. That is less than the 0.17 ns of setup and hold of the checker's input flip-flop at typical, so at PE 0 no phase is safe. Both phases must be read again once the boost is built, because it moves the crossings.
+At 1.28 Gb/s and tt, RXD crosses from 0.67 ns after CLK round to 0.39 ns after the next edge at PE 0, which leaves a gap of 0.28 ns. The phase of 0.40 ns lies 0.01 ns after the latest crossing, at the edge of the gap, and the link still counts no error, with RXD between the logic levels at two sampling instants. Both phases must be read again once the boost is built, because it moves the crossings.
 
 ### Baseline at PE 0
 
-These runs are the figures that pre-emphasis must beat. The transmitter has no boost yet, so PE changes nothing, and the two links of link_long_1280 gave the same eye to the last printed digit. Each run is at tt with PE 0 (link_long_1280 with `--at pe=0`, both links at PE 0). Run at its default of pe = 3, the extracted link_long_1280 printed an eye of 0.200 UI for both links, an eye_gain_ui of 0 and 16 errors.
+These runs are the figures that pre-emphasis must beat. The transmitter has no boost yet, so PE changes nothing, and the two links of link_long_1280 gave the same eye to the last printed digit. Each run is at tt with PE 0 (link_long_1280 with `--at pe=0`, both links at PE 0). Run at its default of pe = 3, the extracted link_long_1280 printed an eye of 0.354 UI for both links, an eye_gain_ui of 0 and no error, 0.002 UI below the run at PE 0.
 
 | Rate | Netlist | Eye at RXD | Eye at the pins | Errors | Bits |
 |---|---|---|---|---|---|
-| 640 Mb/s | extracted | 0.860 UI | 0.933 UI | 0 | 175 |
-| 640 Mb/s | schematic | 0.868 UI | 0.943 UI | 0 | 175 |
-| 1.28 Gb/s | extracted | 0.196 UI | 0.736 UI | 16 | 179 |
-| 1.28 Gb/s | schematic | 0.261 UI | 0.739 UI | 16 | 179 |
+| 640 Mb/s | extracted | 0.849 UI | 0.933 UI | 0 | 175 |
+| 640 Mb/s | schematic | 0.859 UI | 0.942 UI | 0 | 175 |
+| 1.28 Gb/s | extracted | 0.356 UI | 0.736 UI | 0 | 179 |
+| 1.28 Gb/s | schematic | 0.388 UI | 0.732 UI | 0 | 179 |
 
 The commands were:
 
@@ -244,7 +244,7 @@ print(signal_eye(wave.time, wave["rxp"] - wave["rxn"], 0, grid, ui, start, stop)
 END
 ```
 
-DR27's linear estimate gave 0.90 UI at the pins at 640 Mb/s and 0.51 UI at 1.28 Gb/s. The transistors give 0.93 UI and 0.74 UI there, but the receiver closes most of the eye at 1.28 Gb/s, so the eye at RXD (0.20 UI extracted) is the figure that limits the link. The 16 errors at 1.28 Gb/s (ERR_COUNT 16) come from two wrong samples. Each is a single one after a run of five or six zeros, which reaches RXD as a pulse of 0.12 to 0.15 ns and is sampled on its leading edge. The first such bit follows the run of ones that TXD holds during reset, and the second lies in the PRBS7 stream at 124 ns. At a phase of 0.60 ns, inside the crossings, the same link counted no error with an eye of 0.190 UI, which shows how little the sampling instant is worth at this rate.
+DR27's linear estimate gave 0.90 UI at the pins at 640 Mb/s and 0.51 UI at 1.28 Gb/s. The transistors give 0.93 UI and 0.74 UI there, but the receiver closes half of the eye at 1.28 Gb/s, so the eye at RXD (0.35 UI extracted) is the figure that limits the link. The narrowest pulses at RXD are two isolated ones after a run of five or six zeros, which reach RXD as pulses of 0.28 and 0.29 ns. The first follows the run of ones that TXD holds during reset and is sampled on its leading edge at 24.71 ns, and the second lies in the PRBS7 stream at 124 ns.
 
 | Bench | Runs in one signoff sim at one corner | Wall time, one thread |
 |---|---|---|

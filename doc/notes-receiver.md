@@ -4,12 +4,14 @@ The receiver is a PMOS-input comparator behind an on-die termination with a 2 pF
 
 | Figure | Value | Bench |
 |---|---|---|
-| comparator supply current, average over the PRBS stream at tt | 467 uA | rx_tran |
+| comparator supply current, average over the PRBS stream at tt | 458 uA | rx_tran |
 | tail current | 200 uA nominal, about 250 uA at tt with the local mirror's channel-length modulation | |
 | input pair area | 16 um2 each | |
-| mirror devices | 3.6 um2 (NMOS), 2.4 um2 (PMOS) | |
+| mirror devices | 3.6 um2 (NMOS, 12/0.3 um), 2.0 um2 (PMOS, 10/0.2 um) | |
 
-The inverter's NMOS is wider than a balanced ratio. The pull-up of OUT passes one more mirror than its pull-down, so the rising edge of OUT is the slower one, and a trip point below VDD/2 catches it earlier and centres the rising less falling delay over the corners.
+The inverter's NMOS (4/0.13 um) is as wide as its PMOS, so its trip sits below VDD/2. The pull-up of OUT passes one more mirror than its pull-down, so the rising edge of OUT is the slower one, and the low trip point catches it earlier and centres the rising less falling delay over the corners.
+
+The PMOS mirror's diode node pd sets the drains of xcopy_p and xmirror_d, while OUT rests at the inverter's trip when the receiver decides. Any difference between the two levels reaches the input as offset through channel-length modulation, about 60 mV for each volt of difference. The 10/0.2 um mirror runs at a high overdrive, which holds pd within 0.12 V of the trip at every corner. With no mismatch, at a 0.15 V input common mode, the systematic offset is -1.1 mV at tt, -7.1 mV at ss_cold, -6.1 mV at ss_hot and +7.3 mV at ff_hot (schematic, `signoff sim signoff/slvs_rx.toml rx_offset --samples 0 --schematic`).
 
 ## Termination
 
@@ -35,15 +37,17 @@ term_ohm comes from `signoff sim signoff/monlvs.toml rx_term --corner NAME` and 
 | tail beyond saturation, 0.15 to 0.35 V common mode | 237 mV | 73 mV | 96 mV | 423 mV | rx_cm |
 | loopback gate on-resistance at 0.4 V | 4.8 ohm | 12.5 ohm | 10.6 ohm | 3.3 ohm | rx_cm |
 | capacitance of the off loopback gates on a receiver pin | 245 fF | 247 fF | 249 fF | 244 fF | rx_cm |
-| pin to RXD delay, rising and falling (mean) | 316 ps, 320 ps | 353 ps, 388 ps | 385 ps, 403 ps | 323 ps, 291 ps | rx_tran |
-| worst edge | 327 ps | 397 ps | 411 ps | 328 ps | rx_tran |
-| rising less falling delay | -4 ps | -35 ps | -18 ps | 31 ps | rx_tran |
-| eye at RXD about the bit grid | 0.998 UI | 0.986 UI | 0.991 UI | 0.990 UI | rx_tran |
-| comparator supply current, PRBS average | 467 uA | 390 uA | 410 uA | 559 uA | rx_tran |
+| pin to RXD delay, rising and falling (mean) | 309 ps, 323 ps | 345 ps, 383 ps | 374 ps, 402 ps | 314 ps, 300 ps | rx_tran |
+| worst edge | 330 ps | 392 ps | 410 ps | 319 ps | rx_tran |
+| rising less falling delay | -14 ps | -38 ps | -27 ps | 14 ps | rx_tran |
+| eye at RXD about the bit grid | 0.995 UI | 0.985 UI | 0.989 UI | 0.995 UI | rx_tran |
+| comparator supply current, PRBS average | 458 uA | 383 uA | 402 uA | 546 uA | rx_tran |
+| offset, mean plus three sigma, worst of 0.15, 0.2 and 0.25 V common mode | 11.8 mV | 5.2 mV | 6.9 mV | 21.7 mV | rx_offset |
+| offset, mean less three sigma, worst of the same | -13.0 mV | -18.6 mV | -18.1 mV | -5.8 mV | rx_offset |
 
-Every figure comes from the clean-clone CI run that the README's results were taken from, with every receiver leaf simulated from its extracted netlist. The offset of the drawn receiver over 50 fixed-seed samples at tt is 14.9 mV at mean plus three sigma (-9.1 to 14.9 mV, rows rx_offset and rx_offset_drawn). On the schematic without wire loads it was 12.8 mV, and over 300 samples the extracted leaves gave 16.1 mV with a sigma of 4.2 mV (doc/notes-layout.md). The offset is therefore at its 15 mV design target, not below it, and is dominated by the mismatch of the NMOS mirrors.
+Every figure comes from the `signoff run signoff/monlvs.toml` that the README's results were taken from, with every receiver leaf simulated from its extracted netlist. The offset rows (rx_offset and rx_offset_drawn) take 50 fixed-seed samples at each corner and input common mode, and the worst is ff_hot at 0.15 V: mean 7.9 mV, sigma 4.6 mV, 21.7 mV at mean plus three sigma. Over 300 samples there the extracted leaves give 20.5 mV with a sigma of 4.35 mV, and the schematics 19.3 mV with a sigma of 4.04 mV (`signoff sim signoff/slvs_rx.toml rx_offset --corner ff_hot --at vcm=0.15 --samples 300`, with `--schematic` for the second).
 
-The comparator's current row holds at tt, where the budget of 0.5 mA is set. At ff_hot and 1.32 V the comparator draws 559 uA. Its tail bias copies a quarter unit through an NMOS mirror whose sink sits about 0.3 V higher than its diode, so the tail runs about 25 percent above its nominal 200 uA, and the output stage draws more at the high supply. A cascoded or drain-matched bias mirror would bring the tail to 200 uA at the cost of some speed. Lengthening the mirror from 2 to 4 um was tried on the schematic and gave 531 uA at ff_hot and 442 ps at ss_hot, so it was not kept.
+The comparator's current row holds at tt, where the budget of 0.5 mA is set. At ff_hot and 1.32 V the comparator draws 546 uA. Its tail bias copies a quarter unit through an NMOS mirror whose sink sits about 0.3 V higher than its diode, so the tail runs about 25 percent above its nominal 200 uA, and the output stage draws more at the high supply. A cascoded or drain-matched bias mirror would bring the tail to 200 uA at the cost of some speed. Lengthening the mirror from 2 to 4 um was tried on the schematic and gave 531 uA at ff_hot and 442 ps at ss_hot, so it was not kept.
 
 ## Failures and fixes
 
@@ -55,9 +59,19 @@ The old comparator missed both timing budgets: rx_tran gave 565 to 851 ps from p
 2. The small pair with a mirror load and two inverters, the first ratioed to trip in the middle of the mirror load's swing. It gave 420 to 450 ps at ss_hot, and the rising less falling delay swung from -100 ps at the ss corners to +55 ps at ff_hot, because a mirror-load output rises only to the tail's level, which moves with the corner, and a first inverter that trips near 0.4 V has a weak pull-up. The rail-to-rail output stage of the first try fixed the skew (within 60 ps).
 3. The small pair with the rail-to-rail output stage and one inverter instead of two. With 1.6 um2 mirror devices it reached 384 ps at ss_hot and 308 ps at tt, but the offset over 50 samples at tt was 18.3 mV at mean plus three sigma, against the 15 mV target, because the mirrors' mismatch reaches the input almost undivided. Mirrors of 3.6 um2 (NMOS) and 2.4 um2 (PMOS) bring the offset to 13.3 mV and the worst delay to 434 ps at ss_hot.
 
-The comparator as built is the third try with the larger mirrors. On the schematic with estimated wire loads it met the skew budget (-39 to +31 ps) and missed the 300 ps delay at every corner (338 to 434 ps on the worst edge). Drawn and extracted it is about 20 ps faster, because the layout keeps the wires on pd and OUT short (doc/notes-layout.md): 327 to 411 ps on the worst edge, and -35 to +31 ps of skew. rx_delay stays a stretch row with 411 ps at ss_hot. What remains is the slewing of OUT at about 200 uA into its 40 fF and the one inverter at 1.08 V, which take about 150 ps each at ss_hot. A faster output needs more current, and the comparator already draws 467 uA of its 0.5 mA at tt, or smaller mirrors, which the offset target forbids.
+The comparator as built is the third try with the larger NMOS mirrors, and with the PMOS mirror of the offset fix below. Drawn and extracted it takes 319 to 410 ps on the worst edge, with -38 to +14 ps of skew, and rx_delay stays a stretch row with 410 ps at ss_hot. What remains is the slewing of OUT at about 200 uA into its 40 fF and the one inverter at 1.08 V, which take about 150 ps each at ss_hot. A faster output needs more current, and the comparator already draws 458 uA of its 0.5 mA at tt, or smaller mirrors, which the offset target forbids.
 
-At the crossings of `make crossings` every receiver row holds (doc/crossings.rst). The least tail margin is 61 mV at ss, bcs, 1.08 V and 0 C, and the lowest termination is 75.9 ohm at bcs and 0 C.
+The offset was first run at tt and at a 0.2 V input common mode alone. At ff_hot with a 0.15 V common mode the comparator with 16/0.15 um PMOS mirror devices reached 30.4 mV at mean plus three sigma (mean 14.9 mV, sigma 5.15 mV over 50 samples), beyond the specification's 30 mV. The mean was nearly all systematic. With no mismatch it was +15.1 mV there, against +2.9 mV at tt and -5.4 mV at ss_cold. At the trip, pd sat 0.19 V above OUT at ff_hot, so xcopy_p carried 1.24 times its diode's current against 1.13 for xcopy_n, xmirror_o carried 1.08 times the current of xmirror_d, and the pull-up won by about 20 percent. Longer devices cut the error but slowed the receiver by more than a tenth of rx_delay's 411 ps, so they were left out. These tries ran on the schematic, where the worst edge at ss_hot was 404 ps before:
+
+| Try | Systematic offset at ff_hot, 0.15 V | Worst edge at ss_hot |
+|---|---|---|
+| PMOS mirror 32/0.3 um | 10.3 mV | 556 ps |
+| NMOS loads and copies 24/0.6 um | 12.7 mV | 612 ps |
+| both | 8.3 mV | 791 ps |
+
+The fix is the 10/0.2 um PMOS mirror, which brings pd within 0.12 V of the trip at every corner and puts less gate capacitance on pd. On its own it moved the rising less falling delay to -48 ps at ss_cold, so the inverter's NMOS went from 3 to 4 um to lower its trip. Drawn and extracted, the worst edge at ss_hot is 410 ps and the offset stays within 21.7 mV at every corner and common mode.
+
+At the crossings of `make crossings` every receiver row holds (doc/crossings.rst). The least tail margin is 73 mV at ss, bcs, 1.08 V and 0 C, the lowest termination is 75.9 ohm at bcs and 0 C, and the systematic offset at the deck's 0.2 V common mode stays within 6.8 mV.
 
 ## Open points
 
