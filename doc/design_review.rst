@@ -157,6 +157,11 @@ The plan was reviewed before design work by reading and hand calculation against
      - major
      - A 10/0.2 um PMOS mirror holds pd within 0.12 V of the trip.
      - rx_offset and rx_offset_drawn at each corner and common mode.
+   * - DR31
+     - Datasheet figures for a DRV kick, margins, TXD delay and RST_N hold overstated their runs' conditions.
+     - minor
+     - Each names its run's conditions, and the loopback test holds RST_N low for the latency.
+     - tx_drive, link benches, tx_delay, logic bench.
 
 Check times
 -----------

@@ -54,7 +54,7 @@ The figures below come from `signoff run` of each configuration in signoff/ on 8
 | drains of the bridge sink and of its replica at every DRV setting, which keep the sink and the loop's gain out of deep triode, transistors | at least 25 | 47.764 | mV | ss_hot | 47.764 | 72.998 | met | extracted transmitter |
 | phase margin of the replica common-mode loop at every DRV setting, transistors | at least 55 | 71.972 | degree | ss_cold drv=0 | 71.972 | 87.946 | met | extracted transmitter |
 | low-frequency gain of the replica common-mode loop at every DRV setting, transistors | at least 20 | 27.313 | dB | ff_hot drv=0 | 27.313 | 45.827 | met | extracted transmitter |
-| TXD to pin delay of the transmitter into the pads and 100 ohm, TXD at half the supply to the pins' differential zero crossing, worst single edge, transistors | at most 300 | 282.75 | ps | ss_cold | 131.41 | 282.75 | met | extracted transmitter |
+| TXD to pin delay of the transmitter into the pads and 100 ohm, TXD from a kit sg13g2_buf_4, TXD at half the supply to the pins' differential zero crossing, worst single edge, transistors | at most 300 | 282.75 | ps | ss_cold | 131.41 | 282.75 | met | extracted transmitter |
 | mean rising less mean falling TXD to pin delay of the transmitter, the duty-cycle distortion it adds, transistors | at least -30, at most 30 | 2.5278 | ps | ff_hot | -2.4922 | 2.5278 | met | extracted transmitter |
 | comparator tail beyond saturation over input common modes of 0.15 to 0.35 V, transistors | at least 50 | 73.218 | mV | ss_cold | 73.218 | 423.4 | met | extracted receiver |
 | settled differential level at the receiver pins through the channel model, the specification's amplitude window, transistors | at least 150, at most 250 | 227.32 | mV | ss_hot | 176.15 | 227.32 | met | extracted pair |
@@ -72,6 +72,8 @@ The figures below come from `signoff run` of each configuration in signoff/ on 8
 | low-frequency gain of the replica common-mode loop at the same crossings, which holds the static common-mode error under 10 mV, transistors | at least 20 | 35.053 | dB | ss_bcs_hot | 35.053 | 49.701 | met | extracted transmitter |
 | phase margin of the replica common-mode loop at every DRV setting at the same crossings, transistors | at least 55 | 64.477 | degree | ff_wcs_cold drv=2 | 64.477 | 87.479 | met | extracted transmitter |
 | low-frequency gain of the replica common-mode loop at every DRV setting at the same crossings, transistors | at least 20 | 32.78 | dB | ss_bcs_hot drv=3 | 32.78 | 49.701 | met | extracted transmitter |
+
+The TXD to pin delay is timed from TXD's crossing of half the supply, so it depends on TXD's edge. The bench drives TXD from a kit sg13g2_buf_4 fed with 50 ps edges, and a weaker driver, such as a flip-flop that drives TXD directly, adds delay.
 
 Every row of the specification is met. signoff/pending, which CI prints, lists the rows of transition pre-emphasis that are still open: the boost bridge and its pulse path are not yet in the product, so PE does nothing, tx_emphasis is not in the project, the gain of the eye at 1.28 Gb/s through the long channel is zero and the model prints no long-channel figure yet. The long channel's loss and its link at 640 Mb/s at PE 0 (long_640_errors, long_640_bits and long_640_eye) are met. The stretch row on the receiver's pin to RXD delay is printed as missed (410 ps at ss_hot against the 300 ps of the timing budget), after three recorded redesigns of the comparator (doc/notes-receiver.md).
 
@@ -98,9 +100,9 @@ The receiver's offset rows (rx_offset, and rx_offset_drawn on the drawn receiver
 | RXP, RXN | input | SLVS | receiver pins, 94 ohm on die at typical (81 to 114 ohm over the corners) |
 | RXD | output | CMOS | received bit, high when RXP is above RXN |
 
-During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current (doc/crossings.rst). RST_N of the self-test logic must be pulsed after LPBK changes.
+During loopback the four link pins must be off the probe card or disconnected by relays, because a 50 ohm tester line on them takes most of the current (doc/crossings.rst). RST_N of the self-test logic must be pulsed after LPBK changes, low for at least two periods of each clock and for at least as many periods as the link's latency in bits.
 
-The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays. At 320 Mb/s one delay of 2.88 ns serves loopback and a channel alike, and keeps the sampling instant at least 0.86 ns clear of RXD's crossings at every corner. At 640 Mb/s the two modes' crossings overlap, so the delay is 1.06 ns through the channel model and 0.01 ns in loopback, each with at least 0.6 ns of setup and hold at every corner.
+The self-test logic samples RXD on CLK_RX, a copy of CLK that the tester delays. At 320 Mb/s one delay of 2.88 ns serves loopback and a channel alike, and keeps the sampling instant at least 0.86 ns clear of RXD's crossings at every corner. At 640 Mb/s the two modes' crossings overlap, so the delay is 1.06 ns through the channel model and 0.01 ns in loopback, each with at least 0.6 ns of setup and hold at every corner. The link benches measured these margins with TXD launched 0.19 ns after CLK at the slow corners (0.135 ns at the fast one), through a kit buffer from an ideal flip-flop. On the die TXD leaves its flip-flop and output buffer up to 0.50 ns after CLK, and RXD moves one for one with the launch, so a later launch takes as much from the setup margin and adds it to the hold margin. At the slow corners a launch at 0.50 ns takes 0.31 ns, which leaves at least 0.57 ns of setup at 320 Mb/s and 0.30 ns at 640 Mb/s (doc/flow.md, section RXD window).
 
 ## Use
 

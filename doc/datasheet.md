@@ -60,10 +60,11 @@ The self-test logic slvs_bist has these ports:
 | CLK_RX delay after CLK, 320 Mb/s, both modes | | 2.88 | | ns |
 | CLK_RX delay after CLK, 640 Mb/s, through a channel | | 1.06 | | ns |
 | CLK_RX delay after CLK, 640 Mb/s, loopback | | 0.01 | | ns |
+| TXD of slvs_bist after CLK, the logic's output budget | 0.15 | | 0.50 | ns |
 
 The benches feed VDD through 0.5 ohm and 1 nH with 100 pF of decoupling at the pins, and IBIAS from an NMOS mirror with 1 Mohm and 1.5 pF beside it. The channel model is a pad of 0.5 pF, a 1.5 nH bond wire and 0.3 pF of package at each end of a 15 cm, 50 ohm trace of 1 ns.
 
-The checker samples RXD on the rising edge of CLK_RX. At 320 Mb/s one setting, 2.88 ns, serves both modes and keeps the sampling instant at least 0.86 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes overlap, because the channel's flight time of about 1.1 ns moves them by most of a bit, so you must set CLK_RX to 1.06 ns through a channel like the model's and to 0.01 ns in loopback. Each setting keeps at least 0.3 ns of setup and hold at every corner (link_margin rows). For another channel, set CLK_RX so that the sampling instant falls 0.6 ns after the latest RXD crossing, because the checker's input flip-flop and the TXD output budget take about 0.57 ns of setup.
+The checker samples RXD on the rising edge of CLK_RX. At 320 Mb/s one setting, 2.88 ns, serves both modes and keeps the sampling instant at least 0.86 ns clear of RXD's crossings at every corner. At 640 Mb/s the crossings of the two modes overlap, because the channel's flight time of about 1.1 ns moves them by most of a bit, so you must set CLK_RX to 1.06 ns through a channel like the model's and to 0.01 ns in loopback. Each setting keeps at least 0.3 ns of setup and hold at every corner (link_margin rows). The link benches launch TXD 0.19 ns after CLK at the slow corners and 0.135 ns at the fast one, through a kit buffer from an ideal flip-flop, and every sampling margin in this datasheet holds for that launch. On the die TXD leaves its flip-flop and output buffer up to 0.50 ns after CLK. RXD moves one for one with the launch, so a later launch takes as much from the setup margin and adds it to the hold margin. At the slow corners a launch at 0.50 ns takes 0.31 ns, which leaves at least 0.57 ns of setup at 320 Mb/s and 0.30 ns at 640 Mb/s. For another channel, set CLK_RX so that the sampling instant falls 0.6 ns after the latest RXD crossing, because the checker's input flip-flop and the TXD output budget take about 0.57 ns of setup.
 
 VREF is one cascoded unit of IBIAS into 4 kohm of rppd, so the output common mode follows IBIAS, and Vod follows it as well because the bridge current is 40 units of IBIAS. Both stay in their windows at every corner for IBIAS from 40 to 55 uA. At 60 uA Vod exceeds 250 mV at ff_hot and the common mode exceeds 0.25 V at every corner, and currents below 40 uA were not run. If you make IBIAS on the same die as a bandgap voltage across an rppd resistor, the resistor's spread cancels in VREF, which then follows the bandgap voltage alone. The figures below come from the `make ibias-sweep` run of 2026-12-23 on the extracted transmitter, recorded in doc/ibias-sweep-runs.rst.
 
@@ -93,7 +94,7 @@ Every figure below comes from `signoff run` of each configuration in signoff/ on
 | Drains of the sink and its replica at every DRV setting | at least 25 mV | 47.8 mV | ss_hot | 47.8 to 73.0 mV | extracted transmitter |
 | Common-mode loop phase margin at every DRV setting | at least 55 degrees | 72.0 degrees | ss_cold, DRV 0 | 72.0 to 87.9 degrees | extracted transmitter |
 | Common-mode loop gain at every DRV setting | at least 20 dB | 27.3 dB | ff_hot, DRV 0 | 27.3 to 45.8 dB | extracted transmitter |
-| TXD to pin delay, worst edge | at most 300 ps | 283 ps | ss_cold | 131 to 283 ps | extracted transmitter |
+| TXD to pin delay, worst edge, TXD from a sg13g2_buf_4 | at most 300 ps | 283 ps | ss_cold | 131 to 283 ps | extracted transmitter |
 | Rising less falling TXD to pin delay | within 30 ps | 2.5 ps | ff_hot | -2.5 to 2.5 ps | extracted transmitter |
 | Receiver offset, mean ± 3 sigma of 50 samples, input common mode 0.15 to 0.25 V | within 30 mV | 21.7 mV | ff_hot, 0.15 V common mode | -18.6 to 21.7 mV | extracted receiver |
 | Comparator tail beyond saturation, 0.15 to 0.35 V common mode | at least 50 mV | 73.2 mV | ss_cold | 73.2 to 423.3 mV | extracted receiver |
@@ -116,6 +117,8 @@ Every figure below comes from `signoff run` of each configuration in signoff/ on
 | Comparator supply current, PRBS average | at most 500 uA | 458 uA | tt |  | extracted receiver |
 | Common-mode loop phase margin at the crossings, every DRV setting | at least 55 degrees | 64.5 degrees | ff, wcs, 1.32 V, 0 C, DRV 2 | 64.5 to 87.5 degrees | extracted transmitter |
 | Common-mode loop gain at the crossings, every DRV setting | at least 20 dB | 32.8 dB | ss, bcs, 1.08 V, 100 C, DRV 3 | 32.8 to 49.7 dB | extracted transmitter |
+
+The TXD to pin delay is timed from TXD's crossing of half the supply, so it depends on TXD's edge. The bench drives TXD from a kit sg13g2_buf_4 fed with 50 ps edges, and a weaker driver, such as a flip-flop that drives TXD directly, adds delay.
 
 The pin to RXD delay misses the architecture's timing budget for the receiver, not a limit of the specification, so you must budget the receiver at 0.42 ns at the slow corners. The comparator's current row holds at tt. Over the corners the comparator draws 0.38 mA (ss_cold) to 0.55 mA (ff_hot), because its tail bias and its output stage draw more at 1.32 V.
 
@@ -143,7 +146,7 @@ The receiver's offset holds over the input common modes that a transmitter withi
 | ff_hot | 0.2 | 7.3 | 4.29 | -5.5 | 20.2 |
 | ff_hot | 0.25 | 7.1 | 4.16 | -5.4 | 19.6 |
 
-Latency and sampling margins of the link at each corner, as the link measurement found them at the CLK_RX settings above. The setup margin is the time that RXD was settled before the CLK_RX edge at the checker's input flip-flop, and the hold margin the time that it stayed after.
+Latency and sampling margins of the link at each corner, as the link measurement found them at the CLK_RX settings above and the bench's TXD launch (see the operating conditions). A later launch on the die takes as much from each setup margin. The setup margin is the time that RXD was settled before the CLK_RX edge at the checker's input flip-flop, and the hold margin the time that it stayed after.
 
 | Corner | Through the channel, 320 Mb/s: latency, setup, hold | Loopback, 320 Mb/s | Through the channel, 640 Mb/s | Loopback, 640 Mb/s |
 |---|---|---|---|---|
@@ -188,7 +191,7 @@ Vod into 100 ohm and the common mode at each DRV setting and corner, from tx_dri
 | 2 | 2.0 | 3.05 | 2.63 | 2.64 | 3.47 |
 | 3 | 2.5 | 3.74 | 3.22 | 3.24 | 4.26 |
 
-The supply rejection of Vod at tt is 37.4 dB at 10 MHz at DRV 0 and 27.5 dB at DRV 3 (30.2 dB at DRV 2), and its least value from 1 MHz to 1 GHz is 18.8 and 14.1 dB. DRV is a static setting: change it only while the link is idle, and allow 3 us before data. Each change kicks the bias lines, so the common mode at the pins moves by up to 120 mV and is back within 1 mV of its static value 2.1 us later (tt, extracted). The specification's rows are held at DRV 2. At DRV 0 and 1 the settled level at the receiver pins (about 1 and 1.5 mA into the 81 to 114 ohm termination) falls below the specification's 150 mV, and the link benches were not run at those settings.
+The supply rejection of Vod at tt is 37.4 dB at 10 MHz at DRV 0 and 27.5 dB at DRV 3 (30.2 dB at DRV 2), and its least value from 1 MHz to 1 GHz is 18.8 and 14.1 dB. DRV is a static setting: change it only while the link is idle, and allow 3 us before data. A step of one setting up kicks the bias lines, so the common mode at the pins moves by up to 120 mV, and it is back within 1 mV of its static value 2.1 us later (tt, extracted). A change from 0 to 2 kicks it further, and a change down takes longer to settle. The specification's rows are held at DRV 2. At DRV 0 and 1 the settled level at the receiver pins (about 1 and 1.5 mA into the 81 to 114 ohm termination) falls below the specification's 150 mV, and the link benches were not run at those settings.
 
 ![PSRR](plots/tx_psrr.png)
 
@@ -260,11 +263,11 @@ A digital-only tester runs the test with these pin states:
 The link pins must stay off the probe card, because a 50 ohm tester line on each pin takes most of the transmitter's current and the looped-back level falls to about a quarter (see the crossings notes, section on the probed-pin loopback).
 
 1. Apply VDD, IBIAS, the clocks and LPBK high, and wait 3 us for the common-mode loop to settle. The start-up bench ramps VDD from zero in 1 us and finds the common mode inside its window 3 us after the ramp.
-2. Hold RST_N low for at least two periods of each clock, then release it. RST_N must be pulsed again after every change of LPBK, because the switch-over corrupts a few bits.
+2. Hold RST_N low for at least two periods of each clock, and for at least as many periods as the link's latency in bits, then release it. RST_N must be pulsed again after every change of LPBK, because the switch-over corrupts a few bits.
 3. Wait at least 200 bit periods (625 ns at 320 Mb/s).
 4. Read PASS and ERR_COUNT. A good die reads PASS high and ERR_COUNT zero.
 
-The checker finds its own alignment, so the latency from TXD to the sampling instant may be anything from one to seven bits. It rejects a receiver that is stuck low, stuck high or inverted, so a dead transmitter or an open loopback gate fails the test (see the misuse runs).
+The checker finds its own alignment, so the latency from TXD to the sampling instant may be anything from one to seven bits, with RST_N held low as step 2 says. At the CLK_RX settings above the latency is one bit at every corner. It rejects a receiver that is stuck low, stuck high or inverted, so a dead transmitter or an open loopback gate fails the test (see the misuse runs).
 
 ## Self-test logic
 
@@ -282,7 +285,7 @@ slvs_bist is synthesised and placed and routed by the stock OpenROAD flow on the
 
 The setup slack at the slow corner is small because RXD's input delay is taken from the link benches' measured margins at 640 Mb/s, and TXD's clock-to-output shares that budget. At 320 Mb/s the margins are larger on both sides.
 
-The checker predicts each bit from the last seven received bits, and also counts an error for a run of more than seven ones or six zeros and for an all-zero history. The first nine bits after reset only fill the history, so the latency from TXD to RXD may be one to seven bits. PASS rises about 164 bit periods after RST_N is released. The self-checking testbench in tb/ runs the loopback at each latency from one to seven bits, RXD held low, held high and inverted, single flipped bits, the saturation of ERR_COUNT at 255 and a reset in mid-run, and a reset test counts outputs left unknown after reset.
+The checker predicts each bit from the last seven received bits, and also counts an error for a run of more than seven ones or six zeros and for an all-zero history. The first nine bits after reset only fill the history, so the latency from TXD to RXD may be one to seven bits. That reach needs RST_N held low for at least as many periods as the latency, so that the first bits to reach the checker are the level that the generator holds during reset. When the link carried other bits before the reset, as it does after traffic or a change of LPBK, a shorter reset lets bits sent before it reach the judged bits as errors. PASS rises about 164 bit periods after RST_N is released. The self-checking testbench in tb/ holds RST_N low for ten periods, longer than any latency that it runs, and runs the loopback at each latency from one to seven bits, RXD held low, held high and inverted, single flipped bits, the saturation of ERR_COUNT at 255 and a reset in mid-run, and a reset test counts outputs left unknown after reset.
 
 ## Model
 

@@ -51,6 +51,8 @@ Because the reset level continues the run of seven ones, the history sees the re
 
 A longer latency makes the reset level look like a run of more than seven ones in a judged bit and costs one error or more, so PASS stays low. With seven fill bits the checker accepted only 6 and 5 bits, and the logic bench's loopback case at a latency of seven bits failed with one error, so the fill was lengthened to nine bits. In the harness RST_N rises at 14 ns. At 320 Mb/s that lies 1.5 ns after a CLK edge, so a CLK_RX phase above 1.5 ns gives the second row. At 640 Mb/s it lies just before a CLK edge, and the first row applies at any phase below 1.5 ns.
 
+These reaches hold when the bits that reach the checker after reset are the reset level, which the generator drives from the moment RST_N falls and the link delivers L bits later. When the link carried other bits before the reset, as it does after traffic or a change of LPBK, and RST_N is low for fewer periods than the latency, bits sent before the reset can reach the judged bits and count as errors. So RST_N must be held low for at least two periods of each clock and for at least as many periods as the latency. The logic bench holds it low for ten periods, longer than any latency that it runs.
+
 ## Co-simulation build
 
 `make rtl` compiles rtl/*.sv with `iverilog -g2012` into build/slvs_bist.vvp with slvs_bist_cosim as its root. Every file sets `timescale 1ps/1ps`, which d_cosim needs. ivlng.so and ivlng.vpi come from the ngspice installation.

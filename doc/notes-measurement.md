@@ -77,7 +77,7 @@ The latency is searched over 0 to 10 bits, wider than the 1 to 7 that a run may 
 link: mismatches at latencies 0 to 10 over 163 samples: 83 83 0 82 83 85 83 84 77 77 83
 ```
 
-PRBS7 against itself shifted by a bit or more mismatches in about half of the bits, so a working link stands out by more than 70 mismatches. bits and errors are then counted at the latency found, over the whole window. Note that the checker on die reaches fewer than seven bits (see the logic notes), and a run beyond its reach fails on PASS. With --latency the search is skipped, which you can use to see how a run fares at a latency that it did not choose.
+PRBS7 against itself shifted by a bit or more mismatches in about half of the bits, so a working link stands out by more than 70 mismatches. bits and errors are then counted at the latency found, over the whole window. Note that the checker on die reaches seven or eight bits, depending on where RST_N rises, once RST_N has been held low for at least as many periods as the latency (see the logic notes), and a run beyond its reach fails on PASS. With --latency the search is skipped, which you can use to see how a run fares at a latency that it did not choose.
 
 ### Sampling margins
 

@@ -95,7 +95,7 @@ With pre-emphasis the sink will carry up to 4 mA at DRV 3. An 800 um sink left t
 
 ### Bias lines kicked by a change of DRV
 
-The segment select was first described as keeping the switching away from PBIAS. Read on the tx_drive waveform at tt (extracted), it does not: when a segment turns on, its cascode gate, parked at VDD, shares its charge with PCAS, and PBIAS, which no switch touches, still moves with the step. PCAS jumps from 0.255 V to as much as 0.405 V, PBIAS by up to 18 mV, and the common mode at the pins by up to 120 mV. The common mode is back within 5 mV of its static value 0.7 us after the step, within 2 mV after 1.5 us and within 1 mV after 2.1 us, the last part set by the PBIAS filter (100 kohm and 6.2 pF). DRV is a static setting, so the fix is the rule that it only changes while the link is idle, with 3 us allowed before data, which the datasheet states. tx_drive reads each setting 2.2 us after its step, and its levels agree with tx_dc run at that setting (`--at drv=N`, which starts from the operating point) within 1.1 mV in Vod and 0.9 mV in the common mode at tt.
+The segment select was first described as keeping the switching away from PBIAS. Read on the tx_drive waveform at tt (extracted), it does not: when a segment turns on, its cascode gate, parked at VDD, shares its charge with PCAS, and PBIAS, which no switch touches, still moves with the step. tx_drive steps DRV up one setting at a time, from 0 to 1, 1 to 2 and 2 to 3. On those steps PCAS jumps from 0.255 V to as much as 0.405 V, PBIAS by up to 18 mV, and the common mode at the pins by up to 120 mV. The common mode is back within 5 mV of its static value 0.7 us after the step, within 2 mV after 1.5 us and within 1 mV after 2.1 us, the last part set by the PBIAS filter (100 kohm and 6.2 pF). A change from 0 to 2 kicks the lines further, and a change down takes longer to settle. tx_drive runs neither, so the figures above hold for the steps up by one setting alone. DRV is a static setting, so the fix is the rule that it only changes while the link is idle, with 3 us allowed before data, which the datasheet states. tx_drive reads each setting 2.2 us after its step, and its levels agree with tx_dc run at that setting (`--at drv=N`, which starts from the operating point) within 1.1 mV in Vod and 0.9 mV in the common mode at tt.
 
 ## Predriver slower than its budget
 
